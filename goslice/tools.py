@@ -1,0 +1,143 @@
+"""Running the EDA tools: Magic (DRC, extraction), KLayout (kit deck), netgen (LVS), ngspice."""
+import collections
+import os
+import re
+import shutil
+import subprocess
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+from . import GosliceError
+from .tech import kit_path
+
+TOOLS = ("magic", "netgen", "ngspice", "klayout", "openroad", "sta", "yosys", "iverilog")
+
+
+def require(*names):
+    for n in names or TOOLS:
+        if shutil.which(n) is None:
+            raise GosliceError(f"missing: {n} (not on PATH)")
+
+
+def run(cmd, cwd, log, timeout=600, stdin=subprocess.DEVNULL):
+    cwd = Path(cwd)
+    with open(cwd / log, "w") as f:
+        p = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, stdin=stdin, timeout=timeout)
+    return p.returncode, (cwd / log).read_text(errors="replace")
+
+
+def magicrc():
+    return kit_path("libs.tech/magic/sky130A.magicrc")
+
+
+def magic(tcl, cwd, log="magic.log"):
+    require("magic")
+    cwd = Path(cwd)
+    (cwd / "script.tcl").write_text(tcl + "\nquit -noprompt\n")
+    return run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), "script.tcl"], cwd, log)[1]
+
+
+def magic_drc(gds, top, cwd):
+    """Magic drc(full) on a GDS top cell: {rule message: count of error boxes}."""
+    out = magic(f"""gds read {Path(gds).resolve()}
+load {top}
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+foreach {{why boxes}} [drc listall why] {{ puts "DRCERR [llength $boxes] $why" }}
+puts "DRC_DONE"
+""", cwd, "drc.log")
+    if "DRC_DONE" not in out:
+        raise GosliceError(f"magic DRC did not finish; see {Path(cwd) / 'drc.log'}")
+    errs = collections.Counter()
+    for m in re.finditer(r"^DRCERR (\d+) (.*)$", out, re.M):
+        errs[m.group(2)] += int(m.group(1))
+    return dict(errs)
+
+
+def klayout_drc(gds, top, cwd, threads=2):
+    """Kit KLayout deck (feol, beol, offgrid on): {rule: count}."""
+    require("klayout")
+    cwd = Path(cwd)
+    deck = kit_path("libs.tech/klayout/drc/sky130A_mr.drc")
+    rep = cwd / "klayout.lyrdb"
+    if rep.exists():
+        rep.unlink()
+    run(["klayout", "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}", "-rd", f"top_cell={top}",
+         "-rd", f"report={rep}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={threads}"],
+        cwd, "klayout.log")
+    if not rep.exists():
+        raise GosliceError(f"KLayout DRC wrote no report; see {cwd / 'klayout.log'}")
+    cnt = collections.Counter(it.findtext("category").strip("'") for it in ET.parse(rep).getroot().iter("item"))
+    return dict(cnt)
+
+
+def extract(gds, top, cwd, rc=True):
+    """Magic extraction. rc=False: LVS netlist (<top>.spice); rc=True: netlist with C and R (<top>_rc.spice)."""
+    cwd = Path(cwd)
+    if rc:
+        tcl = f"""gds read {Path(gds).resolve()}
+load {top}
+select top cell
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice extresist on
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice -o {top}_rc.spice
+"""
+        out = cwd / f"{top}_rc.spice"
+    else:
+        tcl = f"""gds read {Path(gds).resolve()}
+load {top}
+select top cell
+extract all
+ext2spice lvs
+ext2spice -o {top}.spice
+"""
+        out = cwd / f"{top}.spice"
+    if out.exists():
+        out.unlink()
+    magic(tcl, cwd, "extract_rc.log" if rc else "extract.log")
+    if not out.exists():
+        raise GosliceError(f"magic extraction wrote no netlist for {top}; see {cwd}")
+    if rc:
+        out.write_text(re.sub(r" \*\*FLOATING$", "", out.read_text(), flags=re.M))
+    return out
+
+
+def lvs(layout_spice, layout_top, ref_spice, ref_top, cwd):
+    """netgen LVS; returns (ok, summary line)."""
+    require("netgen")
+    cwd = Path(cwd)
+    rep = cwd / "lvs.out"
+    if rep.exists():
+        rep.unlink()
+    setup = kit_path("libs.tech/netgen/sky130A_setup.tcl")
+    run(["netgen", "-batch", "lvs", f"{layout_spice} {layout_top}", f"{ref_spice} {ref_top}", str(setup), str(rep)],
+        cwd, "lvs.log")
+    txt = rep.read_text(errors="replace") if rep.exists() else ""
+    match = "Circuits match uniquely" in txt
+    prop = "Property errors were found" in txt
+    pins = "failed pin matching" in txt or "Top level cell failed pin matching" in txt
+    ok = match and not prop and not pins
+    why = "match" if ok else ("property errors" if prop else "pin mismatch" if pins else "netlists do not match")
+    return ok, why
+
+
+def ngspice(deck, cwd, log="ngspice.log", timeout=900):
+    require("ngspice")
+    return run(["ngspice", "-b", str(deck)], cwd, log, timeout=timeout)[1]
+
+
+def kit_models():
+    return kit_path("libs.tech/combined/sky130.lib.spice")
+
+
+def kit_hd(rel=""):
+    return kit_path("libs.ref/sky130_fd_sc_hd/" + rel)
