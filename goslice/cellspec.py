@@ -6,7 +6,8 @@ A cell module holds:
   PLACE    {"n": "...", "p": "..."}: devices per gate slot, left to right ('.' = empty slot)
   ROUTES   {net: [[(col, track), ...], ...]}: li1 polylines; a polyline starting with "met1"
            is a met1 jumper with an mcon at each end
-  BARS     [(col0, col1)]: poly bars joining gates in the gate row, contact at col0
+  BARS     [(col0, col1)]: poly bars joining gates col0..col1 in the gate row, contact at col0
+  PLACE    tokens may end in ' to flip the first device of a diffusion run (drain on the left)
   PINS     {pin: (col, track)}
   WIDTH    (optional) width in sites for cells without devices
 Columns are li1 tracks (x = offset + pitch*col); even columns are source/drain, odd ones gates.

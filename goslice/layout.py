@@ -94,6 +94,8 @@ def _orient(cell, row):
         if t == ".":
             slots.append(None)
             continue
+        flip = t.endswith("'")
+        t = t.rstrip("'")
         if t not in fets:
             raise GosliceError(f"cell {cell.name}: PLACE names unknown device {t}")
         f = fets[t]
@@ -101,7 +103,7 @@ def _orient(cell, row):
             raise GosliceError(f"cell {cell.name}: device {t} is not a {row}MOS")
         prev = slots[-1] if slots else None
         if prev is None:
-            slots.append((f, f.s, f.d))
+            slots.append((f, f.d, f.s) if flip else (f, f.s, f.d))
         elif prev[2] in (f.s, f.d):
             slots.append((f, prev[2], f.d if prev[2] == f.s else f.s))
         elif prev[1] in (f.s, f.d) and (len(slots) < 2 or slots[-2] is None):
@@ -242,10 +244,10 @@ def build(cell):
                 sy1 = H
             b.rect("li1", xc - R("li.1") / 2, sy0, xc + R("li.1") / 2, sy1, net=net)
     # poly contacts (gate row) and bars
-    barred = {}
-    for c0, c1 in cell.bars:
-        for c in range(c0, c1 + 1, 2):
-            barred[c] = c0
+    barred = {}                     # gate column -> the column of its bar that holds the contact
+    for cc, other in cell.bars:
+        for c in range(min(cc, other), max(cc, other) + 1, 2):
+            barred[c] = cc
     pad_w = max(lc + 2 * R("licon.8"), R("poly.1a"))
     for col, net in gate_nets.items():
         xc = g.x(col)
@@ -258,7 +260,8 @@ def build(cell):
         li_h = max(lc + 2 * R("li.5"), R("li.6") / R("li.1"))
         ym = (pc0 + pc1) / 2
         b.rect("li1", xc - R("li.1") / 2, snap(ym - li_h / 2, up=False), xc + R("li.1") / 2, snap(ym + li_h / 2), net=net)
-    for c0, c1 in cell.bars:
+    for cc, other in cell.bars:
+        c0, c1 = sorted((cc, other))
         if gate_nets.get(c0) != gate_nets.get(c1):
             raise GosliceError(f"cell {cell.name}: bar {c0}..{c1} joins different gate nets")
         b.rect("poly", g.x(c0), pc0 - R("licon.8a"), g.x(c1), pc1 + R("licon.8a"), net=gate_nets[c0])
@@ -281,7 +284,7 @@ def build(cell):
                     b.rect(lay, xa - ext, ya - w / 2, xb + ext, ya + w / 2, net=net)
             if lay == "met1":
                 for c, t in (path[0], path[-1]):
-                    xc, yc = g.x(c), g.y(t)
+                    xc, yc = xs(c), g.y(t)
                     b.rect("mcon", xc - R("ct.1") / 2, yc - R("ct.1") / 2, xc + R("ct.1") / 2, yc + R("ct.1") / 2, net=net)
     # ---- pins -------------------------------------------------------------------------------
     for pin, (c, t) in cell.pins.items():
