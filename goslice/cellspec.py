@@ -123,5 +123,5 @@ def select(names):
 def evaluate(cell, inputs):
     """Truth value of every output for a dict of input bits (the one truth table all views use)."""
     env = dict(inputs)
-    return {o: int(bool(eval(expr, {}, env)) if not isinstance(expr, int) else expr) & 1
+    return {o: (expr if isinstance(expr, int) else int(eval(expr, {}, env))) & 1
             for o, expr in cell.function.items()}

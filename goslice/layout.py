@@ -40,13 +40,25 @@ class Geo:
 
     @property
     def ndiff(self):            # (y0, max y1)
-        return R("kit.ndiff.y0"), snap(self.pc[0] - R("licon.14"), up=False)
+        y0 = max(R("kit.ndiff.y0"), self.lvtn_inset + R("lvtn.4b"))
+        return snap(y0), snap(self.pc[0] - R("licon.14"), up=False)
 
     @property
     def pdiff(self):            # (y0, max y1 for LVT pFETs)
         y0 = snap(max(R("nwell.y0") + R("diff/tap.8"), self.pc[1] + R("licon.9")))
         kit_gate_gap = self.H - R("kit.pdiff.y1")
-        return y0, snap(self.H - (R("lvtn.9") - kit_gate_gap), up=False)
+        return y0, snap(min(self.H - (R("lvtn.9") - kit_gate_gap), self.hvtp_y0 - R("lvtn.4b")), up=False)
+
+    @property
+    def hvtp_y0(self):          # bottom of the hvtp strip along the VPWR edge
+        return snap(self.H - R("hvtp.1"), up=False)
+
+    @property
+    def lvtn_inset(self):
+        """lvtn is kept lvtn.2/2 inside every cell edge but the hvtp strip: two cells' lvtn never touch,
+        whatever the neighbour above, below or beside (a touch at a corner or a partial overlap fails
+        lvtn.1a/lvtn.2 in the kit deck)."""
+        return snap(R("lvtn.2") / 2)
 
     def licon_stack(self, y0, y1, kind):
         """y ranges of diffusion licons in a diffusion y0..y1, kept li.3 clear of the li1 rail."""
@@ -158,13 +170,16 @@ def build(cell):
     b.label("pwell_label", "VNB", g.x(0), 0)
     b.rect("nwell_pin", g.x(0) - p, H - p, g.x(0) + p, H + p, net="VPB")
     b.label("nwell_label", "VPB", g.x(0), H)
+    # kit cells carry hvtp up to the VPWR edge; a full-width hvtp strip at that edge keeps the band
+    # continuous along the row, so kit cells diagonal to each other never meet hvtp corner to corner
+    b.rect("hvtp", 0, g.hvtp_y0, W, H)
     if not cell.fets:
         return b, W
     b.rect("nsdm", 0, R("nsdm.y0"), W, R("nsdm.y1"))
     b.rect("psdm", 0, R("psdm.y0"), W, R("psdm.y1"))
     b.rect("npc", 0, R("npc.y0"), W, R("npc.y1"))
     if any(DEVICES[f.dev]["lvt"] for f in cell.fets):
-        b.rect("lvtn", 0, 0, W, H)
+        b.rect("lvtn", g.lvtn_inset, g.lvtn_inset, W - g.lvtn_inset, g.hvtp_y0)
     # ---- diffusion, gates, contacts ------------------------------------------------------------
     # contacts of the two outermost columns move inward so that the diffusion keeps half of
     # diff/tap.3 from the cell edge (a neighbour's diffusion may sit as close on its side)

@@ -127,6 +127,8 @@ def lvs(layout_spice, layout_top, ref_spice, ref_top, cwd):
     pins = "failed pin matching" in txt or "Top level cell failed pin matching" in txt
     ok = match and not prop and not pins
     why = "match" if ok else ("property errors" if prop else "pin mismatch" if pins else "netlists do not match")
+    if not ok and "has no elements" in txt and "Cell pin lists are equivalent" in txt:
+        ok, why = True, "pins match (no devices)"     # netgen does not compare device-free cells further
     return ok, why
 
 

@@ -3,10 +3,10 @@ The internal node a_n crosses the input's poly contact on a short met1 jumper in
 FUNCTION = {"X": "A"}
 CIRCUIT = """
 .subckt goslice_sc_lv__buf_2 A VGND VNB VPB VPWR X
-XMN0 a_n A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XMN0 a_n A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 XMP0 a_n A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.5
-XMN1 X a_n VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMN2 X a_n VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XMN1 X a_n VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XMN2 X a_n VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 XMP1 X a_n VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.5
 XMP2 X a_n VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.5
 .ends

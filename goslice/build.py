@@ -1,0 +1,81 @@
+"""Build the library: GDS (build/), LEF + Verilog (views/, committed), a PNG per cell (build/png/)."""
+import os
+import tempfile
+import time
+from pathlib import Path
+
+import gdstk
+
+from . import LIB, ROOT
+from . import cellspec, layout
+from .tech import kit_path
+
+BUILD = ROOT / "build"
+VIEWS = ROOT / "views"
+TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+
+
+def write_gds_atomic(lib, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+    os.close(fd)
+    try:
+        lib.write_gds(tmp, timestamp=_EPOCH)
+        os.replace(tmp, path)
+    except BaseException:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+        raise
+    return path
+
+
+import datetime as _dt
+_EPOCH = _dt.datetime(2000, 1, 1)      # fixed GDS timestamp: two builds give identical bytes
+
+
+def library(cells=None):
+    cells = cells if cells is not None else list(cellspec.all_cells().values())
+    lib, results = layout.library(cells, name=LIB)
+    return cells, lib, results
+
+
+def kit_cells(*names):
+    """Kit hd cells by name (used as they are: tap cells, neighbours in the abutment array)."""
+    kit = _kit_lib()
+    out = []
+    for n in names:
+        c = next((c for c in kit.cells if c.name == n), None)
+        if c is None:
+            raise KeyError(n)
+        out.append(c)
+    return out
+
+
+_KIT = None
+
+
+def _kit_lib():
+    global _KIT
+    if _KIT is None:
+        _KIT = gdstk.read_gds(str(kit_path("libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")))
+    return _KIT
+
+
+def build_all(names=(), pngs=True, log=print):
+    from .views import write_views
+    t0 = time.time()
+    cells = cellspec.select(names)
+    cells, lib, results = library(cells)
+    gds = write_gds_atomic(lib, BUILD / f"{LIB}.gds")
+    log(f"[build] {len(cells)} cells -> {gds.relative_to(ROOT)}")
+    lef, v = write_views(cells, results, VIEWS)
+    log(f"[build] views -> {lef.relative_to(ROOT)}, {v.relative_to(ROOT)}")
+    if pngs:
+        from .png import cell_png
+        (BUILD / "png").mkdir(parents=True, exist_ok=True)
+        for c in cells:
+            cell_png(gds, c.full, BUILD / "png" / f"{c.full}.png")
+        log(f"[build] layout pictures -> build/png/ ({len(cells)})")
+    log(f"[build] done in {time.time() - t0:.1f} s")
+    return gds

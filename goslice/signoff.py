@@ -1,0 +1,198 @@
+"""Per-cell sign-off: Magic DRC (full) and the kit KLayout deck between two kit tap cells, netgen LVS
+against the hand-written circuit, ngspice truth table on the extracted netlist (R+C), XOR against
+every kit cell, LEF-vs-GDS; and both DRC decks on the abutment array. Writes reports/signoff.md.
+"""
+import json
+import math
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+import gdstk
+
+from . import LIB, ROOT, GosliceError
+from . import cellspec
+from .build import BUILD, TAP, kit_cells, library, write_gds_atomic
+from .tech import R
+from . import tools, sim
+
+WORK = BUILD / "signoff"
+KIT_NEIGHBOURS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__dfxtp_1")
+KIT_AREA = {"inv_1": 3.754, "inv_2": 3.754, "inv_4": 6.256, "buf_2": 5.005, "nand2_1": 3.754, "nor2_1": 3.754,
+            "conb_1": 3.754, "fill_1": 1.251, "fill_2": 2.502}    # sky130_fd_sc_hd LEF SIZE (shared/baseline)
+
+
+
+def cell_width(cell):
+    """Width from the prBoundary (ours) or the kit's 236/0 boundary."""
+    for p in cell.polygons:
+        if (p.layer, p.datatype) in ((235, 4), (236, 0), (81, 4)):
+            return round(p.bounding_box()[1][0] - p.bounding_box()[0][0], 4)
+    raise GosliceError(f"{cell.name}: no boundary")
+
+
+def tapped(cell_gds):
+    """Top cell: kit tap | cell | kit tap."""
+    tap, = kit_cells(TAP)
+    w = cell_width(cell_gds)
+    tw = cell_width(tap)
+    top = gdstk.Cell(f"tapped_{cell_gds.name}")
+    top.add(gdstk.Reference(tap, (0, 0)), gdstk.Reference(cell_gds, (tw, 0)), gdstk.Reference(tap, (tw + w, 0)))
+    return top
+
+
+def abutment_array(our_cells):
+    """Rows of (our cell, neighbour) pairs: every ordered pair of our cells and each cell beside the kit
+    neighbours, alternate neighbours flipped in X; three rows, the middle one mirrored (sharing VPWR with
+    the row below and VGND with the row above), each row rotated so vertical neighbours differ too.
+    Kit tap cells every tap.pitch."""
+    tap, = kit_cells(TAP)
+    kits = kit_cells(*KIT_NEIGHBOURS)
+    H, tw = R("site.height"), cell_width(tap)
+    pairs = [(a, b) for a in our_cells for b in list(our_cells) + kits]
+    top = gdstk.Cell("abutment_array")
+    for row in range(3):
+        seq = pairs[row * 7 % len(pairs):] + pairs[:row * 7 % len(pairs)]
+        mirrored = row % 2 == 1
+        y = (row + 1) * H if mirrored else row * H
+        x, since_tap = 0.0, math.inf
+        flip = False
+        for a, b in seq:
+            for c in (a, b):
+                w = cell_width(c)
+                if since_tap + w > R("tap.pitch") - tw:
+                    top.add(gdstk.Reference(tap, (x, y), x_reflection=mirrored))
+                    x, since_tap = round(x + tw, 4), 0.0
+                if flip:       # flipped in X: mirror about the cell's vertical axis
+                    top.add(gdstk.Reference(c, (x + w, y), rotation=math.pi, x_reflection=not mirrored))
+                else:
+                    top.add(gdstk.Reference(c, (x, y), x_reflection=mirrored))
+                flip = not flip
+                x, since_tap = round(x + w, 4), since_tap + w
+        top.add(gdstk.Reference(tap, (x, y), x_reflection=mirrored))
+    return top
+
+
+def _write(top, path):
+    lib = gdstk.Library(LIB, unit=1e-6, precision=1e-9)
+    lib.add(top, *top.dependencies(True))
+    return write_gds_atomic(lib, path)
+
+
+def check_cell(name):
+    """All per-cell checks. Runs in a worker process. Returns a result dict."""
+    t0 = time.time()
+    cell = cellspec.get(name)
+    wd = WORK / name
+    wd.mkdir(parents=True, exist_ok=True)
+    _, lib, results = library([cell])
+    gcell = next(c for c in lib.cells if c.name == cell.full)
+    gds = _write(gcell, wd / f"{cell.full}.gds")
+    top = tapped(gcell)
+    tgds = _write(top, wd / "tapped.gds")
+    r = {"cell": name, "width": results[name][1]}
+    r["magic"] = tools.magic_drc(tgds, top.name, wd)
+    r["klayout"] = tools.klayout_drc(tgds, top.name, wd, threads=1)
+    ref = wd / "reference.spice"
+    ref.write_text(cell.circuit.strip() + "\n")
+    net = tools.extract(gds, cell.full, wd, rc=False)
+    ok, why = tools.lvs(net, cell.full, ref, cell.full, wd)
+    r["lvs"], r["lvs_ok"] = why, ok
+    rc = tools.extract(gds, cell.full, wd, rc=True)
+    r["sim"] = sim.check_function(cell, rc, wd / "sim")
+    r["seconds"] = round(time.time() - t0, 1)
+    return r
+
+
+def check_array(names):
+    wd = WORK / "array"
+    wd.mkdir(parents=True, exist_ok=True)
+    cells = cellspec.select(names)
+    _, lib, _ = library(cells)
+    ours = [next(c for c in lib.cells if c.name == x.full) for x in cells]
+    top = abutment_array(ours)
+    gds = _write(top, wd / "abutment_array.gds")
+    return {"magic": tools.magic_drc(gds, top.name, wd), "klayout": tools.klayout_drc(gds, top.name, wd, threads=2),
+            "width": round(top.bounding_box()[1][0], 2)}
+
+
+def run(names=(), jobs=2, report=ROOT / "reports" / "signoff.md", log=print):
+    tools.require("magic", "klayout", "netgen", "ngspice")
+    t0 = time.time()
+    cells = cellspec.select(names)
+    WORK.mkdir(parents=True, exist_ok=True)
+    res = {}
+    with ProcessPoolExecutor(jobs) as ex:
+        futs = {ex.submit(check_cell, c.name): c.name for c in cells}
+        futs[ex.submit(check_array, [c.name for c in cells])] = "__array__"
+        for i, f in enumerate(as_completed(futs), 1):
+            res[futs[f]] = f.result()
+            log(f"[signoff {i}/{len(futs)}] {futs[f]} done ({time.time() - t0:.0f} s)")
+    # library-level checks: XOR against every kit cell, LEF vs GDS
+    from .xorcheck import kit_matches
+    from .lef import check_lef, write_lef
+    _, lib, results = library(cells)
+    gds = write_gds_atomic(lib, WORK / f"{LIB}.gds")
+    xor = kit_matches(gds, [c.full for c in cells])
+    lef = WORK / f"{LIB}.lef"
+    write_lef(results, lef)
+    leferr = check_lef(lef, gds)
+    for c in cells:
+        res[c.name]["xor"] = xor.get(c.full, [])
+        res[c.name]["lef"] = [e for e in leferr if e.startswith(c.full + ":")]
+    elapsed = time.time() - t0
+    (WORK / "results.json").write_text(json.dumps(res, indent=1, sort_keys=True))
+    ok = write_report(cells, res, elapsed, jobs, report)
+    log(f"[signoff] {'ALL CLEAN' if ok else 'FAILURES'} in {elapsed:.0f} s -> {report.relative_to(ROOT)}")
+    return ok, res
+
+
+def _n(d):
+    return sum(d.values())
+
+
+def cell_ok(c, r):
+    devs = bool(c.fets)
+    xor_ok = not r["xor"] or not devs          # rails-only fill cells equal kit fills by construction
+    return not r["magic"] and not r["klayout"] and r["lvs_ok"] and not r["sim"] and xor_ok and not r["lef"]
+
+
+def write_report(cells, res, elapsed, jobs, path):
+    vlo, vhi = sim.supplies()
+    arr = res["__array__"]
+    L = ["# Sign-off report", "",
+         f"Command: `make signoff` (`python -m goslice signoff --jobs {jobs}`); {elapsed:.0f} s wall with {jobs} workers.",
+         f"Supplies: low {vlo} V (tech/supply.toml), high {vhi} V. Simulation corners: "
+         + ", ".join(f"{c} {t} C" for c, t in sim.CORNERS) + f"; output swing required >= {sim.SWING:.0%} of VDD.",
+         "", "DRC: each cell between two `sky130_fd_sc_hd__tapvpwrvgnd_1`; Magic `drc(full)` error boxes and kit "
+         "`sky130A_mr.drc` (feol, beol, offgrid) markers. LVS: netgen against the hand-written CIRCUIT in the cell's "
+         "source. Sim: extracted netlist with R and C, all input vectors (conb/fill: DC test). XOR: diff, poly, li1, "
+         "met1 against all 446 kit hd cells.", "",
+         "| cell | area um2 | hd area um2 | Magic DRC | KLayout DRC | LVS | sim tt+ss, low+1.8 V | XOR vs kit | LEF vs GDS | s |",
+         "|---|---:|---:|---|---|---|---|---|---|---:|"]
+    allok = True
+    for c in cells:
+        r = res[c.name]
+        ok = cell_ok(c, r)
+        allok &= ok
+        area = round(r["width"] * R("site.height"), 3)
+        xor = "no match" if not r["xor"] else ("rails only = " + ",".join(r["xor"]) if not c.fets else "MATCH " + ",".join(r["xor"]))
+        simtxt = "pass" if not r["sim"] else f"FAIL ({len(r['sim'])}: {r['sim'][0]})"
+        L.append(f"| {c.name} | {area} | {KIT_AREA.get(c.name, '-')} | {_n(r['magic']) or 'clean'} | "
+                 f"{_n(r['klayout']) or 'clean'} | {r['lvs']} | {simtxt} | {xor} | {'ok' if not r['lef'] else r['lef'][0]} | {r['seconds']} |")
+    aok = not arr["magic"] and not arr["klayout"]
+    allok &= aok
+    L += ["", f"Abutment array ({arr['width']} um x 3 rows, middle row mirrored; every ordered pair of our cells and each "
+          f"beside/above/below kit {', '.join(KIT_NEIGHBOURS)}, alternate cells flipped in X): "
+          f"Magic {_n(arr['magic']) or 'clean'}, KLayout {_n(arr['klayout']) or 'clean'}."]
+    for deck in ("magic", "klayout"):
+        for k, v in sorted(arr[deck].items()):
+            L.append(f"- {deck}: {v} x {k}")
+    for c in cells:
+        for deck in ("magic", "klayout"):
+            for k, v in sorted(res[c.name][deck].items()):
+                L.append(f"- {c.name} {deck}: {v} x {k}")
+    L += ["", f"Result: {'every cell clean in every column' if allok else 'FAILURES above'}.", ""]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(L))
+    return allok

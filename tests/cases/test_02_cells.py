@@ -1,0 +1,109 @@
+"""Level 2: the generator on every registered cell: row template, determinism, committed views, bad input."""
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from goslice import LIB, ROOT, GosliceError, cellspec, layout
+from goslice.build import library, write_gds_atomic
+from goslice.lef import lef_text
+from goslice.tech import R
+from goslice.verilog import verilog_text
+
+CELLS = sorted(cellspec.all_cells())
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_row_template(name):
+    c = cellspec.get(name)
+    b, W = layout.build(c)
+    site = R("site.width")
+    assert abs(W / site - round(W / site)) < 1e-9, "width is a whole number of sites"
+    rails = {(n, round(s[1], 4), round(s[3], 4), s[0], round(s[2], 4))
+             for lay, n, s in b.shapes if lay == "met1" and n in ("VGND", "VPWR")}
+    H = R("site.height")
+    assert ("VGND", R("rail.met1.y0"), R("rail.met1.y1"), 0, W) in rails
+    assert ("VPWR", round(H + R("rail.met1.y0"), 4), round(H + R("rail.met1.y1"), 4), 0, W) in rails
+    # every signal pin sits on an li1 track intersection
+    for lay, n, (x0, y0, x1, y1) in b.shapes:
+        if lay == "li1_pin":
+            xc, yc = (x0 + x1) / 2, (y0 + y1) / 2
+            kx = (xc - R("li1.offset.x")) / R("li1.pitch.x")
+            ky = (yc - R("li1.offset.y")) / R("li1.pitch.y")
+            assert abs(kx - round(kx)) < 1e-6 and abs(ky - round(ky)) < 1e-6, (n, xc, yc)
+    assert {s[0] for s in b.shapes} >= {"areaid_sc", "prBoundary", "nwell", "hvtp"}
+    for p in c.fets:
+        if p.kind == "p":
+            assert p.l >= 0.35
+        else:
+            assert p.dev == "nfet_01v8_lvt"
+
+
+def test_two_builds_identical(tmp_path):
+    for i in (1, 2):
+        cells, lib, results = library()
+        write_gds_atomic(lib, tmp_path / f"a{i}.gds")
+        (tmp_path / f"a{i}.lef").write_text(lef_text(results))
+    assert (tmp_path / "a1.gds").read_bytes() == (tmp_path / "a2.gds").read_bytes()
+    assert (tmp_path / "a1.lef").read_bytes() == (tmp_path / "a2.lef").read_bytes()
+
+
+def test_committed_views_equal_regenerated():
+    cells, lib, results = library()
+    assert (ROOT / "views" / f"{LIB}.lef").read_text() == lef_text(results), "run `make build` and commit views/"
+    assert (ROOT / "views" / f"{LIB}.v").read_text() == verilog_text(cells), "run `make build` and commit views/"
+
+
+def test_unknown_cell_is_one_clear_error():
+    with pytest.raises(GosliceError, match="unknown cell 'nosuch_1'"):
+        cellspec.get("nosuch_1")
+
+
+def _cli(args, env=None):
+    return subprocess.run([sys.executable, "-m", "goslice", *args], cwd=ROOT, capture_output=True, text=True, env=env)
+
+
+def _outputs():
+    return {p: p.stat().st_mtime_ns for d in (ROOT / "views", ROOT / "build") if d.exists() for p in d.rglob("*")
+            if p.is_file() and "signoff" not in p.parts}
+
+
+def test_cli_unknown_cell_writes_nothing():
+    before = _outputs()
+    p = _cli(["build", "nosuch_1"])
+    assert p.returncode == 2
+    lines = p.stderr.strip().splitlines()
+    assert len(lines) == 1 and "unknown cell 'nosuch_1'" in lines[0]
+    assert _outputs() == before
+
+
+def test_cli_missing_tool(tmp_path):
+    """With magic missing from PATH the build stops with one line naming it and writes nothing."""
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    for t in ("netgen", "ngspice", "klayout", "openroad", "sta", "yosys", "iverilog"):
+        w = shutil.which(t)
+        if w:
+            os.symlink(w, bindir / t)
+    env = dict(os.environ, PATH=str(bindir))
+    before = _outputs()
+    p = _cli(["build"], env=env)
+    assert p.returncode == 2
+    assert p.stderr.strip() == "goslice: error: missing: magic (not on PATH)"
+    assert _outputs() == before
+
+
+def test_cli_missing_pdk():
+    env = dict(os.environ, PDK_ROOT="/nonexistent")
+    p = _cli(["check-tools"], env=env)
+    assert p.returncode == 2 and "missing: PDK_ROOT" in p.stderr
+
+
+def test_malformed_rule_table_stops_build(tmp_path, monkeypatch):
+    from goslice import tech
+    bad = tmp_path / "rules.toml"
+    bad.write_text(tech.RULES_FILE.read_text().replace('"poly.2"       = { value = 0.21,', '"poly.2"       = { value = "x",'))
+    with pytest.raises(GosliceError, match="poly.2"):
+        tech.load_table(bad)
