@@ -1,0 +1,33 @@
+# goslice: two commands on a fresh machine
+#   make build   set up the Python environment, build the library (GDS, LEF, Verilog, pictures)
+#   make test    set up, then run the whole test ladder (rules -> cells -> sign-off -> views)
+PY      ?= python3
+VENV    := .venv
+VPY     := $(VENV)/bin/python
+JOBS    ?= $(shell nproc)
+
+.PHONY: setup build test signoff lowsupply clean
+
+$(VENV)/.done: pyproject.toml
+	$(PY) -m venv $(VENV)
+	$(VPY) -m pip install -q --upgrade pip
+	$(VPY) -m pip install -q gdstk==1.0.2 klayout==0.30.12 numpy matplotlib pytest pytest-xdist
+	touch $@
+
+setup: $(VENV)/.done
+	$(VPY) -m goslice check-tools
+
+build: setup
+	$(VPY) -m goslice build
+
+test: setup
+	GOSLICE_JOBS=$(JOBS) $(VPY) -m pytest -q -ra --durations=10 tests/cases
+
+signoff: setup
+	$(VPY) -m goslice signoff --jobs $(JOBS)
+
+lowsupply: setup
+	$(VPY) bench/minenergy.py --jobs $(JOBS)
+
+clean:
+	rm -rf build

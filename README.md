@@ -1,0 +1,34 @@
+# goslice
+
+A SKY130 standard-cell library for circuits that run near and below threshold as well as at 1.8 V,
+generated in Python with gdstk from one design-rule table transcribed from the installed kit, and
+(to come) the 8-bit adder slice that proves it.
+
+On a fresh machine with the EDA tools on PATH (magic, netgen, ngspice, klayout, openroad, sta, yosys,
+iverilog) and `PDK_ROOT` pointing at the folder holding `sky130A`:
+
+```sh
+make build     # sets up .venv, builds build/goslice_sc_lv.gds, views/goslice_sc_lv.{lef,v}, build/png/*.png
+make test      # sets up .venv, runs the test ladder in tests/cases (rules, cells, full sign-off, views)
+```
+
+Other commands: `make signoff` (per-cell DRC/LVS/extracted-simulation table in reports/signoff.md),
+`make lowsupply` (the minimum-energy bench that chose the low supply, reports/low_supply.md).
+A missing tool or PDK stops either command with one line naming it.
+
+## Layout of the project
+- `tech/sky130A_rules.toml`: the one rule table and layer map; every entry names its kit rule and source file,
+  and `tests/cases/test_01_rules.py` re-reads the kit to check each value. `tech/supply.toml`: the chosen low supply.
+- `goslice/cells/<cell>.py`: one small file per cell: the hand-written SPICE circuit (also the LVS reference),
+  the truth function, and a stick placement (device order, li1 routes on the hd track grid). A new file
+  is picked up by every view and every check.
+- `goslice/layout.py`: the generator (row template + devices + routes); `lef.py`, `verilog.py`: views;
+  `signoff.py`, `sim.py`, `tools.py`, `xorcheck.py`: the checks.
+- Names follow the kit grammar: cells `goslice_sc_lv__inv_1`.
+
+## Row template
+2.72 um rows on the 0.46 um `unithd` site; 0.48 um met1 VPWR/VGND rails with li1 rails and mcons on the
+li1 x-tracks; nwell, nsdm, psdm and npc bands at the kit's heights; lvtn kept lvtn.2/2 inside the cell
+edges; an hvtp strip (hvtp.1 tall) along the VPWR edge so the kit cells' hvtp band stays continuous.
+Kit tap cell `sky130_fd_sc_hd__tapvpwrvgnd_1` every 14 um (`tap.pitch`), well inside LU.2/LU.3 (15 um).
+Pull-downs `nfet_01v8_lvt` W 0.5 L 0.15, pull-ups `pfet_01v8_lvt` W 0.65 L 0.5 (see goslice/cells/inv_1.py).
