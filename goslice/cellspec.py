@@ -10,6 +10,13 @@ A cell module holds:
   PLACE    tokens may end in ' to flip the first device of a diffusion run (drain on the left)
   PINS     {pin: (col, track)}
   WIDTH    (optional) width in sites for cells without devices
+  PROBES   (optional) {net: (col, track)}: plain li1 labels naming internal nets in the extracted netlist
+Sequential cells (flip-flops) leave FUNCTION empty and give instead:
+  CLOCK    the clock pin (positive edge)
+  NEXT     {output: next-state expression} over the other inputs and the outputs' present values,
+           same syntax as FUNCTION (e.g. {"Q": "(DE & D) | (~DE & Q)"}); it is the Python model
+  SEQUENCE [{input: bit}, ...]: input vectors, one per clock cycle (an input not named keeps its value,
+           starting at 0); the expected outputs come from NEXT (see sequence_expect)
 Columns are li1 tracks (x = offset + pitch*col); even columns are source/drain, odd ones gates.
 """
 import importlib
@@ -59,12 +66,25 @@ class Cell:
         return f"{LIB}__{self.name}"
 
     @property
+    def next_state(self):
+        return dict(getattr(self.module, "NEXT", {}))
+
+    @property
+    def clock(self):
+        return getattr(self.module, "CLOCK", None)
+
+    @property
+    def sequential(self):
+        return bool(self.next_state)
+
+    @property
     def inputs(self):
         return [p for p in self.ports if p not in POWER and p not in self.function and p not in self.outputs]
 
     @property
     def outputs(self):
-        return [p for p in self.ports if p in self.function] + list(getattr(self.module, "TIE_OUTPUTS", {}))
+        return ([p for p in self.ports if p in self.function] + list(getattr(self.module, "TIE_OUTPUTS", {}))
+                + [p for p in self.ports if p in self.next_state])
 
     @property
     def circuit(self):
@@ -125,3 +145,33 @@ def evaluate(cell, inputs):
     env = dict(inputs)
     return {o: (expr if isinstance(expr, int) else int(eval(expr, {}, env))) & 1
             for o, expr in cell.function.items()}
+
+
+def next_state(cell, inputs, state):
+    """Outputs after a clock edge, from NEXT; state values may be None (unknown): the result is None when
+    it depends on an unknown."""
+    out = {}
+    for o, expr in cell.next_state.items():
+        vals = set()
+        unknown = [k for k, v in state.items() if v is None]
+        for bits in ([()] if not unknown else [(0,), (1,)] if len(unknown) == 1 else
+                     [tuple((i >> j) & 1 for j in range(len(unknown))) for i in range(2 ** len(unknown))]):
+            env = dict(inputs, **state)
+            env.update(zip(unknown, bits))
+            vals.add(int(eval(expr, {}, env)) & 1)
+        out[o] = vals.pop() if len(vals) == 1 else None
+    return out
+
+
+def sequence_expect(cell, sequence=None):
+    """[(full input vector, expected outputs after that cycle's clock edge)] for a SEQUENCE (outputs start unknown)."""
+    seq = sequence if sequence is not None else getattr(cell.module, "SEQUENCE", [])
+    data = [p for p in cell.inputs if p != cell.clock]
+    vec = {p: 0 for p in data}
+    state = {o: None for o in cell.next_state}
+    out = []
+    for step in seq:
+        vec = dict(vec, **step)
+        state = next_state(cell, vec, state)
+        out.append((dict(vec), dict(state)))
+    return out

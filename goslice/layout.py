@@ -303,9 +303,11 @@ def build(cell):
                     b.rect("mcon", xc - R("ct.1") / 2, yc - R("ct.1") / 2, xc + R("ct.1") / 2, yc + R("ct.1") / 2, net=net)
     # ---- pins -------------------------------------------------------------------------------
     for pin, (c, t) in cell.pins.items():
-        xc, yc = g.x(c), g.y(t)
+        xc, yc = xs(c), g.y(t)          # marker on the li1 it labels; that li1 covers the track point
         b.rect("li1_pin", xc - half, yc - half, xc + half, yc + half, net=pin)
         b.label("li1_label", pin, xc, yc)
+    for net, (c, t) in getattr(cell.module, "PROBES", {}).items():
+        b.label("li1_label", net, xs(c), g.y(t))     # plain label (no pin shape): names an internal node
     return b, W
 
 

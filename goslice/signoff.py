@@ -19,7 +19,9 @@ from . import tools, sim
 WORK = BUILD / "signoff"
 KIT_NEIGHBOURS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__dfxtp_1")
 KIT_AREA = {"inv_1": 3.754, "inv_2": 3.754, "inv_4": 6.256, "buf_2": 5.005, "nand2_1": 3.754, "nor2_1": 3.754,
-            "conb_1": 3.754, "fill_1": 1.251, "fill_2": 2.502}    # sky130_fd_sc_hd LEF SIZE (shared/baseline)
+            "conb_1": 3.754, "fill_1": 1.251, "fill_2": 2.502, "aoi21_1": 5.005, "oai21_1": 5.005,
+            "xor2_1": 8.758, "xnor2_1": 8.758, "dff_1": 20.019, "sdff_1": 26.275, "edff_1": 30.029,
+            "sedff_1": 36.285, "sedff_2": 37.536}    # sky130_fd_sc_hd LEF SIZE (shared/baseline)
 
 
 

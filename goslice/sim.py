@@ -5,6 +5,11 @@ its step and must equal cellspec.evaluate() with full swing: high >= SWING*VDD, 
 Two copies of the cell run in one deck, one at the low supply and one at 1.8 V.
 Cells with no inputs get a DC test instead: tie outputs at their level (conb), no rail-to-rail
 current above LEAK_MAX (fill).
+Sequential cells (NEXT/CLOCK/SEQUENCE in the cell file) get a clocked test instead: one SEQUENCE vector per
+clock period T = CYCLE[corner]; CLK rises at k*T (k = 1..n) and falls at k*T + T/2; vector k is applied at
+k*T + T/4 (in the high phase, as from an upstream flop: setup 3T/4, hold T/4) and captured at the edge (k+1)*T;
+each output is sampled just before the edge after that, (k+2)*T (after a low phase and the next vector's
+arrival), and must equal cellspec.sequence_expect() with full swing.
 """
 import itertools
 import re
@@ -12,13 +17,15 @@ import tomllib
 from pathlib import Path
 
 from . import ROOT, GosliceError
+from . import cellspec
 from .cellspec import evaluate
 from .tools import kit_models, ngspice
 
 SWING = 0.9                     # stated output swing, fraction of VDD
 LEAK_MAX = 1e-9                 # A, rail-to-rail DC current allowed in a cell with no logic
-CORNERS = (("tt", 27), ("ss", -40))
-STEP = {"tt": 50e-6, "ss": 2e-3}   # s per input vector: >> the slowest extracted delay at low VDD
+CORNERS = (("tt", 27), ("ss", -40), ("tt", 125))   # tt 125 C: LVT leakage limits the levels when hot
+STEP = {"tt": 1e-3, "ss": 20e-3}     # s per input vector: >> the slowest extracted delay at the low supply
+                                    # (ring-oscillator stage delay at 0.30 V: 0.8 us tt 27 C, 0.6 ms ss -40 C)
 
 
 def supplies():
@@ -75,6 +82,71 @@ def truth_deck(cell, netlist, corner, temp, vlo, vhi, load_ff=2.0):
     return "\n".join(lines) + "\n", vecs
 
 
+CYCLE = {"tt": 2e-3, "ss": 40e-3}     # s per clock period for sequential cells (two STEPs)
+CLK_EDGE = 1e-9                        # s: clock ramp (a slow clock edge races data through master and slave at 1.8 V)
+GMIN_SEQ = 1e-15                       # S: ngspice's default gmin (1e-12 across every junction) is as large as a
+                                       # pass device's on-conductance at ss -40 C, 0.3 V and pulls stored nodes to VDD/2
+
+
+def sequence_deck(cell, netlist, corner, temp, vlo, vhi, sequence=None, load_ff=2.0, period=None):
+    """Clocked test deck: returns (deck text, [(inputs, expected outputs)] per cycle)."""
+    ports = subckt_ports(netlist, cell.full)
+    exp = cellspec.sequence_expect(cell, sequence)
+    T = period or CYCLE[corner]
+    tr = T / 2000
+    n = len(exp)
+    lines = [f"* clocked sequence test of {cell.full}, {corner} {temp} C", f'.lib "{kit_models()}" {corner}',
+             f'.include "{Path(netlist).resolve()}"', f".temp {temp}", ".option method=gear",
+             f".option gmin={GMIN_SEQ:g} abstol=1e-16"]
+    meas = []
+    for sfx, v in (("lo", vlo), ("hi", vhi)):
+        lines.append(f"Vdd_{sfx} vdd_{sfx} 0 {v}")
+        lines.append(_inst(cell, sfx, f"vdd_{sfx}", ports))
+        for pin in [p for p in cell.inputs if p != cell.clock]:
+            pts = []
+            for k, (vec, _) in enumerate(exp):
+                lvl = v * vec[pin]
+                pts += [f"{k * T + T / 4 + (tr if k else 0):.6g} {lvl}", f"{(k + 1) * T + T / 4:.6g} {lvl}"]
+            lines.append(f"V{pin}_{sfx} {pin}_{sfx} 0 PWL(0 {v * exp[0][0][pin]} {' '.join(pts)})")
+        ck = []
+        for k in range(1, n + 1):
+            ck += [f"{k * T:.9g} 0", f"{k * T + CLK_EDGE:.9g} {v}", f"{k * T + T / 2:.9g} {v}",
+                   f"{k * T + T / 2 + CLK_EDGE:.9g} 0"]
+        lines.append(f"V{cell.clock}_{sfx} {cell.clock}_{sfx} 0 PWL(0 0 {' '.join(ck)})")
+        for o in cell.next_state:
+            lines.append(f"C{o}_{sfx} {o}_{sfx} 0 {load_ff}f")
+            for k in range(n):
+                meas.append(f".meas tran {o.lower()}_{sfx}_{k} find v({o}_{sfx}) at={(k + 2) * T - tr:.6g}")
+    lines.append(f".tran {T / 400:.6g} {(n + 2) * T:.6g}")
+    lines += meas + [".end"]
+    return "\n".join(lines) + "\n", exp
+
+
+def check_sequence(cell, netlist, workdir, vsupplies=None, sequence=None, corners=None, period=None):
+    """Clocked test of a sequential cell at every corner; returns list of failure strings (empty = pass)."""
+    vlo, vhi = vsupplies or supplies()
+    wd = Path(workdir)
+    wd.mkdir(parents=True, exist_ok=True)
+    fails = []
+    for corner, temp in corners or CORNERS:
+        tag = f"{corner}_{temp}"
+        text, exp = sequence_deck(cell, netlist, corner, temp, vlo, vhi, sequence, period=period)
+        if not exp:
+            return [f"{cell.name}: empty SEQUENCE"]
+        deck = wd / f"seq_{tag}.sp"
+        deck.write_text(text)
+        out = ngspice(deck, wd, f"seq_{tag}.log")
+        for sfx, v in (("lo", vlo), ("hi", vhi)):
+            for k, (vec, want) in enumerate(exp):
+                for o, bit in want.items():
+                    if bit is None:
+                        continue
+                    got = _num(out, f"{o.lower()}_{sfx}_{k}")
+                    if got is None or not _level_ok(got, bit, v):
+                        fails.append(f"{tag} {v}V cycle {k} {vec}: {o}={got} expected {bit}")
+    return fails
+
+
 def dc_deck(cell, netlist, corner, temp, vlo, vhi):
     ports = subckt_ports(netlist, cell.full)
     lines = [f"* DC test of {cell.full}", f'.lib "{kit_models()}" {corner}',
@@ -95,11 +167,13 @@ def _num(txt, name):
     return float(m.group(1)) if m else None
 
 
-def check_function(cell, netlist, workdir):
+def check_function(cell, netlist, workdir, vsupplies=None):
     """Run the truth-table (or DC) test at every corner; returns list of failure strings (empty = pass)."""
-    vlo, vhi = supplies()
+    vlo, vhi = vsupplies or supplies()
     wd = Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
+    if cell.sequential:
+        return check_sequence(cell, netlist, wd, (vlo, vhi))
     fails = []
     for corner, temp in CORNERS:
         tag = f"{corner}_{temp}"

@@ -1,7 +1,14 @@
 """Behavioural Verilog models of the cells (kit style: power pins only under `ifdef USE_POWER_PINS)."""
 import itertools
+from functools import lru_cache
 
+from . import LIB, ROOT
 from .cellspec import POWER, evaluate
+
+# specify delays come from this Liberty when it exists (typical corner: tt, 25 C, 1.8 V), interpolated at
+# SPECIFY_POINT = (input transition ns, output load pF)
+SPECIFY_LIB = ROOT / "views" / f"{LIB}__tt_025C_1v80.lib"
+SPECIFY_POINT = (0.1, 0.002)
 
 SUPPLY = {"VPWR": "supply1", "VPB": "supply1", "VGND": "supply0", "VNB": "supply0"}
 
@@ -43,7 +50,15 @@ def module_text(cell):
     for o, e in cell.function.items():
         L.append(f"    assign {o} = {_expr(e)};")
     a = arcs(cell)
-    if a:
+    lib = lib_delays().get(cell.full, {})
+    if a and all(x in lib for x in a):
+        L.append(f"    // specify delays (ns) from {SPECIFY_LIB.name} (tt, 25 C, 1.8 V) at input transition "
+                 f"{SPECIFY_POINT[0]} ns, load {SPECIFY_POINT[1] * 1000:g} fF")
+        L.append("    specify")
+        for i, o in a:
+            L.append(f"        ({i} => {o}) = ({lib[(i, o)][0]:.3f}, {lib[(i, o)][1]:.3f});")
+        L.append("    endspecify")
+    elif a:
         L.append("    // placeholder delays: no characterization yet")
         L.append("    specify")
         for i, o in a:
@@ -51,6 +66,24 @@ def module_text(cell):
         L.append("    endspecify")
     L.append("endmodule")
     return "\n".join(L)
+
+
+@lru_cache(None)
+def lib_delays(path=SPECIFY_LIB):
+    """{cell: {(pin, out): (rise ns, fall ns)}} from the Liberty at SPECIFY_POINT (worst over timing groups)."""
+    if not path.exists():
+        return {}
+    from . import liberty
+    out = {}
+    for name, c in liberty.cells(liberty.read(path)).items():
+        for pin in c.sub("pin"):
+            for t in pin.sub("timing"):
+                key = (t.attrs["related_pin"], pin.args[0])
+                r = max(liberty.interp(liberty.table(g), *SPECIFY_POINT) for g in t.sub("cell_rise"))
+                f = max(liberty.interp(liberty.table(g), *SPECIFY_POINT) for g in t.sub("cell_fall"))
+                old = out.setdefault(name, {}).get(key, (r, f))
+                out[name][key] = (max(old[0], r), max(old[1], f))
+    return out
 
 
 def verilog_text(cells):

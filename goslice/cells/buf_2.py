@@ -4,11 +4,11 @@ FUNCTION = {"X": "A"}
 CIRCUIT = """
 .subckt goslice_sc_lv__buf_2 A VGND VNB VPB VPWR X
 XMN0 a_n A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XMP0 a_n A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.5
+XMP0 a_n A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
 XMN1 X a_n VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 XMN2 X a_n VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XMP1 X a_n VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.5
-XMP2 X a_n VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.5
+XMP1 X a_n VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
+XMP2 X a_n VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
 .ends
 """
 PLACE = {"n": "MN1 MN2 MN0", "p": "MP1 MP2 MP0"}

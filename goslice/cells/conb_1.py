@@ -4,7 +4,7 @@ FUNCTION = {"HI": 1, "LO": 0}
 CIRCUIT = """
 .subckt goslice_sc_lv__conb_1 HI LO VGND VNB VPB VPWR
 XMN LO HI VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XMP HI LO VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.5
+XMP HI LO VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
 .ends
 """
 PLACE = {"n": "MN .", "p": ". MP'"}

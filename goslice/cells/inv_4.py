@@ -6,10 +6,10 @@ XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 XMN2 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 XMN3 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 XMN4 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.5
-XMP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.5
-XMP3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.5
-XMP4 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.5
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
+XMP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
+XMP3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
+XMP4 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
 .ends
 """
 PLACE = {"n": "MN1 MN2 MN3 MN4", "p": "MP1 MP2 MP3 MP4"}

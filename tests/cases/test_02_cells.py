@@ -26,13 +26,13 @@ def test_row_template(name):
     H = R("site.height")
     assert ("VGND", R("rail.met1.y0"), R("rail.met1.y1"), 0, W) in rails
     assert ("VPWR", round(H + R("rail.met1.y0"), 4), round(H + R("rail.met1.y1"), 4), 0, W) in rails
-    # every signal pin sits on an li1 track intersection
+    # every signal pin's li1 covers an li1 track intersection next to its marker
     for lay, n, (x0, y0, x1, y1) in b.shapes:
         if lay == "li1_pin":
-            xc, yc = (x0 + x1) / 2, (y0 + y1) / 2
-            kx = (xc - R("li1.offset.x")) / R("li1.pitch.x")
-            ky = (yc - R("li1.offset.y")) / R("li1.pitch.y")
-            assert abs(kx - round(kx)) < 1e-6 and abs(ky - round(ky)) < 1e-6, (n, xc, yc)
+            kx = round(((x0 + x1) / 2 - R("li1.offset.x")) / R("li1.pitch.x"))
+            ky = round(((y0 + y1) / 2 - R("li1.offset.y")) / R("li1.pitch.y"))
+            tx, ty = R("li1.offset.x") + kx * R("li1.pitch.x"), R("li1.offset.y") + ky * R("li1.pitch.y")
+            assert any(a[0] <= tx <= a[2] and a[1] <= ty <= a[3] for l2, n2, a in b.shapes if l2 == "li1" and n2 == n), n
     assert {s[0] for s in b.shapes} >= {"areaid_sc", "prBoundary", "nwell", "hvtp"}
     for p in c.fets:
         if p.kind == "p":

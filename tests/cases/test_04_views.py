@@ -140,7 +140,8 @@ def test_verilog_compiles(tmp_path, flags):
     text = models.read_text()
     for c in CELLS:
         assert re.search(rf"^module {c.full} \(", text, re.M)
-    assert text.count("// placeholder delays: no characterization yet") == sum(1 for c in CELLS if c.inputs and c.function)
+    assert (text.count("// placeholder delays: no characterization yet") + text.count("// specify delays (ns) from ")
+            == sum(1 for c in CELLS if c.inputs and c.function))
     r = subprocess.run([IVERILOG, "-g2012", "-o", str(tmp_path / "a.out")] + flags + [str(models)],
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
