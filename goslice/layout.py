@@ -17,6 +17,9 @@ from . import GosliceError
 from .tech import R, L, snap, DEVICES
 
 
+N_TRACK, GATE_TRACK, P_TRACK = 1, 3, 5      # li1 tracks of the n region, the gate row, the p region
+
+
 @dataclass
 class Geo:
     """Derived row geometry (all from the rule table)."""
@@ -253,6 +256,12 @@ def build(cell):
             for a, c in stack:
                 b.rect("licon1", xc - half, a, xc + half, c)
             sy0, sy1 = stack[0][0] - R("li.5"), stack[-1][1] + R("li.5")
+            # straps always cover their region's routing track (1 in n, 5 in p) so a route or an mcon
+            # placed there lands on them whatever the device width
+            if r == "n":
+                sy0 = min(sy0, g.y(N_TRACK) - R("li.1") / 2)
+            else:
+                sy1 = max(sy1, g.y(P_TRACK) + R("li.1") / 2)
             if net == "VGND" and r == "n":
                 sy0 = 0
             if net == "VPWR" and r == "p":

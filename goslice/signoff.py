@@ -170,7 +170,7 @@ def write_report(cells, res, elapsed, jobs, path):
          "`sky130A_mr.drc` (feol, beol, offgrid) markers. LVS: netgen against the hand-written CIRCUIT in the cell's "
          "source. Sim: extracted netlist with R and C, all input vectors (conb/fill: DC test). XOR: diff, poly, li1, "
          "met1 against all 446 kit hd cells.", "",
-         "| cell | area um2 | hd area um2 | Magic DRC | KLayout DRC | LVS | sim tt+ss, low+1.8 V | XOR vs kit | LEF vs GDS | s |",
+         "| cell | area um2 | hd area um2 | Magic DRC | KLayout DRC | LVS | sim (3 corners) x (low, 1.8 V) | XOR vs kit | LEF vs GDS | s |",
          "|---|---:|---:|---|---|---|---|---|---|---:|"]
     allok = True
     for c in cells:
