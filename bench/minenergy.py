@@ -197,6 +197,11 @@ def _cell_job(name, vdd, work):
     return name, low
 
 
+def sim_corners():
+    from goslice import sim
+    return sim.CORNERS
+
+
 def library_fails(vdd, work, jobs):
     """{cell: first failure} of every cell's extracted truth table at the candidate low supply."""
     from concurrent.futures import ProcessPoolExecutor
@@ -453,11 +458,11 @@ def main():
     why = []
     if chosen is not ring_choice:
         why.append(f"The inverter chains and the ring alone would allow {ring_choice['vdd']:.2f} V, but the "
-                   "extracted truth tables of the library (goslice.sim.check_function, tt 27 °C and ss -40 °C, "
+                   "extracted truth tables of the library (goslice.sim.check_function at " + ", ".join(f"{c} {t} °C" for c, t in sim_corners()) + ", "
                    "output within 10 % of the rails) fail there: "
                    + "; ".join(f"{v:.2f} V: " + ", ".join(f"{c} ({m})" for c, m in f.items())
                                for v, f in cell_fails.items() if f) + ".")
-    if chosen["vdd"] > vmep + 1e-9:
+    if chosen["vdd"] > vmep + 1e-9 and chosen is ring_choice:
         fails = [r for r in lower if r["vdd"] >= vmep - 1e-9 and not r["functional_ss"]]
         if fails:
             why.append("Between the MEP and the chosen value the following failed at ss -40 °C: "
