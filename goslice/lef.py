@@ -40,12 +40,14 @@ def macro_geometry(cell, b, W):
     pins = {}
     for p in sig:
         pins[p] = [("li1", r) for r in _uniq(s[2] for s in b.shapes if s[0] == "li1" and s[1] == p)]
+        # a met1 jumper of the pin's net is pin geometry too (the router may connect there)
+        pins[p] += [("met1", r) for r in _uniq(s[2] for s in b.shapes if s[0] == "met1" and s[1] == p)]
     for p in RAILS:
         pins[p] = [("met1", r) for r in _uniq(s[2] for s in b.shapes if s[0] == "met1" and s[1] == p)]
     pins["VPB"] = [("nwell", r) for r in _uniq(s[2] for s in b.shapes if s[0] == "nwell")]
     pins["VNB"] = [("pwell", (0.0, 0.0, W, R("nwell.y0")))]
     obs_li = _uniq(s[2] for s in b.shapes if s[0] == "li1" and s[1] not in sig)
-    obs_m1 = _uniq(s[2] for s in b.shapes if s[0] == "met1" and s[1] not in RAILS)
+    obs_m1 = _uniq(s[2] for s in b.shapes if s[0] == "met1" and s[1] not in RAILS and s[1] not in sig)
     obs = [("li1", r) for r in obs_li] + [("met1", r) for r in obs_m1]
     return sig, pins, obs
 

@@ -17,5 +17,5 @@ XMPB1 Y B1 p1 VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
 """
 PLACE = {"n": "MNA1 MNA2 MNB1", "p": "MPA1' MPA2 MPB1"}
 ROUTES = {"Y": [["met1", (0, 1), (6, 1)], [(6, 1), (6, 5)]],
-          "p1": [[(0, 5), (0, 3)], [(4, 5), (4, 3)], ["met1", (0, 3), (4, 3)]]}
+          "p1": [["met1", (0, 5), (4, 5)]]}      # jumpers stay off the gate row: input pads keep met1 access
 PINS = {"A1": (1, 3), "A2": (3, 3), "B1": (5, 3), "Y": (6, 3)}

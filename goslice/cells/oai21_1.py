@@ -16,6 +16,6 @@ XMPB1 Y B1 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
 .ends
 """
 PLACE = {"n": "MNA1' MNA2 MNB1", "p": "MPA1 MPA2 MPB1"}
-ROUTES = {"n1": [[(0, 1), (0, 3)], [(4, 1), (4, 3)], ["met1", (0, 3), (4, 3)]],
+ROUTES = {"n1": [["met1", (0, 1), (4, 1)]],     # jumpers stay off the input pads: met1 access to A1, A2
           "Y": [[(6, 1), (6, 3)], [(4, 4), (4, 5)], ["met1", (6, 3), (6, 5), (4, 5)]]}
 PINS = {"A1": (1, 3), "A2": (3, 3), "B1": (5, 3), "Y": (6, 3)}
