@@ -1,12 +1,12 @@
 # goslice: two commands on a fresh machine
-#   make build   set up the Python environment, build the library (GDS, LEF, Verilog, pictures)
+#   make build   set up the Python environment, build the library (GDS, LEF, Verilog, pictures) and the slice
 #   make test    set up, then run the whole test ladder (rules -> cells -> sign-off -> views)
 PY      ?= python3
 VENV    := .venv
 VPY     := $(VENV)/bin/python
 JOBS    ?= $(shell nproc)
 
-.PHONY: setup build test signoff lowsupply clean
+.PHONY: setup build slice test signoff liberty lowsupply clean
 
 $(VENV)/.done: pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -19,12 +19,19 @@ setup: $(VENV)/.done
 
 build: setup
 	$(VPY) -m goslice build
+	$(VPY) -m goslice slice
+
+slice: setup
+	$(VPY) -m goslice slice --report
 
 test: setup
 	GOSLICE_JOBS=$(JOBS) $(VPY) -m pytest -q -ra --durations=10 tests/cases
 
 signoff: setup
 	$(VPY) -m goslice signoff --jobs $(JOBS)
+
+liberty: setup
+	$(VPY) -m goslice liberty --jobs $(JOBS) --report
 
 lowsupply: setup
 	$(VPY) bench/minenergy.py --jobs $(JOBS)

@@ -1,4 +1,4 @@
-"""Command line: python -m goslice {build,signoff,check-tools} [cells...]"""
+"""Command line: python -m goslice {build,signoff,liberty,slice,check-tools} [cells...]"""
 import argparse
 import os
 import sys
@@ -15,6 +15,17 @@ def main(argv=None):
     s = sub.add_parser("signoff", help="DRC, LVS, extracted simulation, XOR, LEF check; writes reports/signoff.md")
     s.add_argument("cells", nargs="*")
     s.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    lb = sub.add_parser("liberty", help="ngspice characterization -> views/<lib>__<corner>.lib (six corners)")
+    lb.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    lb.add_argument("--report", action="store_true", help="also re-simulation check, kit comparison, plots, "
+                    "reports/liberty.md")
+    lb.add_argument("--bench", action="store_true", help="empty the cache first and record the wall time in "
+                    "reports/liberty_runtime.txt")
+    sl = sub.add_parser("slice", help="8-bit adder slice: place, route (OpenROAD), merge GDS, DRC + LVS -> build/slice/")
+    sl.add_argument("--core", action="store_true", help="the combinational core even when the flops exist")
+    sl.add_argument("--style", default="auto", choices=("auto", "cells", "nand"))
+    sl.add_argument("--report", action="store_true", help="also the ngspice/Icarus checks -> reports/slice.md")
+    sl.add_argument("--jobs", type=int, default=2)
     sub.add_parser("check-tools", help="stop with one line if a tool or PDK_ROOT is missing")
     a = ap.parse_args(argv)
     try:
@@ -31,6 +42,12 @@ def main(argv=None):
             from .signoff import run
             ok, _ = run(a.cells, jobs=a.jobs)
             return 0 if ok else 1
+        elif a.cmd == "liberty":
+            from .charz_check import liberty_command
+            return liberty_command(jobs=a.jobs, report=a.report, bench=a.bench)
+        elif a.cmd == "slice":
+            from .slice.flow import command
+            return command(core=a.core, style=a.style, report=a.report, jobs=a.jobs)
     except GosliceError as e:
         print(f"goslice: error: {e}", file=sys.stderr)
         return 2

@@ -11,6 +11,8 @@ A cell module holds:
   PINS     {pin: (col, track)}
   WIDTH    (optional) width in sites for cells without devices
   PROBES   (optional) {net: (col, track)}: plain li1 labels naming internal nets in the extracted netlist
+  THIN_MET1 (optional) True: met1 jumpers at minimum width with mcon landing pads at their ends (jumpers
+           may then use adjacent y-tracks; their mcons still need a free track between them)
 Sequential cells (flip-flops) leave FUNCTION empty and give instead:
   CLOCK    the clock pin (positive edge)
   NEXT     {output: next-state expression} over the other inputs and the outputs' present values,

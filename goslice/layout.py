@@ -292,13 +292,17 @@ def build(cell):
         for c in range(c0, c1 + 1, 2):      # pad-height poly at each barred gate
             b.rect("poly", g.x(c) - pad_w / 2, pc0 - R("licon.8a"), g.x(c) + pad_w / 2, pc1 + R("licon.8a"), net=gate_nets[c0])
     # ---- routes -----------------------------------------------------------------------------
+    # THIN_MET1 (cell option): met1 jumpers are drawn at the minimum met1 width with an mcon landing pad
+    # (m1.5 x m1.4 enclosure) at each end, so jumpers may run on adjacent y-tracks; only their mcons
+    # need one free track between them (ct.2)
+    thin = getattr(cell.module, "THIN_MET1", False)
     for net, paths in cell.routes.items():
         for path in paths:
             lay = "li1"
             if path and path[0] == "met1":
                 lay, path = "met1", path[1:]
-            w = R("li.1") if lay == "li1" else R("ct.1") + 2 * R("m1.4")
-            ext = w / 2 if lay == "li1" else R("ct.1") / 2 + R("m1.5")
+            w = R("li.1") if lay == "li1" else R("m1.1") if thin else R("ct.1") + 2 * R("m1.4")
+            ext = w / 2 if lay == "li1" or thin else R("ct.1") / 2 + R("m1.5")
             for (c0, t0), (c1, t1) in zip(path, path[1:]):
                 xa, xb = sorted((xs(c0), xs(c1)))
                 ya, yb = sorted((g.y(t0), g.y(t1)))
@@ -310,6 +314,9 @@ def build(cell):
                 for c, t in (path[0], path[-1]):
                     xc, yc = xs(c), g.y(t)
                     b.rect("mcon", xc - R("ct.1") / 2, yc - R("ct.1") / 2, xc + R("ct.1") / 2, yc + R("ct.1") / 2, net=net)
+                    if thin:
+                        px, py = R("ct.1") / 2 + R("m1.5"), R("ct.1") / 2 + R("m1.4")
+                        b.rect("met1", xc - px, yc - py, xc + px, yc + py, net=net)
     # ---- pins -------------------------------------------------------------------------------
     for pin, (c, t) in cell.pins.items():
         xc, yc = xs(c), g.y(t)          # marker on the li1 it labels; that li1 covers the track point

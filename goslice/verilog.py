@@ -49,6 +49,8 @@ def module_text(cell):
     L.append("`endif")
     for o, e in cell.function.items():
         L.append(f"    assign {o} = {_expr(e)};")
+    if cell.sequential:
+        L += sequential_lines(cell)
     a = arcs(cell)
     lib = lib_delays().get(cell.full, {})
     if a and all(x in lib for x in a):
@@ -84,6 +86,40 @@ def lib_delays(path=SPECIFY_LIB):
                 old = out.setdefault(name, {}).get(key, (r, f))
                 out[name][key] = (max(old[0], r), max(old[1], f))
     return out
+
+
+def sequential_lines(cell):
+    """Flip-flop body: a register per output updated at the clock's rising edge from the cell's NEXT model,
+    and a specify block with the clock-to-output paths and $setup/$hold checks of every data input."""
+    import re
+    ck = cell.clock
+    data = [p for p in cell.inputs if p != ck]
+    L = []
+    for o in cell.next_state:
+        L.append(f"    reg {o}_state;")
+    L.append(f"    always @(posedge {ck}) begin")
+    for o, e in cell.next_state.items():
+        for q in cell.next_state:
+            e = re.sub(rf"\b{q}\b", f"{q}_state", e)
+        L.append(f"        {o}_state <= {e};")
+    L.append("    end")
+    for o in cell.next_state:
+        L.append(f"    assign {o} = {o}_state;")
+    lib = lib_delays().get(cell.full, {})
+    if all((ck, o) in lib for o in cell.next_state):
+        L.append(f"    // clock-to-output delays (ns) from {SPECIFY_LIB.name}; setup/hold limits not characterized (0)")
+        dl = {o: lib[(ck, o)] for o in cell.next_state}
+    else:
+        L.append("    // timing placeholders (not characterized yet): clock-to-output paths, setup/hold checks")
+        dl = {o: (0.0, 0.0) for o in cell.next_state}
+    L.append("    specify")
+    for o in cell.next_state:
+        L.append(f"        (posedge {ck} => ({o} : {ck})) = ({dl[o][0]:.3f}, {dl[o][1]:.3f});")
+    for d in data:
+        L.append(f"        $setup({d}, posedge {ck}, 0.0);")
+        L.append(f"        $hold(posedge {ck}, {d}, 0.0);")
+    L.append("    endspecify")
+    return L
 
 
 def verilog_text(cells):

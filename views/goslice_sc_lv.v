@@ -21,11 +21,11 @@ module goslice_sc_lv__aoi21_1 (
     supply1 VPWR;
 `endif
     assign Y = ~((A1 & A2) | B1);
-    // placeholder delays: no characterization yet
+    // specify delays (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at input transition 0.1 ns, load 2 fF
     specify
-        (A1 => Y) = (0.0, 0.0);
-        (A2 => Y) = (0.0, 0.0);
-        (B1 => Y) = (0.0, 0.0);
+        (A1 => Y) = (0.304, 0.076);
+        (A2 => Y) = (0.346, 0.076);
+        (B1 => Y) = (0.284, 0.053);
     endspecify
 endmodule
 
@@ -46,9 +46,9 @@ module goslice_sc_lv__buf_2 (
     supply1 VPWR;
 `endif
     assign X = A;
-    // placeholder delays: no characterization yet
+    // specify delays (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at input transition 0.1 ns, load 2 fF
     specify
-        (A => X) = (0.0, 0.0);
+        (A => X) = (0.116, 0.202);
     endspecify
 endmodule
 
@@ -121,9 +121,9 @@ module goslice_sc_lv__inv_1 (
     supply1 VPWR;
 `endif
     assign Y = ~A;
-    // placeholder delays: no characterization yet
+    // specify delays (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at input transition 0.1 ns, load 2 fF
     specify
-        (A => Y) = (0.0, 0.0);
+        (A => Y) = (0.116, 0.040);
     endspecify
 endmodule
 
@@ -144,9 +144,9 @@ module goslice_sc_lv__inv_2 (
     supply1 VPWR;
 `endif
     assign Y = ~A;
-    // placeholder delays: no characterization yet
+    // specify delays (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at input transition 0.1 ns, load 2 fF
     specify
-        (A => Y) = (0.0, 0.0);
+        (A => Y) = (0.091, 0.030);
     endspecify
 endmodule
 
@@ -167,9 +167,9 @@ module goslice_sc_lv__inv_4 (
     supply1 VPWR;
 `endif
     assign Y = ~A;
-    // placeholder delays: no characterization yet
+    // specify delays (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at input transition 0.1 ns, load 2 fF
     specify
-        (A => Y) = (0.0, 0.0);
+        (A => Y) = (0.083, 0.028);
     endspecify
 endmodule
 
@@ -191,10 +191,10 @@ module goslice_sc_lv__nand2_1 (
     supply1 VPWR;
 `endif
     assign Y = ~(A & B);
-    // placeholder delays: no characterization yet
+    // specify delays (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at input transition 0.1 ns, load 2 fF
     specify
-        (A => Y) = (0.0, 0.0);
-        (B => Y) = (0.0, 0.0);
+        (A => Y) = (0.125, 0.057);
+        (B => Y) = (0.149, 0.058);
     endspecify
 endmodule
 
@@ -216,10 +216,10 @@ module goslice_sc_lv__nor2_1 (
     supply1 VPWR;
 `endif
     assign Y = ~(A | B);
-    // placeholder delays: no characterization yet
+    // specify delays (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at input transition 0.1 ns, load 2 fF
     specify
-        (A => Y) = (0.0, 0.0);
-        (B => Y) = (0.0, 0.0);
+        (A => Y) = (0.204, 0.047);
+        (B => Y) = (0.244, 0.053);
     endspecify
 endmodule
 
@@ -242,11 +242,11 @@ module goslice_sc_lv__oai21_1 (
     supply1 VPWR;
 `endif
     assign Y = ~((A1 | A2) & B1);
-    // placeholder delays: no characterization yet
+    // specify delays (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at input transition 0.1 ns, load 2 fF
     specify
-        (A1 => Y) = (0.0, 0.0);
-        (A2 => Y) = (0.0, 0.0);
-        (B1 => Y) = (0.0, 0.0);
+        (A1 => Y) = (0.323, 0.076);
+        (A2 => Y) = (0.282, 0.067);
+        (B1 => Y) = (0.133, 0.073);
     endspecify
 endmodule
 
@@ -268,10 +268,10 @@ module goslice_sc_lv__xnor2_1 (
     supply1 VPWR;
 `endif
     assign Y = ~(A ^ B);
-    // placeholder delays: no characterization yet
+    // specify delays (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at input transition 0.1 ns, load 2 fF
     specify
-        (A => Y) = (0.0, 0.0);
-        (B => Y) = (0.0, 0.0);
+        (A => Y) = (0.364, 0.207);
+        (B => Y) = (0.398, 0.234);
     endspecify
 endmodule
 
@@ -293,10 +293,10 @@ module goslice_sc_lv__xor2_1 (
     supply1 VPWR;
 `endif
     assign X = A ^ B;
-    // placeholder delays: no characterization yet
+    // specify delays (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at input transition 0.1 ns, load 2 fF
     specify
-        (A => X) = (0.0, 0.0);
-        (B => X) = (0.0, 0.0);
+        (A => X) = (0.372, 0.284);
+        (B => X) = (0.414, 0.330);
     endspecify
 endmodule
 

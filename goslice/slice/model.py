@@ -73,3 +73,27 @@ def add_sequence(a, b, ci):
         so.append(m.so)
     tot = a + b + ci
     return cycles, so, (tot & 0xFF, tot >> 8)
+
+
+def scan_test(pairs):
+    """Several adds back to back through the scan chain: shift the first pair in, then for every pair one
+    capture (A=B=CI=0 at the ports) followed by L shifts that move the result out while the next pair (or
+    zeros) moves in. Returns (cycles [(se, si)], expected [(SO, S, CO)] after each edge, results [(sum, cout)]).
+    The chain is fully known after the first L edges (compare from index L-1 on)."""
+    L = len(Slice8().chain())
+
+    def bits_of(a, b, ci):
+        return Slice8(a=[(a >> i) & 1 for i in range(N)], b=[(b >> i) & 1 for i in range(N)], ci=ci).chain()
+
+    cycles = [(1, x) for x in reversed(bits_of(*pairs[0]))]
+    for k in range(len(pairs)):
+        cycles.append((0, 0))
+        nxt = bits_of(*pairs[k + 1]) if k + 1 < len(pairs) else [0] * L
+        cycles += [(1, x) for x in reversed(nxt)]
+    m = Slice8()
+    exp = []
+    for se, si in cycles:
+        m.clock(se, si)
+        exp.append((m.so, m.S, m.co))
+    res = [((a + b + ci) & 0xFF, (a + b + ci) >> 8) for a, b, ci in pairs]
+    return cycles, exp, res

@@ -1,0 +1,138 @@
+"""Liberty from our own ngspice characterization (goslice.charz, goslice.liberty):
+committed files equal the regenerated ones, OpenSTA and Yosys read them and time a netlist with every cell,
+one arc per cell re-simulated off-grid agrees within 10 %, a damaged copy fails that check, the kit
+comparison runs, and the Verilog specify delays come from the tt_025C 1.8 V file."""
+import os
+import re
+import shutil
+
+import pytest
+
+from goslice import LIB, ROOT, charz, charz_check, liberty, verilog
+
+JOBS = int(os.environ.get("GOSLICE_JOBS", os.cpu_count() or 2))
+CORNERS = charz.corners()
+IDS = [c.name for c in CORNERS]
+VIEWS = ROOT / "views"
+
+
+@pytest.fixture(scope="module")
+def regenerated(tmp_path_factory):
+    """The whole characterization (cached in build/charz), written to a temporary folder."""
+    out = tmp_path_factory.mktemp("liberty")
+    res = charz.run(jobs=JOBS, log=lambda *_: None, outdir=out)
+    return out, res
+
+
+@pytest.fixture(scope="module")
+def nets():
+    cells = [c for c in charz.lib_cells() if not getattr(c, "sequential", False)]
+    return charz.extract_all(cells, JOBS)
+
+
+def test_six_files_named_by_supply():
+    vlo, vhi = charz.corners()[0].vdd, charz.corners()[-1].vdd
+    names = sorted(p.name for p in VIEWS.glob(f"{LIB}__*.lib"))
+    mv = lambda v: f"{int(round(v * 100)) // 100}v{int(round(v * 100)) % 100:02d}"
+    want = sorted(f"{LIB}__tt_{t}_{mv(v)}.lib" for v in (vlo, vhi) for t in ("n40C", "025C", "125C"))
+    assert names == want
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=IDS)
+def test_committed_equals_regenerated(regenerated, corner):
+    out, _ = regenerated
+    new = liberty.lib_path(corner, out)
+    old = liberty.lib_path(corner, VIEWS)
+    assert old.exists(), f"{old.name} is not committed (run `make liberty`)"
+    assert new.read_bytes() == old.read_bytes(), f"{old.name} differs from the regenerated file (run `make liberty`)"
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=IDS)
+def test_header_states_conventions(corner):
+    text = liberty.lib_path(corner, VIEWS).read_text()
+    for pat in (r"slew_lower_threshold_pct_rise : 20\.0;", r"slew_upper_threshold_pct_fall : 80\.0;",
+                r"input_threshold_pct_rise : 50\.0;", r"output_threshold_pct_fall : 50\.0;",
+                r'time_unit : "1ns";', r"capacitive_load_unit \(1\.0, \"pf\"\);", r"ngspice-\S+",
+                rf"operating_conditions \(\"{corner.name}\"\)", rf"voltage : {corner.vdd:g};",
+                rf"temperature : {corner.temp:g};"):
+        assert re.search(pat, text), pat
+    lib = liberty.read(liberty.lib_path(corner, VIEWS))
+    for name, c in liberty.cells(lib).items():
+        assert float(c.attrs["area"]) > 0
+        assert {g.args[0] for g in c.sub("pg_pin")} == {"VPWR", "VGND", "VPB", "VNB"}
+        assert c.sub("leakage_power")
+        for p in c.sub("pin"):
+            if p.attrs["direction"] == "output":
+                assert "function" in p.attrs
+
+
+@pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA not installed")
+@pytest.mark.parametrize("corner", CORNERS, ids=IDS)
+def test_opensta_times_every_cell(corner, tmp_path):
+    rc, out, chain = charz_check.run_sta(liberty.lib_path(corner, VIEWS), tmp_path)
+    assert rc == 0, out
+    assert not re.search(r"\b(Error|Warning)\b", out), out
+    assert "data arrival time" in out and "slack (MET)" in out, out
+    maxpath = out.split("Path Type: min")[0]
+    for name in chain:
+        assert f"({name})" in maxpath, f"{name} not on the timed path:\n{out}"
+
+
+@pytest.mark.skipif(not shutil.which("yosys"), reason="Yosys not installed")
+@pytest.mark.parametrize("corner", CORNERS, ids=IDS)
+def test_yosys_reads(corner):
+    rc, out = charz_check.run_yosys(liberty.lib_path(corner, VIEWS))
+    assert rc == 0, out
+    assert "ERROR" not in out, out
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=IDS)
+def test_resimulation_off_grid(corner, nets):
+    res = charz_check.resim(liberty.lib_path(corner, VIEWS), corner, nets)
+    assert res, "no cell with timing in this file"
+    worst = charz_check.worst(res)
+    print(f"\n{corner.name}: worst re-simulation error {worst:.2%}")
+    bad = {n: {q: f"{v[2]:.1%}" for q, v in x["q"].items() if v[2] > charz_check.RESIM_TOL} for n, x in res.items()}
+    assert worst <= charz_check.RESIM_TOL, {k: v for k, v in bad.items() if v}
+
+
+def test_halved_delay_fails(tmp_path, nets):
+    corner = next(c for c in CORNERS if c.temp == 25 and c.vdd == max(x.vdd for x in CORNERS))
+    src = liberty.lib_path(corner, VIEWS)
+    text = src.read_text()
+    cell = f"{LIB}__inv_1"
+    i = text.index(f'cell ("{cell}")')
+    j = text.index("cell_rise (", i)
+    k = text.index("values (", j)
+    e = text.index(");", k)
+    vals = re.sub(r"-?\d+(\.\d+)?(e-?\d+)?", lambda m: liberty.num(float(m.group(0)) / 2), text[k + 8:e])
+    bad = tmp_path / src.name
+    bad.write_text(text[:k + 8] + vals + text[e:])
+    assert bad.read_text() != text
+    res = charz_check.resim(bad, corner, nets)
+    assert res[cell]["q"]["cell_rise"][2] > charz_check.RESIM_TOL
+    assert charz_check.worst(res) > charz_check.RESIM_TOL
+
+
+def test_kit_comparison_runs():
+    res = charz_check.kit_compare(JOBS)
+    assert set(res) == set(charz_check.KIT_CELLS)
+    for name, k in res.items():
+        assert k["arcs"], name
+        for arc, qs in k["arcs"].items():
+            assert set(qs) == set(charz_check.QUANTITIES)
+            for q, v in qs.items():
+                # the middle of the table: same devices, same thresholds -> same order of magnitude
+                assert 0.5 < v["mid_ours"] / v["mid_kit"] < 2.0, (name, arc, q, v)
+
+
+def test_verilog_specify_from_liberty():
+    lib = liberty.lib_path(next(c for c in CORNERS if c.temp == 25 and c.vdd == 1.8), VIEWS)
+    assert lib == verilog.SPECIFY_LIB
+    verilog.lib_delays.cache_clear()
+    from goslice import cellspec
+    text = verilog.verilog_text(cellspec.select([]))
+    assert f"specify delays (ns) from {lib.name} (tt, 25 C, 1.8 V)" in text
+    d = verilog.lib_delays()
+    m = re.search(rf"module {LIB}__inv_1 .*?\(A => Y\) = \(([\d.]+), ([\d.]+)\);", text, re.S)
+    assert m and float(m.group(1)) == pytest.approx(d[f"{LIB}__inv_1"][("A", "Y")][0], abs=1e-3)

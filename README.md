@@ -8,12 +8,16 @@ On a fresh machine with the EDA tools on PATH (magic, netgen, ngspice, klayout, 
 iverilog) and `PDK_ROOT` pointing at the folder holding `sky130A`:
 
 ```sh
-make build     # sets up .venv, builds build/goslice_sc_lv.gds, views/goslice_sc_lv.{lef,v}, build/png/*.png
+make build     # sets up .venv, builds build/goslice_sc_lv.gds, views/goslice_sc_lv.{lef,v}, build/png/*.png,
+               # and the adder slice build/slice/ (placed, routed by OpenROAD, DRC/LVS-checked)
 make test      # sets up .venv, runs the test ladder in tests/cases (rules, cells, full sign-off, views)
 ```
 
 Other commands: `make signoff` (per-cell DRC/LVS/extracted-simulation table in reports/signoff.md),
-`make lowsupply` (the minimum-energy bench that chose the low supply, reports/low_supply.md).
+`make lowsupply` (the minimum-energy bench that chose the low supply, reports/low_supply.md),
+`make slice` (the slice plus its extracted-netlist simulation, reports/slice.md),
+`make liberty` (ngspice characterization -> views/goslice_sc_lv__tt_{n40C,025C,125C}_{low,1v80}.lib, checks and
+plots in reports/liberty.md).
 A missing tool or PDK stops either command with one line naming it.
 
 ## Layout of the project

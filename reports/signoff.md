@@ -1,26 +1,14 @@
 # Sign-off report
 
-Command: `make signoff` (`python -m goslice signoff --jobs 2`); 96 s wall with 2 workers.
+Command: `make signoff` (`python -m goslice signoff --jobs 2`); 15 s wall with 2 workers.
 Supplies: low 0.4 V (tech/supply.toml), high 1.8 V. Simulation corners: tt 27 C, ss -40 C, tt 125 C; output swing required >= 90% of VDD.
 
 DRC: each cell between two `sky130_fd_sc_hd__tapvpwrvgnd_1`; Magic `drc(full)` error boxes and kit `sky130A_mr.drc` (feol, beol, offgrid) markers. LVS: netgen against the hand-written CIRCUIT in the cell's source. Sim: extracted netlist with R and C, all input vectors (conb/fill: DC test). XOR: diff, poly, li1, met1 against all 446 kit hd cells.
 
 | cell | area um2 | hd area um2 | Magic DRC | KLayout DRC | LVS | sim (3 corners) x (low, 1.8 V) | XOR vs kit | LEF vs GDS | s |
 |---|---:|---:|---|---|---|---|---|---|---:|
-| aoi21_1 | 8.758 | 5.005 | clean | clean | match | pass | no match | ok | 15.9 |
-| buf_2 | 8.758 | 5.005 | clean | clean | match | pass | no match | ok | 16.2 |
-| conb_1 | 6.256 | 3.754 | clean | clean | match | pass | no match | ok | 14.0 |
-| fill_1 | 1.251 | 1.251 | clean | clean | pins match (no devices) | pass | rails only = sky130_fd_sc_hd__fill_1 | ok | 14.0 |
-| fill_2 | 2.502 | 2.502 | clean | clean | pins match (no devices) | pass | rails only = sky130_fd_sc_hd__fill_2 | ok | 13.9 |
-| inv_1 | 3.754 | 3.754 | clean | clean | match | pass | no match | ok | 13.5 |
-| inv_2 | 6.256 | 3.754 | clean | clean | match | pass | no match | ok | 12.4 |
-| inv_4 | 11.261 | 6.256 | clean | clean | match | pass | no match | ok | 13.0 |
-| nand2_1 | 6.256 | 3.754 | clean | clean | match | pass | no match | ok | 12.7 |
-| nor2_1 | 6.256 | 3.754 | clean | clean | match | pass | no match | ok | 13.9 |
-| oai21_1 | 8.758 | 5.005 | clean | clean | match | pass | no match | ok | 13.2 |
-| xnor2_1 | 16.266 | 8.758 | clean | clean | match | pass | no match | ok | 12.7 |
-| xor2_1 | 16.266 | 8.758 | clean | clean | match | pass | no match | ok | 13.4 |
+| buf_2 | 8.758 | 5.005 | clean | clean | match | pass | no match | ok | 14.2 |
 
-Abutment array (1275.31 um x 3 rows, middle row mirrored; every ordered pair of our cells and each beside/above/below kit sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__dfxtp_1, alternate cells flipped in X): Magic clean, KLayout clean.
+Abutment array (28.25 um x 3 rows, middle row mirrored; every ordered pair of our cells and each beside/above/below kit sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__dfxtp_1, alternate cells flipped in X): Magic clean, KLayout clean.
 
 Result: every cell clean in every column.
