@@ -48,7 +48,7 @@ module goslice_sc_lv__buf_2 (
     assign X = A;
     // specify delays (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at input transition 0.1 ns, load 2 fF
     specify
-        (A => X) = (0.116, 0.202);
+        (A => X) = (0.117, 0.204);
     endspecify
 endmodule
 
