@@ -385,8 +385,6 @@ def simulate(t, temp, vdd0, points, leaks, wd):
         d["meas"] = {int(k): v for k, v in d["meas"].items()}
         d["stats"]["cached"] = True
         return d
-    os.environ["OMP_NUM_THREADS"] = "1"
-    os.environ["OMP_THREAD_LIMIT"] = "1"     # ngspice otherwise spins a second OpenMP thread
     (wd / "cell.spice").write_text(t.netlist)
     (wd / "models.spice").write_text(model_text(PROCESS, t.netlist))
     t0 = time.time()

@@ -128,8 +128,6 @@ def resim(lib_path, corner, nets=None, log=lambda *_: None):
             (wd / f"cell{k}.spice").write_text(it[0].netlist)
         (wd / "resim.sp").write_text(text)
         (wd / "models.spice").write_text(models)
-        import os
-        os.environ["OMP_THREAD_LIMIT"] = "1"
         out = ngspice(wd / "resim.sp", wd, "resim.log", timeout=3600)
         meas = {m.group(1): float(m.group(2)) for m in
                 re.finditer(r"^(r\d+_\d+_[rf]_[dt])\s*=\s*([-+0-9.eE]+)", out, re.M)}

@@ -19,10 +19,11 @@ def require(*names):
             raise GosliceError(f"missing: {n} (not on PATH)")
 
 
-def run(cmd, cwd, log, timeout=600, stdin=subprocess.DEVNULL):
+def run(cmd, cwd, log, timeout=600, stdin=subprocess.DEVNULL, env=None):
     cwd = Path(cwd)
     with open(cwd / log, "w") as f:
-        p = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, stdin=stdin, timeout=timeout)
+        p = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, stdin=stdin, timeout=timeout,
+                           env=None if env is None else dict(os.environ, **env))
     return p.returncode, (cwd / log).read_text(errors="replace")
 
 
@@ -134,7 +135,9 @@ def lvs(layout_spice, layout_top, ref_spice, ref_top, cwd):
 
 def ngspice(deck, cwd, log="ngspice.log", timeout=900):
     require("ngspice")
-    return run(["ngspice", "-b", str(deck)], cwd, log, timeout=timeout)[1]
+    # one OpenMP thread: ngspice otherwise spins a second thread, and the project runs decks in parallel
+    return run(["ngspice", "-b", str(deck)], cwd, log, timeout=timeout,
+               env={"OMP_NUM_THREADS": "1", "OMP_THREAD_LIMIT": "1"})[1]
 
 
 def kit_models():
