@@ -31,5 +31,8 @@ BARS = [(3, 5)]
 ROUTES = {"Y": [["met1", (0, 5), (12, 5)], [(12, 1), (12, 5)]],
           "n1": [["met1", (2, 1), (10, 1)]],
           "xn": [[(6, 5), (6, 1), (8, 1)], [(8, 1), (8, 3), (11, 3)]],
-          "A": [["met1", (1, 3), (7, 3)]]}
+          "A": [[(1, 3), (1, 2)], [(7, 3), (7, 2)], ["met1", (1, 2), (7, 2)]]}
+# A's jumper runs on track 2, not over the gate row, so B's pad keeps met1 access for a router;
+# thin met1 (min width, landing pads at the mcons) lets it sit one track from the other jumper
+THIN_MET1 = True
 PINS = {"A": (1, 3), "B": (3, 3), "Y": (12, 3)}

@@ -10,7 +10,7 @@ inverters.
 
 Layout: NOR2 devices in the middle slots, the AOI21 devices on both sides; one slot empty in both rows
 (no ordering of the five devices per row shares diffusion throughout). B's two gates are adjacent and
-joined by a poly bar; A's two pads by a met1 jumper in the gate row; X's n drain at the left by a met1
+joined by a poly bar; A's two pads by li1 risers and a thin met1 jumper on track 4; X's n drain at the left by a met1
 jumper on track 1; p1 by a met1 jumper on track 5; xn rises in li1 over the uncontacted NOR series node.
 """
 FUNCTION = {"X": "A ^ B"}
@@ -33,5 +33,8 @@ BARS = [(3, 5)]
 ROUTES = {"X": [["met1", (0, 1), (12, 1)], [(12, 1), (12, 5)]],
           "p1": [["met1", (2, 5), (10, 5)]],
           "xn": [[(6, 1), (6, 5), (8, 5)], [(8, 5), (8, 3), (11, 3)]],
-          "A": [["met1", (1, 3), (7, 3)]]}
+          "A": [[(1, 3), (1, 4)], [(7, 3), (7, 4)], ["met1", (1, 4), (7, 4)]]}
+# A's jumper runs on track 4, not over the gate row, so B's pad keeps met1 access for a router;
+# thin met1 (min width, landing pads at the mcons) lets it sit one track from the other jumper
+THIN_MET1 = True
 PINS = {"A": (1, 3), "B": (3, 3), "X": (12, 3)}
