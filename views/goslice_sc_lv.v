@@ -270,8 +270,8 @@ module goslice_sc_lv__xnor2_1 (
     assign Y = ~(A ^ B);
     // specify delays (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at input transition 0.1 ns, load 2 fF
     specify
-        (A => Y) = (0.364, 0.207);
-        (B => Y) = (0.398, 0.234);
+        (A => Y) = (0.353, 0.206);
+        (B => Y) = (0.391, 0.232);
     endspecify
 endmodule
 
@@ -295,8 +295,8 @@ module goslice_sc_lv__xor2_1 (
     assign X = A ^ B;
     // specify delays (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at input transition 0.1 ns, load 2 fF
     specify
-        (A => X) = (0.372, 0.284);
-        (B => X) = (0.414, 0.330);
+        (A => X) = (0.358, 0.282);
+        (B => X) = (0.404, 0.328);
     endspecify
 endmodule
 
