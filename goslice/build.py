@@ -1,6 +1,4 @@
 """Build the library: GDS (build/), LEF + Verilog (views/, committed), a PNG per cell (build/png/)."""
-import os
-import tempfile
 import time
 from pathlib import Path
 
@@ -8,6 +6,7 @@ import gdstk
 
 from . import LIB, ROOT
 from . import cellspec, layout
+from .fileio import atomic
 from .tech import kit_path
 
 BUILD = ROOT / "build"
@@ -16,18 +15,7 @@ TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 
 
 def write_gds_atomic(lib, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    os.close(fd)
-    try:
-        lib.write_gds(tmp, timestamp=_EPOCH)
-        os.replace(tmp, path)
-    except BaseException:
-        if os.path.exists(tmp):
-            os.unlink(tmp)
-        raise
-    return path
+    return atomic(path, lambda tmp: lib.write_gds(tmp, timestamp=_EPOCH))
 
 
 import datetime as _dt

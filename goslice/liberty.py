@@ -4,9 +4,8 @@ Units: time 1 ns, capacitance 1 pF, voltage 1 V, current 1 mA, leakage power 1 n
 (voltage_unit x capacitive_load_unit). Numbers are written with 4 significant digits, so that a rerun on
 another machine gives the same bytes unless a value moves by more than the last digit.
 """
-import os
+from .fileio import atomic_write  # noqa: F401 (re-exported)
 import re
-import tempfile
 from pathlib import Path
 
 from . import LIB
@@ -191,24 +190,6 @@ def cell_lines(d, c, n, m):
         L.append(f"{I}    }}")
     L.append(f"{I}}}")
     return L
-
-
-def atomic_write(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(fd, "w", newline="\n") as fh:
-            fh.write(text)
-        um = os.umask(0)
-        os.umask(um)
-        os.chmod(tmp, 0o666 & ~um)
-        os.replace(tmp, path)
-    except BaseException:
-        if os.path.exists(tmp):
-            os.unlink(tmp)
-        raise
-    return path
 
 
 def tool_version():
