@@ -1,4 +1,4 @@
-"""Command line: python -m goslice {build,signoff,liberty,slice,check-tools} [cells...]"""
+"""Command line: python -m goslice {build,signoff,liberty,slice,block,check-tools} [cells...]"""
 import argparse
 import os
 import sys
@@ -26,6 +26,8 @@ def main(argv=None):
     sl.add_argument("--style", default="auto", choices=("auto", "cells", "nand"))
     sl.add_argument("--report", action="store_true", help="also the ngspice/Icarus checks -> reports/slice.md")
     sl.add_argument("--jobs", type=int, default=2)
+    bl = sub.add_parser("block", help="test block with every row cell: ORFS place/route, DRC, LVS, STA -> build/block/")
+    bl.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     sub.add_parser("check-tools", help="stop with one line if a tool or PDK_ROOT is missing")
     a = ap.parse_args(argv)
     try:
@@ -48,6 +50,9 @@ def main(argv=None):
         elif a.cmd == "slice":
             from .slice.flow import command
             return command(core=a.core, style=a.style, report=a.report, jobs=a.jobs)
+        elif a.cmd == "block":
+            from .block import command
+            return command(jobs=a.jobs)
     except GosliceError as e:
         print(f"goslice: error: {e}", file=sys.stderr)
         return 2

@@ -1,0 +1,36 @@
+# Test block: every row cell of goslice_sc_lv through OpenROAD-flow-scripts (issue 7, part 2)
+
+Command: `python -m goslice block [--jobs N]` (default N = nproc); test: `tests/cases/test_11_block.py`.
+Outputs in `build/block/` (`result.json`, `orfs.log`, `work/` = ORFS WORK_HOME, `signoff/`, `sta/`, `sim/`).
+
+## Design (flow/block/block.v, top `goslice_block`)
+Registered 4-bit adder with a zero flag: 8 kit `sky130_fd_sc_hd__dfxtp_1` input flops -> operand drivers
+(a: `buf_2`; b: `inv_2` -> `inv_4`) -> per bit `xor2_1` (p), `nand2_1` (gn), `inv_1` (g, even bits) / `xnor2_1`
+(pn, odd bits) -> carry chain alternating `aoi21_1` (inverted carry) and `oai21_1` (true carry), carry-in tied low
+by our `conb_1` -> sums by `xnor2_1`/`xor2_1` -> zero = `nor2_1` x2 + `nand2_1` + `inv_1` -> 6 kit output flops.
+No dead logic: yosys keeps every instance (a first version had 4 unused-output cells that synthesis removed).
+
+Flow (`flow/block/config.mk`): platform sky130hd from a copy `build/block/platform/sky130hd` (`cp -rL`, kit GDS in
+place of ORFS's own); our LEF + GDS written by one generator run into build/block (LEF identical to
+views/goslice_sc_lv.lef, checked each run), `views/goslice_sc_lv__tt_025C_1v80.lib` as ADDITIONAL_LIBS; all our
+cells in DONT_USE_CELLS; FILL_CELLS = our fill_1/fill_2 + kit fill_4/fill_8; TAPCELL_TCL `flow/block/tapcell.tcl`
+(-distance 14 = R('tap.pitch')); clock 10 ns; GPL_TIMING_DRIVEN=0 (its remove_buffers would drop our buf_2).
+
+## Results (run with --jobs 2)
+| check | result |
+|---|---|
+| our cells in the final netlist | inv_1 4, inv_2 4, inv_4 4, buf_2 4, nand2_1 5, nor2_1 2, aoi21_1 2, oai21_1 2, xor2_1 5, xnor2_1 5, conb_1 1 - exactly as instantiated; fill_1 39, fill_2 34 (ours) |
+| kit cells | 14 dfxtp_1, 3 clkbuf_4 (CTS), 14 clkdlybuf4s50_1 (hold repair), 25 tapvpwrvgnd_1, fill_4 28, fill_8 61 |
+| die | 45.03 x 45.03 um |
+| detailed route | 0 violations; no cell failed to route (every pin of every row cell reached) |
+| Magic drc(full) on merged 6_final.gds | 0 |
+| kit KLayout deck (feol, beol, offgrid) | 0 |
+| netgen LVS, Magic extraction vs `write_verilog -include_pwr_gnd` + kit SPICE + our CIRCUITs | Circuits match uniquely (69 instances), no property errors |
+| Icarus, routed 6_final.v + views/goslice_sc_lv.v + kit models | 256/256 operand pairs match a+b and zero |
+| OpenSTA reads views/*.lib | all 6 read (11 cells each) |
+| OpenSTA, kit tt + our tt_025C_1v80, SPEF from ORFS | setup WNS +7.209 ns (arrival 2.995 ns, critical path flop -> inv_2 -> inv_4 -> nand2 -> inv_1 -> aoi21 -> oai21 -> aoi21 -> xnor2 -> nor2 -> nand2 -> inv_1 -> flop), hold WNS +0.759 ns, TNS 0 |
+
+Runtime: 50 s end to end with `--jobs 2` (ORFS 37 s, sign-off 12 s); 84 s with 8 cores (ORFS 70 s, machine shared).
+The test file (10 tests) ran in 84 s.
+
+The block is timed at 1.8 V only: the kit has no 0.4 V Liberty (issue 7 part 3).
