@@ -2,7 +2,7 @@
 
 A SKY130 standard-cell library for circuits that run near and below threshold as well as at 1.8 V,
 generated in Python with gdstk from one design-rule table transcribed from the installed kit, and
-(to come) the 8-bit adder slice that proves it.
+the 8-bit adder slice that proves it (so far its combinational core; the scan flops are in progress).
 
 On a fresh machine with the EDA tools on PATH (magic, netgen, ngspice, klayout, openroad, sta, yosys,
 iverilog) and `PDK_ROOT` pointing at the folder holding `sky130A`:
@@ -17,7 +17,8 @@ Other commands: `make signoff` (per-cell DRC/LVS/extracted-simulation table in r
 `make lowsupply` (the minimum-energy bench that chose the low supply, reports/low_supply.md),
 `make slice` (the slice plus its extracted-netlist simulation, reports/slice.md),
 `make liberty` (ngspice characterization -> views/goslice_sc_lv__tt_{n40C,025C,125C}_{low,1v80}.lib, checks and
-plots in reports/liberty.md).
+plots in reports/liberty.md),
+`python -m goslice block` (a block using every row cell through OpenROAD-flow-scripts, reports/block.md).
 A missing tool or PDK stops either command with one line naming it.
 
 ## Layout of the project
