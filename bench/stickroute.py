@@ -23,6 +23,7 @@ from goslice import cellspec  # noqa: E402
 RAILS = ("VGND", "VPWR")
 PF_ITERS = 60
 THIN = None         # None: the cell's THIN_MET1; True/False: force
+BARS = []           # poly bars (contact column, other end column), as the cell's BARS
 TRACKS = range(1, 7)
 
 
@@ -50,11 +51,12 @@ def _trails(rem, last):
     return trails - 1 if (cont or last is None) else trails
 
 
-def placements(cell, nslots, limit, rng):
+def placements(cell, nslots, limit, rng, prefix=()):
     """Random-order DFS over slot sequences with exactly nslots slots. Returns lists of
-    (gate, (fet, left, right) or None, (fet, left, right) or None)."""
-    fn = [f for f in cell.fets if f.kind == "n"]
-    fp = [f for f in cell.fets if f.kind == "p"]
+    (gate, (fet, left, right) or None, (fet, left, right) or None). prefix: fixed first slots."""
+    used = {d[0].name for s in prefix for d in s[1:] if d}
+    fn = [f for f in cell.fets if f.kind == "n" and f.name not in used]
+    fp = [f for f in cell.fets if f.kind == "p" and f.name not in used]
     out = []
     dead = set()
 
@@ -105,8 +107,26 @@ def placements(cell, nslots, limit, rng):
             dead.add(key)
         return found
 
-    dfs(0, fn, fp, None, None, [])
+    ln = prefix[-1][1][2] if prefix and prefix[-1][1] else None
+    lp = prefix[-1][2][2] if prefix and prefix[-1][2] else None
+    dfs(len(prefix), fn, fp, ln, lp, list(prefix))
     return out
+
+
+def mirror(slots):
+    return [(g, a and (a[0], a[2], a[1]), b and (b[0], b[2], b[1])) for g, a, b in reversed(slots)]
+
+
+def sub_place(cell, place):
+    """Slots of a PLACE that names only some of the cell's devices (a prefix for placements())."""
+    from goslice.layout import _orient
+    names = set(place["n"].replace("'", "").split() + place["p"].replace("'", "").split()) - {"."}
+    fets = cell.fets
+    cell.fets = [f for f in fets if f.name in names]
+    try:
+        return parse_place(cell, place)
+    finally:
+        cell.fets = fets
 
 
 def place_tokens(slots):
@@ -186,7 +206,12 @@ class Problem:
                 self.own[nd] = net
             self.terms.setdefault(net, []).append([nd for nd in nodes if nd not in self.nomcon] or nodes)
         own, blk, nom = geo["pad"]
+        no_pad = set()
+        for cc, other in BARS:          # a poly bar carries the gate to its first column's contact only
+            no_pad |= {c for c in range(min(cc, other), max(cc, other) + 1, 2) if c != cc}
         for c, g in gates.items():
+            if c in no_pad:
+                continue
             for t in own:
                 self.own[(c, t)] = g
             for t in nom:
@@ -540,6 +565,8 @@ def fmt(cell, slots, sol):
         L.append(f'    "{net}": {lst!r},'.replace("'met1'", '"met1"'))
     L.append("}")
     L.append("PINS = {" + ", ".join(f'"{p}": {pins[p]!r}' for p in pins) + "}")
+    if BARS:
+        L.append(f"BARS = {BARS!r}")
     return "\n".join(L)
 
 
@@ -565,12 +592,15 @@ def main():
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--restarts", type=int, default=50)
     ap.add_argument("--thin", action="store_true", help="route for THIN_MET1 (minimum-width jumpers)")
+    ap.add_argument("--bars", nargs="*", default=[], help="poly bars as CONTACTCOL,OTHERCOL")
     ap.add_argument("--slots", type=int, default=0)
     ap.add_argument("--extra", type=int, default=2, help="slots above the minimum to try")
     ap.add_argument("--place", nargs=2, metavar=("N", "P"))
+    ap.add_argument("--prefix", nargs=2, metavar=("N", "P"), help="fixed first slots (and their mirror image)")
     a = ap.parse_args()
     rng = random.Random(a.seed)
     global THIN
+    BARS[:] = [tuple(int(v) for v in b.split(",")) for b in a.bars]
     if a.thin:
         THIN = True
     cell = load_cell(a.cell)
@@ -585,8 +615,13 @@ def main():
     lo = a.slots or max(nn, npp)
     for ns in range(lo, lo + a.extra + 1):
         pl = []
-        for k in range(a.restarts):
-            pl += placements(cell, ns, max(1, a.placements // a.restarts), random.Random(a.seed * 1000 + k))
+        prefixes = [()]
+        if a.prefix:
+            pre = sub_place(cell, {"n": a.prefix[0], "p": a.prefix[1]})
+            prefixes = [pre, mirror(pre)]
+        for pre in prefixes:
+            for k in range(a.restarts):
+                pl += placements(cell, ns, max(1, a.placements // a.restarts), random.Random(a.seed * 1000 + k), pre)
         print(f"# {ns} slots: {len(pl)} placements", file=sys.stderr)
         if not pl:
             continue

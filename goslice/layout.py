@@ -323,7 +323,7 @@ def build(cell):
         b.rect("li1_pin", xc - half, yc - half, xc + half, yc + half, net=pin)
         b.label("li1_label", pin, xc, yc)
     for net, (c, t) in getattr(cell.module, "PROBES", {}).items():
-        b.label("li1_label", net, xs(c), g.y(t))     # plain label (no pin shape): names an internal node
+        b.label("li1", net, xs(c), g.y(t))    # text on li1 drawing: names an internal node (no pin, no LEF label)
     return b, W
 
 

@@ -83,7 +83,9 @@ def truth_deck(cell, netlist, corner, temp, vlo, vhi, load_ff=2.0):
 
 
 CYCLE = {"tt": 2e-3, "ss": 40e-3}     # s per clock period for sequential cells (two STEPs)
-CLK_EDGE = 1e-9                        # s: clock ramp (a slow clock edge races data through master and slave at 1.8 V)
+CLK_EDGE = 1e-9                        # s: clock and data ramps (a slow clock edge races data through master and
+                                       # slave at 1.8 V; slow data ramps let ngspice step over a latch's response)
+RELTOL_SEQ = 1e-5                      # the default 1e-3 lets gear take steps that land a latch in its other state
 GMIN_SEQ = 1e-15                       # S: ngspice's default gmin (1e-12 across every junction) is as large as a
                                        # pass device's on-conductance at ss -40 C, 0.3 V and pulls stored nodes to VDD/2
 
@@ -97,7 +99,7 @@ def sequence_deck(cell, netlist, corner, temp, vlo, vhi, sequence=None, load_ff=
     n = len(exp)
     lines = [f"* clocked sequence test of {cell.full}, {corner} {temp} C", f'.lib "{kit_models()}" {corner}',
              f'.include "{Path(netlist).resolve()}"', f".temp {temp}", ".option method=gear",
-             f".option gmin={GMIN_SEQ:g} abstol=1e-16"]
+             f".option gmin={GMIN_SEQ:g} abstol=1e-16 reltol={RELTOL_SEQ:g}"]
     meas = []
     for sfx, v in (("lo", vlo), ("hi", vhi)):
         lines.append(f"Vdd_{sfx} vdd_{sfx} 0 {v}")
@@ -106,7 +108,7 @@ def sequence_deck(cell, netlist, corner, temp, vlo, vhi, sequence=None, load_ff=
             pts = []
             for k, (vec, _) in enumerate(exp):
                 lvl = v * vec[pin]
-                pts += [f"{k * T + T / 4 + (tr if k else 0):.6g} {lvl}", f"{(k + 1) * T + T / 4:.6g} {lvl}"]
+                pts += [f"{k * T + T / 4 + (CLK_EDGE if k else 0):.9g} {lvl}", f"{(k + 1) * T + T / 4:.9g} {lvl}"]
             lines.append(f"V{pin}_{sfx} {pin}_{sfx} 0 PWL(0 {v * exp[0][0][pin]} {' '.join(pts)})")
         ck = []
         for k in range(1, n + 1):

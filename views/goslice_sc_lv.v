@@ -72,6 +72,102 @@ module goslice_sc_lv__conb_1 (
     assign LO = 1'b0;
 endmodule
 
+module goslice_sc_lv__dff_1 (
+    input  wire CLK,
+    input  wire D,
+    output wire Q
+`ifdef USE_POWER_PINS
+  , inout  wire VGND
+  , inout  wire VNB
+  , inout  wire VPB
+  , inout  wire VPWR
+`endif
+);
+`ifndef USE_POWER_PINS
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    reg Q_state;
+    always @(posedge CLK) begin
+        Q_state <= D;
+    end
+    assign Q = Q_state;
+    // timing placeholders (not characterized yet): clock-to-output paths, setup/hold checks
+    specify
+        (posedge CLK => (Q : CLK)) = (0.000, 0.000);
+        $setup(D, posedge CLK, 0.0);
+        $hold(posedge CLK, D, 0.0);
+    endspecify
+endmodule
+
+module goslice_sc_lv__edff_1 (
+    input  wire CLK,
+    input  wire D,
+    input  wire DE,
+    output wire Q
+`ifdef USE_POWER_PINS
+  , inout  wire VGND
+  , inout  wire VNB
+  , inout  wire VPB
+  , inout  wire VPWR
+`endif
+);
+`ifndef USE_POWER_PINS
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    reg Q_state;
+    always @(posedge CLK) begin
+        Q_state <= (DE & D) | (~DE & Q_state);
+    end
+    assign Q = Q_state;
+    // timing placeholders (not characterized yet): clock-to-output paths, setup/hold checks
+    specify
+        (posedge CLK => (Q : CLK)) = (0.000, 0.000);
+        $setup(D, posedge CLK, 0.0);
+        $hold(posedge CLK, D, 0.0);
+        $setup(DE, posedge CLK, 0.0);
+        $hold(posedge CLK, DE, 0.0);
+    endspecify
+endmodule
+
+module goslice_sc_lv__edff_eq_1 (
+    input  wire CLK,
+    input  wire D,
+    input  wire DE,
+    output wire Q
+`ifdef USE_POWER_PINS
+  , inout  wire VGND
+  , inout  wire VNB
+  , inout  wire VPB
+  , inout  wire VPWR
+`endif
+);
+`ifndef USE_POWER_PINS
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    reg Q_state;
+    always @(posedge CLK) begin
+        Q_state <= (DE & D) | (~DE & Q_state);
+    end
+    assign Q = Q_state;
+    // timing placeholders (not characterized yet): clock-to-output paths, setup/hold checks
+    specify
+        (posedge CLK => (Q : CLK)) = (0.000, 0.000);
+        $setup(D, posedge CLK, 0.0);
+        $hold(posedge CLK, D, 0.0);
+        $setup(DE, posedge CLK, 0.0);
+        $hold(posedge CLK, DE, 0.0);
+    endspecify
+endmodule
+
 module goslice_sc_lv__fill_1 (
 `ifdef USE_POWER_PINS
     inout  wire VGND
@@ -247,6 +343,195 @@ module goslice_sc_lv__oai21_1 (
         (A1 => Y) = (0.323, 0.076);
         (A2 => Y) = (0.282, 0.067);
         (B1 => Y) = (0.133, 0.073);
+    endspecify
+endmodule
+
+module goslice_sc_lv__sdff_1 (
+    input  wire CLK,
+    input  wire D,
+    input  wire SE,
+    input  wire SI,
+    output wire Q
+`ifdef USE_POWER_PINS
+  , inout  wire VGND
+  , inout  wire VNB
+  , inout  wire VPB
+  , inout  wire VPWR
+`endif
+);
+`ifndef USE_POWER_PINS
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    reg Q_state;
+    always @(posedge CLK) begin
+        Q_state <= (SE & SI) | (~SE & D);
+    end
+    assign Q = Q_state;
+    // timing placeholders (not characterized yet): clock-to-output paths, setup/hold checks
+    specify
+        (posedge CLK => (Q : CLK)) = (0.000, 0.000);
+        $setup(D, posedge CLK, 0.0);
+        $hold(posedge CLK, D, 0.0);
+        $setup(SE, posedge CLK, 0.0);
+        $hold(posedge CLK, SE, 0.0);
+        $setup(SI, posedge CLK, 0.0);
+        $hold(posedge CLK, SI, 0.0);
+    endspecify
+endmodule
+
+module goslice_sc_lv__sdff_eq_1 (
+    input  wire CLK,
+    input  wire D,
+    input  wire SE,
+    input  wire SI,
+    output wire Q
+`ifdef USE_POWER_PINS
+  , inout  wire VGND
+  , inout  wire VNB
+  , inout  wire VPB
+  , inout  wire VPWR
+`endif
+);
+`ifndef USE_POWER_PINS
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    reg Q_state;
+    always @(posedge CLK) begin
+        Q_state <= (SE & SI) | (~SE & D);
+    end
+    assign Q = Q_state;
+    // timing placeholders (not characterized yet): clock-to-output paths, setup/hold checks
+    specify
+        (posedge CLK => (Q : CLK)) = (0.000, 0.000);
+        $setup(D, posedge CLK, 0.0);
+        $hold(posedge CLK, D, 0.0);
+        $setup(SE, posedge CLK, 0.0);
+        $hold(posedge CLK, SE, 0.0);
+        $setup(SI, posedge CLK, 0.0);
+        $hold(posedge CLK, SI, 0.0);
+    endspecify
+endmodule
+
+module goslice_sc_lv__sedff_1 (
+    input  wire CLK,
+    input  wire D,
+    input  wire DE,
+    input  wire SE,
+    input  wire SI,
+    output wire Q
+`ifdef USE_POWER_PINS
+  , inout  wire VGND
+  , inout  wire VNB
+  , inout  wire VPB
+  , inout  wire VPWR
+`endif
+);
+`ifndef USE_POWER_PINS
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    reg Q_state;
+    always @(posedge CLK) begin
+        Q_state <= (SE & SI) | (~SE & ((DE & D) | (~DE & Q_state)));
+    end
+    assign Q = Q_state;
+    // timing placeholders (not characterized yet): clock-to-output paths, setup/hold checks
+    specify
+        (posedge CLK => (Q : CLK)) = (0.000, 0.000);
+        $setup(D, posedge CLK, 0.0);
+        $hold(posedge CLK, D, 0.0);
+        $setup(DE, posedge CLK, 0.0);
+        $hold(posedge CLK, DE, 0.0);
+        $setup(SE, posedge CLK, 0.0);
+        $hold(posedge CLK, SE, 0.0);
+        $setup(SI, posedge CLK, 0.0);
+        $hold(posedge CLK, SI, 0.0);
+    endspecify
+endmodule
+
+module goslice_sc_lv__sedff_2 (
+    input  wire CLK,
+    input  wire D,
+    input  wire DE,
+    input  wire SE,
+    input  wire SI,
+    output wire Q
+`ifdef USE_POWER_PINS
+  , inout  wire VGND
+  , inout  wire VNB
+  , inout  wire VPB
+  , inout  wire VPWR
+`endif
+);
+`ifndef USE_POWER_PINS
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    reg Q_state;
+    always @(posedge CLK) begin
+        Q_state <= (SE & SI) | (~SE & ((DE & D) | (~DE & Q_state)));
+    end
+    assign Q = Q_state;
+    // timing placeholders (not characterized yet): clock-to-output paths, setup/hold checks
+    specify
+        (posedge CLK => (Q : CLK)) = (0.000, 0.000);
+        $setup(D, posedge CLK, 0.0);
+        $hold(posedge CLK, D, 0.0);
+        $setup(DE, posedge CLK, 0.0);
+        $hold(posedge CLK, DE, 0.0);
+        $setup(SE, posedge CLK, 0.0);
+        $hold(posedge CLK, SE, 0.0);
+        $setup(SI, posedge CLK, 0.0);
+        $hold(posedge CLK, SI, 0.0);
+    endspecify
+endmodule
+
+module goslice_sc_lv__sedff_eq_1 (
+    input  wire CLK,
+    input  wire D,
+    input  wire DE,
+    input  wire SE,
+    input  wire SI,
+    output wire Q
+`ifdef USE_POWER_PINS
+  , inout  wire VGND
+  , inout  wire VNB
+  , inout  wire VPB
+  , inout  wire VPWR
+`endif
+);
+`ifndef USE_POWER_PINS
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    reg Q_state;
+    always @(posedge CLK) begin
+        Q_state <= (SE & SI) | (~SE & ((DE & D) | (~DE & Q_state)));
+    end
+    assign Q = Q_state;
+    // timing placeholders (not characterized yet): clock-to-output paths, setup/hold checks
+    specify
+        (posedge CLK => (Q : CLK)) = (0.000, 0.000);
+        $setup(D, posedge CLK, 0.0);
+        $hold(posedge CLK, D, 0.0);
+        $setup(DE, posedge CLK, 0.0);
+        $hold(posedge CLK, DE, 0.0);
+        $setup(SE, posedge CLK, 0.0);
+        $hold(posedge CLK, SE, 0.0);
+        $setup(SI, posedge CLK, 0.0);
+        $hold(posedge CLK, SI, 0.0);
     endspecify
 endmodule
 

@@ -61,6 +61,13 @@ def build(full=None, outdir=None, swap_rows=None, signoff=True, threads=2, style
     out.mkdir(parents=True, exist_ok=True)
     gds_lib, lef, widths = _lib_views(out)
     blocked = {}
+    if full is None and netmod.have_flops():
+        # the full slice needs a router to reach every scan-flop pin; otherwise build the core, said loudly
+        fb = access.blocked_pins(lef, {f"{LIB}__{netmod.FLOP}", f"{LIB}__{netmod.FLOP_EQ}"})
+        full = not fb
+        if fb:
+            log("[slice] WARNING: router cannot reach " + "; ".join(f"{m}: {', '.join(p)}" for m, p in fb.items())
+                + " -> building the combinational core (slice8_core)")
     if style == "auto":
         style, blocked = choose_style(lef, full, log)
     nl = netmod.build(full=full, swap_rows=swap_rows, style=style)
