@@ -7,10 +7,13 @@ inner devices NE3/PE3 are gated by sf = !Q from the slave latch. After a stored 
 lowers the switching point; after a stored 1 (sf = 0) the extra pull-up raises it.
 
 Switching point measurement (quasi-static DC sweep on the extracted netlist with R and C): the flop is clocked
-to hold Q = 0 or Q = 1, the clock is then held low (slave closed, master transparent) and D is ramped from 0 to
-VDD in RAMP seconds, more than 10^3 times the equalizer's delay at the slowest temperature, so the crossing of
+to store Q = 0 or Q = 1 and the clock is then left high, as in the cycle after a capture edge (master closed
+and holding, slave transparent, sf = !Q), while D is ramped from 0 to VDD in RAMP seconds, more than 10^3 times the equalizer's delay at the slowest temperature, so the crossing of
 e through VDD/2 gives the DC switching point of the data input (input-referred). The reference is the switching
 point of the equalizer's two feed-forward devices alone (DC sweep of NE1/PE1 from the cell's CIRCUIT).
+The clock is high, not low, during the sweep: with a transparent master, m and mb switch within nanoseconds
+inside one 10 us time step, and at 125 C the integrator then landed the (closed) slave in its other state
+(Q flipped mid-sweep; with a 1 us step it did not). With the master closed nothing regenerates while D moves.
 """
 import copy
 import types
@@ -51,8 +54,7 @@ def switching_deck(cell, netlist, temp, vdd, probe="e"):
         L.append(sim._inst(cell, sfx, "vdd", ports))
         for p in cell.inputs:
             if p == cell.clock:
-                L.append(f"V{p}_{sfx} {p}_{sfx} 0 PWL(0 0 {T_SET:.6g} 0 {T_SET + e:.9g} {vdd} {1.5 * T_SET:.6g} {vdd} "
-                         f"{1.5 * T_SET + e:.9g} 0)")
+                L.append(f"V{p}_{sfx} {p}_{sfx} 0 PWL(0 0 {T_SET:.6g} 0 {T_SET + e:.9g} {vdd})")
             elif p == "D":
                 L.append(f"V{p}_{sfx} {p}_{sfx} 0 PWL(0 {q * vdd} {2 * T_SET:.6g} {q * vdd} {2 * T_SET + e:.9g} 0 "
                          f"{t0:.6g} 0 {t0 + RAMP:.6g} {vdd})")

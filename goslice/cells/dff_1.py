@@ -13,36 +13,13 @@ diffusion runs per row, and a TG's n and p devices need gate columns of opposite
 the nMOS of one TG and the pMOS of another TG of the same phase. Placement and routes from
 bench/stickroute.py; met1 jumpers at minimum width (THIN_MET1).
 """
+from goslice.cells import _flop
+
 FUNCTION = {}
 CLOCK = "CLK"
-NEXT = {"Q": "D"}
-SEQUENCE = [{"D": 1}, {"D": 0}, {"D": 0}, {"D": 1}, {"D": 1}, {"D": 0}, {"D": 1}, {"D": 0}]
-CIRCUIT = """
-.subckt goslice_sc_lv__dff_1 CLK D VGND VNB VPB VPWR Q
-XNC1 clkn CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPC1 clkn CLK VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNC2 clkp clkn VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPC2 clkp clkn VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT1 m clkn D VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT1 m clkp D VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNM mb m VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPM mb m VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNMF mf mb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPMF mf mb VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT2 m clkp mf VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT2 m clkn mf VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT3 s clkp mb VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT3 s clkn mb VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNS sb s VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPS sb s VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNSF sf sb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPSF sf sb VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT4 s clkn sf VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT4 s clkp sf VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNQ Q s VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPQ Q s VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-.ends
-"""
+NEXT = _flop.next_state()
+SEQUENCE = _flop.sequence()
+CIRCUIT = _flop.flop("dff_1")
 THIN_MET1 = True
 PLACE = {"n": "NQ' NC1 . NS' NSF NT4 NT3 . NC2' NMF NT2 NT1 . NM",
          "p": "PQ' PC1 . PS . PT3 PT4 PSF PC2 . PT1 PT2 PMF PM"}

@@ -8,44 +8,14 @@ reloads the stored value every cycle (a static hold, no floating node). Devices:
 Layout: dff_1's 14 gate slots unchanged (placement prefix), the multiplexer in 5 more; routes from
 bench/stickroute.py, met1 jumpers at minimum width (THIN_MET1).
 """
+from goslice.cells import _flop
+
 FUNCTION = {}
 CLOCK = "CLK"
-NEXT = {"Q": "(DE & D) | (~DE & Q)"}
-SEQUENCE = [{"DE": 1, "D": 1}, {"DE": 0, "D": 0}, {"DE": 0, "D": 0}, {"DE": 1, "D": 0},
-            {"DE": 0, "D": 1}, {"DE": 0, "D": 1}, {"DE": 1, "D": 1}, {"DE": 1, "D": 0}]
+NEXT = _flop.next_state(enable=True)
+SEQUENCE = _flop.sequence(enable=True)
 THIN_MET1 = True
-CIRCUIT = """
-.subckt goslice_sc_lv__edff_1 CLK D DE VGND VNB VPB VPWR Q
-XNDE deb DE VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPDE deb DE VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNTE dm DE D VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPTE dm deb D VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNTH dm deb sb VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPTH dm DE sb VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNC1 clkn CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPC1 clkn CLK VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNC2 clkp clkn VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPC2 clkp clkn VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT1 m clkn dm VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT1 m clkp dm VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNM mb m VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPM mb m VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNMF mf mb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPMF mf mb VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT2 m clkp mf VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT2 m clkn mf VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT3 s clkp mb VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT3 s clkn mb VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNS sb s VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPS sb s VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNSF sf sb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPSF sf sb VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT4 s clkn sf VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT4 s clkp sf VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNQ Q s VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPQ Q s VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-.ends
-"""
+CIRCUIT = _flop.flop("edff_1", enable=True)
 PLACE = {"n": "NQ' NC1 . NS' NSF NT4 NT3 . NC2' NMF NT2 NT1 . NM . NTH NTE . NDE'",
          "p": "PQ' PC1 . PS . PT3 PT4 PSF PC2 . PT1 PT2 PMF PM . PTE PTH . PDE'"}
 ROUTES = {

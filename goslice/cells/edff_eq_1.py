@@ -9,55 +9,19 @@ while CLK = 0 the open master with the multiplexer and the equalizer forms a sta
 -> T1 -> m -> M -> mb, two inversions) holding the value captured at the last edge, which the slave holds too.
 mb sits next to the equalizer and T1 (the slave's sb, used by edff_1, would cross the whole cell).
 Measured on the extracted layout (goslice.flops, tt, 0.40 V), the data input's switching point against the
-feed-forward pair's own (264/283/308 mV): after a stored 0 -15/-25/-26 mV, after a stored 1 +29/+23/+28 mV at
--40/27/125 C. PROBES labels the equalizer output e for that measurement.
+feed-forward pair's own (264/283/308 mV): after a stored 0 -17/-24/-18 mV, after a stored 1 +27/+23/+28 mV at
+-40/27/125 C, clock high after the capture edge (python -m pytest tests/cases/test_07_flops.py -k threshold). PROBES labels the equalizer output e for that measurement.
 Layout: dff_1's 14 gate slots unchanged (placement prefix), the enable multiplexer and the equalizer in 9 more;
 routes from bench/stickroute.py, met1 jumpers at minimum width (THIN_MET1).
 """
+from goslice.cells import _flop
+
 FUNCTION = {}
 CLOCK = "CLK"
-NEXT = {"Q": "(DE & D) | (~DE & Q)"}
-SEQUENCE = [{"DE": 1, "D": 1}, {"DE": 0, "D": 0}, {"DE": 0, "D": 0}, {"DE": 1, "D": 0},
-            {"DE": 0, "D": 1}, {"DE": 0, "D": 1}, {"DE": 1, "D": 1}, {"DE": 1, "D": 0}]
+NEXT = _flop.next_state(enable=True)
+SEQUENCE = _flop.sequence(enable=True)
 THIN_MET1 = True
-CIRCUIT = """
-.subckt goslice_sc_lv__edff_eq_1 CLK D DE VGND VNB VPB VPWR Q
-XNDE deb DE VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPDE deb DE VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNTE dm DE D VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPTE dm deb D VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNTH dm deb mb VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPTH dm DE mb VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNE1 e dm VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPE1 e dm VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6
-XNE2 ne dm VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XNE3 e sf ne VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPE2 pe dm VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XPE3 e sf pe VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNC1 clkn CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPC1 clkn CLK VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNC2 clkp clkn VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPC2 clkp clkn VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT1 m clkn e VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT1 m clkp e VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNM mb m VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPM mb m VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNMF mf mb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPMF mf mb VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT2 m clkp mf VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT2 m clkn mf VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT3 s clkp mf VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT3 s clkn mf VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNS sb s VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPS sb s VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNSF sf sb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPSF sf sb VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT4 s clkn sf VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT4 s clkp sf VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNQ Q s VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPQ Q s VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-.ends
-"""
+CIRCUIT = _flop.flop("edff_eq_1", enable=True, eq=True)
 PLACE = {"n": "NQ' NC1 . NS' NSF NT4 NT3 . NC2' NMF NT2 NT1 . NM . NTE NTH . NDE' NE1 NE3 NE2 .",
          "p": "PQ' PC1 . PS . PT3 PT4 PSF PC2 . PT1 PT2 PMF PM . PTH PTE . PDE' PE1 PE3 . PE2'"}
 ROUTES = {

@@ -8,45 +8,14 @@ pfet_01v8_lvt W 0.42 L 0.5).
 Layout: dff_1's 14 gate slots unchanged (placement prefix), the multiplexer in 5 more; routes from
 bench/stickroute.py, met1 jumpers at minimum width (THIN_MET1).
 """
+from goslice.cells import _flop
+
 FUNCTION = {}
 CLOCK = "CLK"
-NEXT = {"Q": "(SE & SI) | (~SE & D)"}
-SEQUENCE = [{"SE": 0, "D": 1, "SI": 0}, {"D": 0, "SI": 1}, {"D": 1, "SI": 0},
-            {"SE": 1, "SI": 0, "D": 1}, {"SI": 1, "D": 0}, {"SI": 0, "D": 1}, {"SI": 1, "D": 0},
-            {"SE": 0, "D": 0, "SI": 1}, {"D": 1, "SI": 0}]
+NEXT = _flop.next_state(scan=True)
+SEQUENCE = _flop.sequence(scan=True)
 THIN_MET1 = True
-CIRCUIT = """
-.subckt goslice_sc_lv__sdff_1 CLK D SE SI VGND VNB VPB VPWR Q
-XNSE seb SE VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPSE seb SE VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNTD dm seb D VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPTD dm SE D VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNTS dm SE SI VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPTS dm seb SI VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNC1 clkn CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPC1 clkn CLK VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNC2 clkp clkn VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPC2 clkp clkn VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT1 m clkn dm VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT1 m clkp dm VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNM mb m VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPM mb m VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNMF mf mb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPMF mf mb VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT2 m clkp mf VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT2 m clkn mf VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT3 s clkp mb VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT3 s clkn mb VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNS sb s VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPS sb s VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNSF sf sb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPSF sf sb VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT4 s clkn sf VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT4 s clkp sf VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNQ Q s VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPQ Q s VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-.ends
-"""
+CIRCUIT = _flop.flop("sdff_1", scan=True)
 PLACE = {"n": "NQ' NC1 . NS' NSF NT4 NT3 . NC2' NMF NT2 NT1 . NM . NTS NTD . NSE'",
          "p": "PQ' PC1 . PS . PT3 PT4 PSF PC2 . PT1 PT2 PMF PM . PTD PTS . PSE'"}
 ROUTES = {

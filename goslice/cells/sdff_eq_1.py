@@ -28,56 +28,19 @@ so the channel length is the knob): NE1 L 0.15, PE1 L 0.60, NE2/NE3 L 0.35, PE2/
   27 C, 1.8x at -40 C and 1.4x at 125 C. Transitions back to the stored value within one cycle (a glitch on D)
   are slower (unfavoured): 82/153 ns at 27 C.
 Measured on the extracted layout (goslice.flops, tt, 0.40 V), the data input's switching point against the
-feed-forward pair's own (264/283/308 mV): after a stored 0 -15/-25/-24 mV, after a stored 1 +29/+23/+29 mV at
--40/27/125 C. PROBES labels the equalizer output e for that measurement.
+feed-forward pair's own (264/283/308 mV): after a stored 0 -17/-24/-18 mV, after a stored 1 +27/+23/+29 mV at
+-40/27/125 C, clock high after the capture edge (python -m pytest tests/cases/test_07_flops.py -k threshold). PROBES labels the equalizer output e for that measurement.
 Layout: sdff_1's 19 gate slots unchanged (placement prefix), the equalizer in 4 more; routes from
 bench/stickroute.py, met1 jumpers at minimum width (THIN_MET1).
 """
+from goslice.cells import _flop
+
 FUNCTION = {}
 CLOCK = "CLK"
-NEXT = {"Q": "(SE & SI) | (~SE & D)"}
-SEQUENCE = [{"SE": 0, "D": 1, "SI": 0}, {"D": 0, "SI": 1}, {"D": 1, "SI": 0},
-            {"SE": 1, "SI": 0, "D": 1}, {"SI": 1, "D": 0}, {"SI": 0, "D": 1}, {"SI": 1, "D": 0},
-            {"SE": 0, "D": 0, "SI": 1}, {"D": 1, "SI": 0}]
+NEXT = _flop.next_state(scan=True)
+SEQUENCE = _flop.sequence(scan=True)
 THIN_MET1 = True
-CIRCUIT = """
-.subckt goslice_sc_lv__sdff_eq_1 CLK D SE SI VGND VNB VPB VPWR Q
-XNSE seb SE VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPSE seb SE VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNTD dm seb D VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPTD dm SE D VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNTS dm SE SI VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPTS dm seb SI VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNE1 e dm VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPE1 e dm VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6
-XNE2 ne dm VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XNE3 e sf ne VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPE2 pe dm VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XPE3 e sf pe VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNC1 clkn CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPC1 clkn CLK VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNC2 clkp clkn VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPC2 clkp clkn VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT1 m clkn e VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT1 m clkp e VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNM mb m VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPM mb m VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNMF mf mb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPMF mf mb VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT2 m clkp mf VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT2 m clkn mf VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT3 s clkp mf VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT3 s clkn mf VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNS sb s VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPS sb s VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNSF sf sb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPSF sf sb VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT4 s clkn sf VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT4 s clkp sf VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNQ Q s VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPQ Q s VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-.ends
-"""
+CIRCUIT = _flop.flop("sdff_eq_1", scan=True, eq=True)
 PLACE = {"n": "NQ' NC1 . NS' NSF NT4 NT3 . NC2' NMF NT2 NT1 . NM . NTS NTD . NSE' NE1 NE3 NE2 .",
          "p": "PQ' PC1 . PS . PT3 PT4 PSF PC2 . PT1 PT2 PMF PM . PTD PTS . PSE' PE1 PE3 . PE2'"}
 ROUTES = {

@@ -9,52 +9,14 @@ pfet_01v8_lvt W 0.42 L 0.5).
 Layout: sdff_1's 19 gate slots unchanged (placement prefix), the enable multiplexer in 4 more; routes from
 bench/stickroute.py, met1 jumpers at minimum width (THIN_MET1).
 """
+from goslice.cells import _flop
+
 FUNCTION = {}
 CLOCK = "CLK"
-NEXT = {"Q": "(SE & SI) | (~SE & ((DE & D) | (~DE & Q)))"}
-SEQUENCE = [{"SE": 0, "DE": 1, "D": 1, "SI": 0}, {"DE": 0, "D": 0}, {"SE": 1, "SI": 0, "DE": 0, "D": 1},
-            {"SE": 1, "SI": 1, "D": 0, "DE": 1}, {"SE": 0, "DE": 1, "D": 0, "SI": 1},
-            {"DE": 0, "D": 1, "SI": 1}, {"SE": 1, "SI": 1, "DE": 0, "D": 0}, {"SE": 0, "DE": 1, "D": 1, "SI": 0},
-            {"D": 0, "SI": 1}]
+NEXT = _flop.next_state(scan=True, enable=True)
+SEQUENCE = _flop.sequence(scan=True, enable=True)
 THIN_MET1 = True
-CIRCUIT = """
-.subckt goslice_sc_lv__sedff_1 CLK D DE SE SI VGND VNB VPB VPWR Q
-XNDE deb DE VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPDE deb DE VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNTE dd DE D VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPTE dd deb D VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNTH dd deb sb VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPTH dd DE sb VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNSE seb SE VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPSE seb SE VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNTD dm seb dd VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPTD dm SE dd VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNTS dm SE SI VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPTS dm seb SI VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNC1 clkn CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPC1 clkn CLK VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNC2 clkp clkn VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPC2 clkp clkn VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT1 m clkn dm VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT1 m clkp dm VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNM mb m VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPM mb m VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNMF mf mb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPMF mf mb VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT2 m clkp mf VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT2 m clkn mf VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT3 s clkp mb VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT3 s clkn mb VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNS sb s VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPS sb s VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNSF sf sb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPSF sf sb VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT4 s clkn sf VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT4 s clkp sf VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNQ Q s VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPQ Q s VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-.ends
-"""
+CIRCUIT = _flop.flop("sedff_1", scan=True, enable=True)
 PLACE = {"n": "NQ' NC1 . NS' NSF NT4 NT3 . NC2' NMF NT2 NT1 . NM . NTS NTD . NSE' NDE . NTE NTH",
          "p": "PQ' PC1 . PS . PT3 PT4 PSF PC2 . PT1 PT2 PMF PM . PTD PTS . PSE' PDE . PTH PTE"}
 ROUTES = {

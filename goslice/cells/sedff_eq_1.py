@@ -7,63 +7,19 @@ master's TG T1. The equalizer inverts, so the slave copies mf (T3) and Q stays =
 master's mb (Q's polarity here, the static latch through the open master explained in edff_eq_1). Scan data
 passes the equalizer too, so SI sees the same shifted switching point as D.
 Measured on the extracted layout (goslice.flops, tt, 0.40 V), the data input's switching point against the
-feed-forward pair's own (264/283/308 mV): after a stored 0 -16/-25/-25 mV, after a stored 1 +28/+23/+29 mV at
--40/27/125 C. PROBES labels the equalizer output e for that measurement.
+feed-forward pair's own (264/283/308 mV): after a stored 0 -18/-24/-17 mV, after a stored 1 +26/+23/+29 mV at
+-40/27/125 C, clock high after the capture edge (python -m pytest tests/cases/test_07_flops.py -k threshold). PROBES labels the equalizer output e for that measurement.
 Layout: edff_eq_1's 23 gate slots unchanged (placement prefix), the scan multiplexer in 4 more; routes from
 bench/stickroute.py, met1 jumpers at minimum width (THIN_MET1).
 """
+from goslice.cells import _flop
+
 FUNCTION = {}
 CLOCK = "CLK"
-NEXT = {"Q": "(SE & SI) | (~SE & ((DE & D) | (~DE & Q)))"}
-SEQUENCE = [{"SE": 0, "DE": 1, "D": 1, "SI": 0}, {"DE": 0, "D": 0}, {"SE": 1, "SI": 0, "DE": 0, "D": 1},
-            {"SE": 1, "SI": 1, "D": 0, "DE": 1}, {"SE": 0, "DE": 1, "D": 0, "SI": 1},
-            {"DE": 0, "D": 1, "SI": 1}, {"SE": 1, "SI": 1, "DE": 0, "D": 0}, {"SE": 0, "DE": 1, "D": 1, "SI": 0},
-            {"D": 0, "SI": 1}]
+NEXT = _flop.next_state(scan=True, enable=True)
+SEQUENCE = _flop.sequence(scan=True, enable=True)
 THIN_MET1 = True
-CIRCUIT = """
-.subckt goslice_sc_lv__sedff_eq_1 CLK D DE SE SI VGND VNB VPB VPWR Q
-XNDE deb DE VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPDE deb DE VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNTE dd DE D VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPTE dd deb D VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNTH dd deb mb VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPTH dd DE mb VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNSE seb SE VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPSE seb SE VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNTD dm seb dd VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPTD dm SE dd VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNTS dm SE SI VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPTS dm seb SI VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNE1 e dm VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPE1 e dm VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6
-XNE2 ne dm VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XNE3 e sf ne VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPE2 pe dm VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XPE3 e sf pe VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNC1 clkn CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPC1 clkn CLK VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNC2 clkp clkn VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPC2 clkp clkn VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT1 m clkn e VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT1 m clkp e VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNM mb m VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPM mb m VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNMF mf mb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPMF mf mb VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT2 m clkp mf VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT2 m clkn mf VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT3 s clkp mf VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT3 s clkn mf VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNS sb s VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPS sb s VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNSF sf sb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPSF sf sb VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNT4 s clkn sf VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPT4 s clkp sf VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-XNQ Q s VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XPQ Q s VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
-.ends
-"""
+CIRCUIT = _flop.flop("sedff_eq_1", scan=True, enable=True, eq=True)
 PLACE = {"n": "NQ' NC1 . NS' NSF NT4 NT3 . NC2' NMF NT2 NT1 . NM . NTE NTH . NDE' NE1 NE3 NE2 . NSE . NTS NTD",
          "p": "PQ' PC1 . PS . PT3 PT4 PSF PC2 . PT1 PT2 PMF PM . PTH PTE . PDE' PE1 PE3 . PE2' PSE . PTD PTS"}
 ROUTES = {
