@@ -14,7 +14,7 @@ from goslice.tech import R
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("slice")
-    res = flow.build(outdir=out, log=lambda *_: None)
+    res = flow.build(full=False, outdir=out, log=lambda *_: None)     # the core; the full slice: issue 6
     return out, res
 
 

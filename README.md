@@ -2,14 +2,15 @@
 
 A SKY130 standard-cell library for circuits that run near and below threshold as well as at 1.8 V,
 generated in Python with gdstk from one design-rule table transcribed from the installed kit, and
-the 8-bit adder slice that proves it (so far its combinational core; the scan flops are in progress).
+the 8-bit adder slice that proves it (the library has its eight flip-flops; the slice is so far built as its combinational core, the full
+scan slice is in progress).
 
 On a fresh machine with the EDA tools on PATH (magic, netgen, ngspice, klayout, openroad, sta, yosys,
 iverilog) and `PDK_ROOT` pointing at the folder holding `sky130A`:
 
 ```sh
 make build     # sets up .venv, builds build/goslice_sc_lv.gds, views/goslice_sc_lv.{lef,v}, build/png/*.png,
-               # and the adder slice build/slice/ (placed, routed by OpenROAD, DRC/LVS-checked)
+               # and the adder slice core build/slice/ (placed, routed by OpenROAD, DRC/LVS-checked)
 make test      # sets up .venv, runs the test ladder in tests/cases (rules, cells, full sign-off, views)
 ```
 

@@ -2,7 +2,7 @@
 
 Command: `make slice` (`python -m goslice slice --report --jobs 2`); 108.0 s wall (build + sign-off 23.3 s, of which OpenROAD 7.1 s; RC extraction 9.5 s; ngspice 74.5 s).
 
-**Variant built: the combinational core** (`slice8_core`): the scan flops `sdff_1`/`sdff_eq_1` are not in the library yet, so the flops are removed and their Q/D nets are ports (AQ[7:0], BQ[7:0], CIQ in; SD[7:0], C8 out). The full slice is built by the same command as soon as both flop cells exist.
+**Variant built: the combinational core** (`slice8_core`, `python -m goslice slice --core`): the flops are removed and their Q/D nets are ports (AQ[7:0], BQ[7:0], CIQ in; SD[7:0], C8 out). The scan flops sdff_1/sdff_eq_1 are now in the library and reachable by the router; the full slice (placement with them, scan test) is being brought up under issue 6 and is not measured here yet.
 
 **Row style: `nand`.** OpenROAD's detailed router gives a standard cell's pin on the lowest layer via access only (no planar access on li1), and these pins have no legal mcon + met1 landing because another net's met1 jumper runs over them (goslice/slice/access.py): `goslice_sc_lv__xor2_1` B. The router stops with DRT-0073 (no access point). Each row is therefore built from nand2_1/inv_1 only, with the same logic (p = xor from 4 nand2; G_j = nand(!g, nand(p, G_(j-1))); P_j = inv(nand(p, P_(j-1))); c_(i+1) = nand(!G_j, nand(P_j, cg)); s = xor from 4 nand2). The specified row (xor2, nand2+inv, aoi21+inv, nand2+inv, aoi21+inv, xor2) is `--style cells` and is chosen automatically once those pins are reachable.
 
