@@ -18,8 +18,9 @@ maximum step is 1/FINE_DIV of the coarse output transition; measurements printed
 a resolution / window check are re-run (one more deck) with wider windows and finer steps.
 Runs are cached by content (deck text + netlist text) in build/charz/cache.
 
-Sequential cells (flip-flops: cellspec Cell.sequential, with CLOCK and NEXT) plug in through seq_points
-below; until it is implemented such cells are skipped with a message (no Liberty entry).
+Sequential cells (flip-flops: cellspec Cell.sequential, with CLOCK and NEXT) are characterized by
+goslice.charz_seq on the same netlists, models, thresholds and cache, split into independent parts (timing,
+min pulse width, one per data input) that run in the same worker pool as the combinational cells.
 """
 import hashlib
 import itertools
@@ -142,13 +143,15 @@ def target_from_cell(cell, netlist_path, area):
     return Target(cell.full, sub, ports, list(cell.inputs), dict(cell.function), area, drive_of(cell.name), seq)
 
 
-def kit_target(name, function, area):
-    """A kit hd cell from the kit's SPICE netlist (schematic: no parasitics)."""
+def kit_target(name, function, area, seq=None):
+    """A kit hd cell from the kit's SPICE netlist (schematic: no parasitics). seq: {"clock": pin,
+    "next": {output: expression}} for a flop (function then {})."""
     from .tools import kit_hd
     sub = subckt_text(kit_hd("spice/sky130_fd_sc_hd.spice").read_text(), name)
     ports = sub.split("\n", 1)[0].split()[2:]
-    ins = [p for p in ports if p not in cellspec.POWER and p not in function]
-    return Target(name, sub, ports, ins, dict(function), area, drive_of(name))
+    outs = set(function) | set((seq or {}).get("next", {}))
+    ins = [p for p in ports if p not in cellspec.POWER and p not in outs]
+    return Target(name, sub, ports, ins, dict(function), area, drive_of(name), seq)
 
 
 def arc_groups(t):
@@ -185,7 +188,7 @@ def model_text(process, netlist):
     base = Path(kit_models()).parent
     lib = Path(kit_models()).read_text()
     sec = re.search(rf"^\.lib {process}\s*$(.*?)^\.endl", lib, re.M | re.S).group(1)
-    devs = sorted(set(re.findall(r"\b(sky130_fd_pr__[np]fet_\w+)", netlist)))
+    devs = sorted(set(re.findall(r"\b(sky130_fd_pr__(?:special_)?[np]fet_\w+)", netlist)))
     fet = (base / "continuous" / "models_fet.spice").read_text()
     L = [f"* trimmed from {Path(kit_models()).name} '{process}' for: {' '.join(devs)}"]
     for line in sec.splitlines():
@@ -196,9 +199,16 @@ def model_text(process, netlist):
             L.append((base / m.group(1)).read_text())
     for d in devs:
         m = re.search(rf"^\.subckt\s+{d}\s.*?^\.ends {d}\s*$", fet, re.M | re.S)
-        if not m:
-            raise GosliceError(f"model {d} not in models_fet.spice")
-        L.append(m.group(0))
+        if m:
+            L.append(m.group(0))
+            continue
+        # legacy discrete models (the kit's own cells use sky130_fd_pr__special_*): the files that the
+        # library's corners/<process>.spice includes for this device, in its order
+        corner = base / "corners" / f"{process}.spice"
+        incs = [x for x in re.findall(r'^\.include "([^"]+)"', corner.read_text(), re.M) if f"/{d}__" in x]
+        if not incs:
+            raise GosliceError(f"model {d} not in models_fet.spice nor in {corner.name}")
+        L += [(corner.parent / x).resolve().read_text() for x in incs]
     return "\n".join(L) + "\n"
 
 
@@ -493,15 +503,6 @@ def all_states(t):
     return [dict(zip(t.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(t.inputs))]
 
 
-SEQ_SUPPORTED = False
-
-
-def seq_points(t, corner, slews, loads, G):
-    """SEQUENTIAL_HOOK: clock-to-Q tables, setup/hold (own smaller index), min_pulse_width, ff group and
-    test_cell for scan flops go here once the flop cells' sequential model is settled."""
-    raise NotImplementedError(f"{t.name}: sequential characterization not implemented yet")
-
-
 def cal_ok(cal):
     return bool(cal) and not cal.get("problems")
 
@@ -524,9 +525,10 @@ def characterize(t, corner, cal, wd, slews=None, loads=None):
         return nonfunctional(t, corner, states, sim)
     slews = slews or slew_index(cal)
     loads = loads or load_index(t.drive)
-    G = G_FACTOR * cal["delay_1f"] if cal_ok(cal) else CAL_WINDOW
     if t.seq is not None:
-        seq_points(t, corner, slews, loads, G)
+        from .charz_seq import characterize as seq_characterize
+        return seq_characterize(t, corner, cal, wd, slews, loads)
+    G = G_FACTOR * cal["delay_1f"] if cal_ok(cal) else CAL_WINDOW
     pts = comb_points(t, corner, slews, loads, G)
     sim = simulate(t, corner.temp, V, pts, [(V, s) for s in states], wd)
     if sim["problems"]:
@@ -622,10 +624,19 @@ def _cell_job(name, net, area, corner, cal):
                               "pincap": {}, "leakage": {"": corner.vdd * leak[0][0]},
                               "levels": {"": dict(zip(t.outputs, leak[0][1:]))},
                               "slews": [], "loads": load_index(t.drive)}
-    try:
-        return corner, name, characterize(t, corner, cal, WORK / corner.name / name)
-    except NotImplementedError as e:
-        return corner, name, {"skipped": str(e)}
+    return corner, name, characterize(t, corner, cal, WORK / corner.name / name)
+
+
+def _seq_part_job(name, net, area, corner, cal, part, seed=None):
+    """One part of a flop at one corner (charz_seq.parts); a corner where the reference inverter does not work
+    gets no flop timing (as for the combinational cells)."""
+    from . import charz_seq
+    t = target_from_cell(cellspec.get(name), net, area)
+    if not cal_ok(cal):
+        raise GosliceError(f"{name} {corner.name}: the reference inv_1 does not work here; no index for the flop")
+    return corner, name, part, charz_seq.run_part(t, corner, cal, WORK / corner.name / name, part,
+                                                  charz_seq.flop_slews(slew_index(cal)), load_index(t.drive),
+                                                  seed=seed)
 
 
 def run(names=(), jobs=None, corner_list=None, log=print, outdir=ROOT / "views"):
@@ -635,10 +646,6 @@ def run(names=(), jobs=None, corner_list=None, log=print, outdir=ROOT / "views")
     jobs = jobs or os.cpu_count() or 2
     t0 = time.time()
     cells = lib_cells(names)
-    skipped = [c for c in cells if getattr(c, "sequential", False) and not SEQ_SUPPORTED]
-    for c in skipped:
-        log(f"[charz] {c.name}: skipped (sequential characterization not implemented yet)")
-    cells = [c for c in cells if c not in skipped]
     if "inv_1" not in [c.name for c in cells]:
         cells_all = cells + [cellspec.get("inv_1")]
     else:
@@ -660,20 +667,65 @@ def run(names=(), jobs=None, corner_list=None, log=print, outdir=ROOT / "views")
                 log(f"[charz] calibration {c.name}: inv_1 does NOT reach {LEVEL_MIN:.0%} of the swing "
                     f"({cal['problems'][0]}); cells get DC checks only ({how})")
     res = {c: {} for c in cl}
-    tasks = [(c.name, corner) for corner in cl for c in cells]
-    # biggest jobs first (more arcs, slower corners) so the pool's tail is short
-    tasks.sort(key=lambda x: (-len(arc_groups_of(x[0])), x[1].vdd))
+    from . import charz_seq
+    tasks, waiting = [], {}
+    for corner in cl:
+        for c in cells:
+            if getattr(c, "sequential", False):
+                t = target_from_cell(c, *nets[c.name])
+                for part in charz_seq.parts(t):
+                    sc = charz_seq.seed_corner(corner) if part == "cons" else None
+                    if sc is not None and sc in cl:     # searches start from the 25 C result (same supply)
+                        waiting.setdefault((c.name, sc), []).append((c.name, corner, part, 0))
+                    else:
+                        tasks.append((c.name, corner, part, charz_seq.part_weight(t, part) * (2 if part == "cons" else 1)))
+            else:
+                tasks.append((c.name, corner, None, len(arc_groups_of(c.name))))
+    # biggest jobs first (seeding constraint parts, flop parts, more arcs, slower corners): the seeded parts are
+    # queued as their seeds finish, and the pool's tail stays short
+    tasks.sort(key=lambda x: (-x[3], x[1].vdd))
+    pieces = {}
+    ntask = len(tasks) + sum(len(v) for v in waiting.values())
     with ProcessPoolExecutor(jobs) as ex:
-        futs = {ex.submit(_cell_job, n, *nets[n], corner, cals[corner]): (n, corner) for n, corner in tasks}
-        for i, f in enumerate(as_completed(futs), 1):
+        futs = {}
+
+        def submit(n, corner, part, seed=None):
+            if part is None:
+                futs[ex.submit(_cell_job, n, *nets[n], corner, cals[corner])] = (n, corner, part)
+            else:
+                futs[ex.submit(_seq_part_job, n, *nets[n], corner, cals[corner], part, seed)] = (n, corner, part)
+
+        for n, corner, part, _ in tasks:
+            submit(n, corner, part)
+        i = 0
+        while futs:
+            f = next(as_completed(futs))
+            n, corner, part = futs.pop(f)
+            i += 1
+            if part is not None:
+                _, _, _, d = f.result()
+                st = d.get("stats", {})
+                how = "cached" if st.get("cached") == st.get("runs") else \
+                    f"{st.get('seconds'):.0f} s ngspice, {st.get('runs')} run(s), {st.get('tests')} transients"
+                log(f"[charz {i}/{ntask}] {n} {corner.name} {part}: {how} ({time.time() - t0:.0f} s)")
+                if part == "cons":
+                    for w in waiting.pop((n, corner), []):
+                        submit(*w[:3], seed=d["seed"])
+                pieces.setdefault((n, corner), {})[part] = d
+                t = target_from_cell(cellspec.get(n), *nets[n])
+                if set(pieces[(n, corner)]) == set(charz_seq.parts(t)):
+                    res[corner][n] = charz_seq.assemble(t, corner, pieces.pop((n, corner)),
+                                                        charz_seq.flop_slews(slew_index(cals[corner])),
+                                                        load_index(t.drive))
+                continue
             corner, n, d = f.result()
             res[corner][n] = d
             st = d.get("stats", {})
-            how = "skipped: " + d["skipped"] if "skipped" in d else "NOT FUNCTIONAL: " + ", ".join(
+            how = "NOT FUNCTIONAL: " + ", ".join(
                 f"{p['out']}={p['level']:.3g} V at {p['state']}" for p in d["nonfunctional"][:2]) \
                 if "nonfunctional" in d else (
                 "cached" if st.get("cached") else f"{st.get('seconds')} s, {st.get('runs')} run(s), {st.get('points')} points")
-            log(f"[charz {i}/{len(futs)}] {n} {corner.name}: {how} ({time.time() - t0:.0f} s)")
+            log(f"[charz {i}/{ntask}] {n} {corner.name}: {how} ({time.time() - t0:.0f} s)")
     if outdir is not None:
         keep = {f"{LIB}__{c.name}.lib" for c in cl}
         for old in Path(outdir).glob(f"{LIB}__*.lib"):
@@ -681,13 +733,14 @@ def run(names=(), jobs=None, corner_list=None, log=print, outdir=ROOT / "views")
                 old.unlink()
                 log(f"[charz] removed stale {old.relative_to(ROOT)}")
         for c in cl:
-            p = write_liberty(c, [(x, res[c][x.name]) for x in cells], outdir, skipped=[x.name for x in skipped])
+            p = write_liberty(c, [(x, res[c][x.name]) for x in cells], outdir)
             log(f"[charz] wrote {p}")
     log(f"[charz] done in {time.time() - t0:.1f} s with {jobs} jobs")
     return res
 
 
 def arc_groups_of(name):
+    """Side vectors of every arc of a combinational cell (a measure of its characterization time)."""
     c = cellspec.get(name)
     if not c.inputs or getattr(c, "sequential", False):
         return []

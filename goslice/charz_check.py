@@ -32,7 +32,7 @@ KIT_NOTES = """Reading the kit comparison:
   above (on-grid agreement better than 2 %). Pin capacitance is about 10 % lower than the kit's (no wiring
   parasitics in the schematic). Leakage differs most (factor 1.4 to 3.6): the kit's numbers are not
   reproduced by the installed tt models at 25 C.
-- sky130_fd_sc_hd__dfxtp_1 (named in the issue) waits for the sequential characterization (charz.seq_points)."""
+- sky130_fd_sc_hd__dfxtp_1: see the next section."""
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 KIT_CELLS = {"sky130_fd_sc_hd__inv_1": {"Y": "~A"}, "sky130_fd_sc_hd__nand2_1": {"Y": "~(A & B)"}}
 SWEEP_V = (0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 1.8)
@@ -106,7 +106,7 @@ def resim(lib_path, corner, nets=None, log=lambda *_: None):
     for name, lc in lcells.items():
         cell = cellspec.get(name)
         if not cell.inputs or getattr(cell, "sequential", False):
-            continue
+            continue          # flops: resim_seq
         t = charz.target_from_cell(cell, *nets[cell.name])
         pin, out, sense, vecs = _pick_group(t)
         tg = next(g for g in liberty.timing_groups(lc, out)
@@ -133,7 +133,7 @@ def resim(lib_path, corner, nets=None, log=lambda *_: None):
                 re.finditer(r"^(r\d+_\d+_[rf]_[dt])\s*=\s*([-+0-9.eE]+)", out, re.M)}
         cf.parent.mkdir(parents=True, exist_ok=True)
         cf.write_text(json.dumps(meas))
-    res = {}
+    res = resim_seq(lcells, corner, nets)
     for k, (t, (pin, out, sense, vecs), slew, load, exp) in enumerate(items):
         r = {}
         for q in QUANTITIES:
@@ -147,6 +147,101 @@ def resim(lib_path, corner, nets=None, log=lambda *_: None):
             r[q] = (exp[q], sim, abs(exp[q] - sim) / abs(sim))
         res[t.name] = {"arc": f"{pin}->{out} ({sense}, {len(vecs)} vector{'s' if len(vecs) > 1 else ''})",
                        "slew": slew, "load": load, "q": r}
+    return res
+
+
+def resim_seq_deck(corner, items):
+    """items: [(target, slew s, load F, expected {quantity: s})]; one plain transient (PWL sources, .meas
+    trig/targ) with every flop as its own instance: a fast preset edge stores Q = 0, D rises, CLK rises with
+    the off-grid slew (Q rises), D falls, CLK rises again (Q falls). Mode inputs select D (charz_seq.data_vector)."""
+    from . import charz_seq
+    V = corner.vdd
+    L = [f"* goslice resim (flops) {corner.name}", f"* models: {Path(kit_models()).name} {corner.process}, trimmed",
+         ".include models.spice"]
+    for k, _ in enumerate(items):
+        L.append(f".include cell{k}.spice")
+    L += [f".temp {corner.temp:g}", charz.OPTIONS, f"vdd vdd 0 {V:g}"]
+    meas, tstop, tmax = [], 0.0, math.inf
+    for k, (t, slew, load, exp, fast) in enumerate(items):
+        tag = f"f{k}"
+        ck, q, D = t.seq["clock"], next(iter(t.seq["next"])), charz_seq.main_data(t)
+        lv = charz_seq.data_vector(t)
+        r, rf = slew * charz.RAMP, fast * charz.RAMP
+        d = max(exp["cell_rise"], exp["cell_fall"])
+        tr = max(exp["rise_transition"], exp["fall_transition"])
+        W = 4 * (d + tr)
+        conn = ["vdd" if p in ("VPWR", "VPB") else "0" if p in ("VGND", "VNB") else f"{tag}_{p.lower()}"
+                for p in t.ports]
+        L.append(f"x{tag} {' '.join(conn)} {t.name}")
+        t1 = rf + rf + W                      # preset edge at rf, Q settled
+        t2 = t1 + 2 * rf + W                  # D rose at t1, CLK fell at t1 + rf; measured edge 1
+        t3 = t2 + r + W                       # D falls, CLK falls
+        t4 = t3 + 2 * rf + W                  # measured edge 2
+        end = t4 + r + W
+        clk = [(0, 0), (rf, 0), (2 * rf, V), (t1 + rf, V), (t1 + 2 * rf, 0), (t2, 0), (t2 + r, V), (t3 + rf, V),
+               (t3 + 2 * rf, 0), (t4, 0), (t4 + r, V)]
+        dat = [(0, 0), (t1, 0), (t1 + rf, V), (t3, V), (t3 + rf, 0)]
+        pwl = lambda pts: "pwl(" + " ".join(f"{a:.10g} {b:g}" for a, b in pts) + ")"
+        L.append(f"v{tag}_{ck.lower()} {tag}_{ck.lower()} 0 {pwl(clk)}")
+        L.append(f"v{tag}_{D.lower()} {tag}_{D.lower()} 0 {pwl(dat)}")
+        for p, b in lv.items():
+            L.append(f"v{tag}_{p.lower()} {tag}_{p.lower()} 0 {V * b:g}")
+        L.append(f"c{tag}_{q.lower()} {tag}_{q.lower()} 0 {load:.6g}")
+        vq, vc = f"v({tag}_{q.lower()})", f"v({tag}_{ck.lower()})"
+        for e, te in (("r", t2), ("f", t4)):
+            meas += [f".meas tran {tag}_{e}_d trig {vc} val={V / 2:g} rise=1 td={te:.10g} "
+                     f"targ {vq} val={V / 2:g} {'rise' if e == 'r' else 'fall'}=1 td={te:.10g}",
+                     f".meas tran {tag}_{e}_t trig {vq} val={(0.2 if e == 'r' else 0.8) * V:g} "
+                     f"{'rise' if e == 'r' else 'fall'}=1 td={te:.10g} targ {vq} val={(0.8 if e == 'r' else 0.2) * V:g} "
+                     f"{'rise' if e == 'r' else 'fall'}=1 td={te:.10g}"]
+        tstop = max(tstop, end)
+        tmax = min(tmax, min(d, tr) / 50)
+    L += [f".tran {tmax:.6g} {tstop:.10g} 0 {tmax:.6g}"] + meas + [".end"]
+    return "\n".join(L) + "\n"
+
+
+def resim_seq(lcells, corner, nets):
+    """The clock-to-Q arc of every flop in a Liberty file at the off-grid point, by a direct transient."""
+    items = []
+    for name, lc in lcells.items():
+        cell = cellspec.get(name)
+        if not getattr(cell, "sequential", False):
+            continue
+        t = charz.target_from_cell(cell, *nets[cell.name])
+        q = next(iter(t.seq["next"]))
+        tg = next(g for g in liberty.timing_groups(lc, q) if g.attrs.get("timing_type") == "rising_edge")
+        i1, i2, _ = liberty.table(tg.sub("cell_rise")[0])
+        s_ns, c_pf = offgrid(i1, i2)
+        exp = {qq: liberty.interp(liberty.table(tg.sub(qq)[0]), s_ns, c_pf) * 1e-9 for qq in QUANTITIES}
+        items.append((t, s_ns * 1e-9, c_pf * 1e-12, exp, i1[0] * 1e-9))
+    if not items:
+        return {}
+    text = resim_seq_deck(corner, items)
+    models = charz.model_text(corner.process, "".join(it[0].netlist for it in items))
+    key = charz.cache_key("resim-seq-1", text, models, *[it[0].netlist for it in items])
+    cf = charz.WORK / "cache" / f"resim_{key}.json"
+    if cf.exists():
+        meas = json.loads(cf.read_text())
+    else:
+        wd = charz.WORK / "resim_seq" / corner.name
+        wd.mkdir(parents=True, exist_ok=True)
+        for k, it in enumerate(items):
+            (wd / f"cell{k}.spice").write_text(it[0].netlist)
+        (wd / "resim.sp").write_text(text)
+        (wd / "models.spice").write_text(models)
+        out = ngspice(wd / "resim.sp", wd, "resim.log", timeout=3600)
+        meas = {m.group(1): float(m.group(2)) for m in
+                re.finditer(r"^(f\d+_[rf]_[dt])\s*=\s*([-+0-9.eE]+)", out, re.M)}
+        cf.parent.mkdir(parents=True, exist_ok=True)
+        cf.write_text(json.dumps(meas))
+    res = {}
+    for k, (t, slew, load, exp, _) in enumerate(items):
+        r = {}
+        for qq in QUANTITIES:
+            e = "r" if "rise" in qq else "f"
+            v = meas.get(f"f{k}_{e}_{'d' if qq.startswith('cell') else 't'}")
+            r[qq] = (exp[qq], v, math.inf if v is None else abs(exp[qq] - abs(v)) / abs(v))
+        res[t.name] = {"arc": f"CLK->{next(iter(t.seq['next']))} (rising_edge)", "slew": slew, "load": load, "q": r}
     return res
 
 
@@ -207,6 +302,79 @@ def kit_compare(jobs=2, log=lambda *_: None):
         out[name] = {"arcs": arcs, "pins": pins, "leak_ours_nw": leak_ours,
                      "leak_kit_nw": float(kc.attrs["cell_leakage_power"]),
                      "index": {"slew_ns": i1, "load_pf": i2}}
+        log(f"[kit] {name} compared")
+    return out
+
+
+KIT_FLOPS = {"sky130_fd_sc_hd__dfxtp_1": {"clock": "CLK", "next": {"Q": "D"}}}
+
+
+def _kit_seq_part(name, seq, area, corner, cal, part, slews, loads, cslews):
+    from . import charz_seq
+    t = charz.kit_target(name, {}, area, seq)
+    return part, charz_seq.run_part(t, corner, cal, charz.WORK / "kit" / name, part, slews, loads, cslews)
+
+
+def kit_compare_seq(jobs=2, log=lambda *_: None):
+    """charz_seq on the kit's flops (SPICE netlist, tt 25 C 1.8 V) at the kit's own index points (clock-to-Q
+    7 x 7, constraints and min pulse width 3 points), against sky130_fd_sc_hd__tt_025C_1v80.lib."""
+    from . import charz_seq
+    corner = charz.Corner("tt", 25, 1.8)
+    inv = cellspec.get("inv_1")
+    nets = charz.extract_all([inv], 1)
+    cal = charz.calibrate(charz.target_from_cell(inv, *nets["inv_1"]), corner, charz.WORK / "kit" / "_cal")
+    out = {}
+    for name, seq in KIT_FLOPS.items():
+        kc = _kit_cell_group(name)
+        area = float(kc.attrs["area"])
+        t = charz.kit_target(name, {}, area, seq)
+        q = next(iter(seq["next"]))
+        ktq = next(g for g in liberty.timing_groups(kc, q) if g.attrs.get("timing_type") == "rising_edge")
+        i1, i2, _ = liberty.table(ktq.sub("cell_rise")[0])
+        kd = next(p for p in kc.sub("pin") if p.args[0] == "D")
+        ksu = {g.attrs["timing_type"]: g for g in kd.sub("timing")}
+        ci, _, _ = liberty.table(ksu["setup_rising"].sub("rise_constraint")[0])
+        slews, loads, cslews = [x * 1e-9 for x in i1], [x * 1e-12 for x in i2], [x * 1e-9 for x in ci]
+        pieces = {}
+        with ProcessPoolExecutor(jobs) as ex:
+            futs = [ex.submit(_kit_seq_part, name, seq, area, corner, cal, part, slews, loads, cslews)
+                    for part in charz_seq.parts(t)]
+            for f in as_completed(futs):
+                part, d = f.result()
+                pieces[part] = d
+        d = charz_seq.assemble(t, corner, pieces, slews, loads)
+        sq = d["seq"]
+        arcs = {}
+        for qq in QUANTITIES:
+            _, _, kv = liberty.table(ktq.sub(qq)[0])
+            ours = [[v * 1e9 for v in row] for row in sq["tcq"][qq]]
+            devs = [(o - k) / k for ro, rk in zip(ours, kv) for o, k in zip(ro, rk)]
+            mid = (len(i1) // 2, len(i2) // 2)
+            arcs[qq] = {"mean": sum(devs) / len(devs), "min": min(devs), "max": max(devs),
+                        "mid_ours": ours[mid[0]][mid[1]], "mid_kit": kv[mid[0]][mid[1]],
+                        "first_ours": ours[0][0], "first_kit": kv[0][0]}
+        cons = {}
+        for kind in ("setup", "hold"):
+            for edge in ("rise", "fall"):
+                _, _, kv = liberty.table(ksu[f"{kind}_rising"].sub(f"{edge}_constraint")[0])
+                ours = [[v * 1e9 for v in row] for row in sq[kind]["D"][edge]]
+                cons[f"{kind} {edge}"] = {"ours": ours, "kit": kv}
+        kck = next(p for p in kc.sub("pin") if p.args[0] == "CLK")
+        kmpw = next(g for g in kck.sub("timing") if g.attrs.get("timing_type") == "min_pulse_width")
+        mpw = {}
+        for kind, grp in (("high", "rise_constraint"), ("low", "fall_constraint")):
+            kvals = liberty._floats(kmpw.sub(grp)[0].attrs["values"][0])
+            mpw[kind] = {"ours": [v * 1e9 for v in sq["mpw"][kind]], "kit": kvals}
+        pins = {}
+        for p in t.inputs:
+            kp = next(x for x in kc.sub("pin") if x.args[0] == p)
+            pins[p] = {"ours_pf": (d["pincap"][p]["rise"] + d["pincap"][p]["fall"]) / 2e-12,
+                       "kit_pf": float(kp.attrs["capacitance"])}
+        out[name] = {"arcs": arcs, "constraints": cons, "mpw": mpw, "pins": pins,
+                     "leak_ours_nw": sum(d["leakage"].values()) / len(d["leakage"]) / 1e-9,
+                     "leak_kit_nw": float(kc.attrs["cell_leakage_power"]),
+                     "index": {"slew_ns": i1, "load_pf": i2, "constraint_ns": ci},
+                     "stats": d["stats"], "tau_ns": sq["tau"] * 1e9}
         log(f"[kit] {name} compared")
     return out
 
@@ -303,7 +471,7 @@ def plot_families(data, outdir=ROOT / "reports"):
 def liberty_command(jobs, report=False, bench=False, log=print):
     import os
     import shutil
-    from .verilog import verilog_text, lib_delays
+    from .verilog import verilog_text, lib_delays, lib_constraints
     if bench:
         shutil.rmtree(charz.WORK, ignore_errors=True)
     t0 = time.time()
@@ -319,12 +487,12 @@ def liberty_command(jobs, report=False, bench=False, log=print):
                              f"{sum(s.get('runs', 0) for s in st)} ngspice runs (+ extraction, calibration)\n"
                              f"wall time {t_char:.0f} s\n")
     lib_delays.cache_clear()
+    lib_constraints.cache_clear()
     liberty.atomic_write(ROOT / "views" / f"{LIB}.v", verilog_text(cellspec.select([])))
     log(f"[liberty] views/{LIB}.v rewritten (specify delays from the tt_025C 1.8 V Liberty)")
     if not report:
         return 0
-    cells = [c for c in charz.lib_cells() if not getattr(c, "sequential", False)]
-    nets = charz.extract_all(cells, jobs)
+    nets = charz.extract_all(charz.lib_cells(), jobs)
     rs = {}
     with ProcessPoolExecutor(jobs) as ex:
         futs = {ex.submit(resim, liberty.lib_path(c, ROOT / "views"), c, nets): c for c in charz.corners()}
@@ -332,10 +500,11 @@ def liberty_command(jobs, report=False, bench=False, log=print):
             rs[futs[f]] = f.result()
             log(f"[resim] {futs[f].name}: worst error {worst(rs[futs[f]]):.1%}")
     kit = kit_compare(jobs, log)
+    kit_seq = kit_compare_seq(jobs, log)
     sw = sweep(jobs, log)
     pngs = plot_families(sw)
     log(f"[liberty] plots: {', '.join(p.name for p in pngs)}")
-    write_report(res, rs, kit, sw, t_char, jobs)
+    write_report(res, rs, kit, sw, t_char, jobs, kit_seq=kit_seq)
     log(f"[liberty] reports/liberty.md written ({time.time() - t0:.0f} s in all)")
     return 0 if all(worst(r) <= RESIM_TOL for r in rs.values()) else 1
 
@@ -344,7 +513,7 @@ def _pct(x):
     return f"{x:+.0%}"
 
 
-def write_report(res, rs, kit, sw, t_char, jobs, path=ROOT / "reports" / "liberty.md"):
+def write_report(res, rs, kit, sw, t_char, jobs, path=ROOT / "reports" / "liberty.md", kit_seq=None):
     cl = charz.corners()
     L = ["# Liberty from our own ngspice characterization", "",
          "Generated by `python -m goslice liberty --report` (`make liberty`). Files: "
@@ -390,7 +559,7 @@ def write_report(res, rs, kit, sw, t_char, jobs, path=ROOT / "reports" / "libert
                 p = min(d["nonfunctional"], key=lambda x: x["fraction"])
                 bad.append(f"{n} ({p['out']} {p['fraction']:.0%} at {p['state']})")
         L.append(f"| {c.name} | {len(good)}: {', '.join(good)} | {', '.join(bad) or '-'} |")
-    L += ["", "Sequential cells (dff_*) are not characterized yet: `charz.seq_points` is the hook.", ""]
+    L += [""] + flop_method_lines() + flop_table_lines(res)
     L += ["## Re-simulation check (one arc per cell, off-grid point)", "",
           "Plain ngspice transient (PULSE input, trig/targ `.meas`) at input transition = geometric middle of "
           "index points 3 and 4, load likewise; compared with the bilinear interpolation of the table. "
@@ -433,6 +602,8 @@ def write_report(res, rs, kit, sw, t_char, jobs, path=ROOT / "reports" / "libert
             f"{p} {v['ours_pf'] * 1000:.2f} fF (kit {v['kit_pf'] * 1000:.2f} fF)" for p, v in k["pins"].items())
             + f"; mean leakage {k['leak_ours_nw']:.4g} nW (kit {k['leak_kit_nw']:.4g} nW).")
     L += ["", KIT_NOTES, ""]
+    if kit_seq:
+        L += kit_seq_lines(kit_seq)
     L += ["## Delay and leakage against supply and temperature", "",
           f"`reports/liberty_<family>.png`: step input, {SWEEP_LOAD * 1e15:g} fF x drive load, mean of the rise "
           "and fall delay of the cell's first arc; leakage = mean over input states. Lines stop where the cell "
@@ -454,20 +625,123 @@ def write_report(res, rs, kit, sw, t_char, jobs, path=ROOT / "reports" / "libert
     return path
 
 
+def flop_method_lines():
+    from . import charz_seq as cs
+    return ["## Flip-flops (goslice.charz_seq)", "",
+            "Same extracted netlists, trimmed kit models, thresholds and cache as the combinational cells; each flop "
+            "at each corner runs as independent parts in the same worker pool (timing, min pulse width, one per data "
+            "input). Every test starts with a preset (a fast capture edge with D selected, SE = 0, DE = 1), so no "
+            "result depends on the DC solution of a latch loop. tau = the D-path clock-to-Q at the fastest clock, "
+            "smallest load (measured first) scales every window.", "",
+            f"- Clock-to-Q (`timing_type : rising_edge`, `non_unate`): CLK rising with data settled long before; "
+            f"cell_rise/cell_fall/rise_transition/fall_transition over {len(cs.flop_slews(list(range(charz.NS))))} "
+            f"CLK transitions (every other point of the gates' index) x the {len(charz.LOADS_FF)} loads; internal "
+            "power per Q edge (related_pin CLK) as for the gates.",
+            f"- Setup and hold (`setup_rising`, `hold_rising`) on every data input, both data edges, over their own "
+            f"{cs.NC} x {cs.NC} index (CLK transition x data transition: the first and last point of the slew index; "
+            "the constraints are near linear in the ramps: on dff_1 at 0.40 V a 3 x 3 run put the middle entries "
+            "within 0.05 tau of the 2 x 2 interpolation). Found by bisection on pass/fail of a capture: pass = Q "
+            f"crosses 50 % no later than {1 + cs.PUSHOUT:g} x its clock-to-Q with the data long settled (same vector, "
+            "same clock slew; the kit's `violation_delay_degrade_pct : 10`) and is at the new value afterwards. "
+            f"Resolution {cs.BIS_TOL:.0%} of the entry's time scale (clock-to-Q at its clock slew + half its data ramp). "
+            "Every side vector that lets the input flip Q is tried at the fastest entry (e.g. SE rising with D = 0, "
+            "SI = 1 and with D = 1, SI = 0); the worst is kept for the table. A hold rise_constraint is the data "
+            "rising after the clock (Liberty's convention: named by the checked data edge).",
+            "- Min pulse width (`min_pulse_width` timing group on CLK: rise_constraint = high, fall_constraint = low) "
+            "over the constraint index, same criterion, full-swing pulses only (never shorter than the ramp, as in "
+            "the kit's tables).",
+            "- Leakage per state (`when` over every input and Q): one `.op` per state started (`.nodeset`) from the "
+            "node voltages of a transient that stored Q and applied the inputs; a transient alone approaches the DC "
+            "current only as 1/t (nodes between off devices), which overstated the kit's dfxtp_1 by 1000 x at 12 tau.",
+            "- CLK pin: capacitance and internal energy per CLK edge that leaves Q unchanged (mean over Q = 0, 1) per "
+            "CLK transition; data pins: capacitance and energy per edge with the clock low (middle transition, scalar).",
+            "- Scan flops carry a `test_cell` (non-scan next state, `test_scan_in` on SI, `test_scan_enable` on SE, "
+            "`test_scan_out` on Q).", ""]
+
+
+def flop_table_lines(res):
+    cl = charz.corners()
+    L = ["Flop timing at the fastest clock transition and the smallest load (ns), per corner: "
+         "clock-to-Q rise/fall, D setup rise/fall and hold rise/fall at the fastest CLK and data transitions.", "",
+         "| cell | " + " | ".join(c.name for c in cl) + " |", "|---|" + "---|" * len(cl)]
+    names = sorted({n for c in cl for n, d in res[c].items() if "seq" in d})
+    for n in names:
+        row = []
+        for c in cl:
+            d = res[c].get(n, {})
+            if "seq" not in d:
+                row.append("-")
+                continue
+            sq = d["seq"]
+            f = lambda v: f"{v * 1e9:.3g}"
+            row.append(f"{f(sq['tcq']['cell_rise'][0][0])}/{f(sq['tcq']['cell_fall'][0][0])}; "
+                       f"{f(sq['setup']['D']['rise'][0][0])}/{f(sq['setup']['D']['fall'][0][0])}; "
+                       f"{f(sq['hold']['D']['rise'][0][0])}/{f(sq['hold']['D']['fall'][0][0])}")
+        L.append(f"| {n} | " + " | ".join(row) + " |")
+    return L + [""]
+
+
+def kit_seq_lines(kit_seq):
+    L = []
+    for name, k in kit_seq.items():
+        ix = k["index"]
+        L += [f"## Kit comparison: {name.split('__')[1]}, tt 25 C 1.8 V", "",
+              "goslice.charz_seq on the kit's SPICE netlist (schematic: no parasitics) at the kit's own index points: "
+              f"clock-to-Q over CLK transition {ix['slew_ns'][0]:g}..{ix['slew_ns'][-1]:g} ns x load "
+              f"{ix['load_pf'][0] * 1000:g}..{ix['load_pf'][-1] * 1000:g} fF (7 x 7); setup, hold and min pulse width "
+              f"at {', '.join(f'{x:g}' for x in ix['constraint_ns'])} ns. Kit: `sky130_fd_sc_hd__tt_025C_1v80.lib`.",
+              "", "| table | mean | range | first entry ours / kit (ns) | middle ours / kit (ns) |",
+              "|---|---:|---|---|---|"]
+        for q, v in k["arcs"].items():
+            L.append(f"| CLK->Q {q} | {_pct(v['mean'])} | {_pct(v['min'])} .. {_pct(v['max'])} | "
+                     f"{v['first_ours']:.4f} / {v['first_kit']:.4f} | {v['mid_ours']:.4f} / {v['mid_kit']:.4f} |")
+        L += ["", "Constraints on D (ns; rows = CLK transition, columns = D transition; ours / kit, and ours - kit):", "",
+              "| table | " + " | ".join(f"CLK {a:g} / D {b:g}" for a in ix["constraint_ns"] for b in ix["constraint_ns"])
+              + " |", "|---|" + "---|" * len(ix["constraint_ns"]) ** 2]
+        for kind, tab in k["constraints"].items():
+            cells = [f"{o:.3f} / {kk:.3f} ({o - kk:+.3f})" for ro, rk in zip(tab["ours"], tab["kit"])
+                     for o, kk in zip(ro, rk)]
+            L.append(f"| {kind} | " + " | ".join(cells) + " |")
+        for kind, v in k["mpw"].items():
+            L.append(f"| min pulse width {kind} | " + " | ".join(
+                f"{o:.3f} / {kk:.3f}" for o, kk in zip(v["ours"], v["kit"])) + " |")
+        L.append("")
+        L.append(f"- pin capacitance " + ", ".join(f"{p} {v['ours_pf'] * 1000:.2f} fF (kit {v['kit_pf'] * 1000:.2f} fF)"
+                                               for p, v in k["pins"].items())
+                 + f"; mean leakage {k['leak_ours_nw']:.4g} nW (kit {k['leak_kit_nw']:.4g} nW).")
+        L += ["", KIT_SEQ_NOTES, ""]
+    return L
+
+
+KIT_SEQ_NOTES = "(notes are filled in after the first comparison run)"
+
+
 # ------------------------------------------------------------------------------------------------
 # OpenSTA / Yosys on a Liberty file
 
 def sta_design(lib_path):
-    """(verilog, cell names in the chain): one instance of every cell in the file; the first output of each
-    drives the first input of the next, other inputs are primary inputs, other outputs primary outputs."""
+    """(verilog, cell names): one instance of every cell in the file. Combinational cells form a chain (the first
+    output of each drives the first input of the next) from in0 into the first flop's D; the flops form a shift
+    chain (Q -> next D) on one clock port clk, the last Q drives out0; other inputs are primary inputs, other
+    outputs primary outputs."""
     lc = liberty.cells(liberty.read(lib_path))
+    cells = [cellspec.get(n) for n in sorted(lc)]
+    comb = [c for c in cells if not getattr(c, "sequential", False)]
+    flops = [c for c in cells if getattr(c, "sequential", False)]
     ins, outs, wires, body, chain = ["in0"], [], [], [], []
+    if flops:
+        ins.insert(0, "clk")
     prev, k = "in0", 0
-    for name in sorted(lc):
-        cell = cellspec.get(name)
+    for cell in comb + flops:
+        name = cell.full
         conn = []
+        seq = getattr(cell, "sequential", False)
+        first = ("D" if "D" in cell.inputs else [p for p in cell.inputs if p != cell.clock][0]) if seq else \
+            (cell.inputs[0] if cell.inputs else None)
         for p in cell.inputs:
-            if p == cell.inputs[0]:
+            if seq and p == cell.clock:
+                conn.append(f".{p}(clk)")
+            elif p == first:
                 conn.append(f".{p}({prev})")
             else:
                 ins.append(f"pi{k}_{p}")
@@ -493,23 +767,28 @@ def sta_design(lib_path):
 
 
 def run_sta(lib_path, wd):
+    """OpenSTA on sta_design: worst path to every endpoint (setup), hold checks, pulse-width checks, power."""
     import subprocess
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     v, chain = sta_design(lib_path)
     (wd / "top.v").write_text(v)
     i1, i2, _ = liberty.table(next(t for c in liberty.cells(liberty.read(lib_path)).values()
-                                   for p in c.sub("pin") for t in p.sub("timing")).sub("cell_rise")[0])
+                                   for p in c.sub("pin") for t in p.sub("timing")
+                                   if t.sub("cell_rise")).sub("cell_rise")[0])
+    clk = "clk" if "input clk;" in v else None
+    clock = (f"create_clock -name clk -period 1e8 [get_ports clk]\nset_clock_transition {i1[2]} [get_clocks clk]\n"
+             "set_input_delay 0 -clock clk [delete_from_list [all_inputs] [get_ports clk]]\n") if clk else \
+        "create_clock -name vclk -period 1e8\nset_input_delay 0 -clock vclk [all_inputs]\n"
     (wd / "sta.tcl").write_text(f"""read_liberty {Path(lib_path).resolve()}
 read_verilog top.v
 link_design top
-create_clock -name vclk -period 1e8
-set_input_delay 0 -clock vclk [all_inputs]
-set_output_delay 0 -clock vclk [all_outputs]
+{clock}set_output_delay 0 -clock {clk or 'vclk'} [all_outputs]
 set_input_transition {i1[2]} [all_inputs]
 set_load {i2[2]} [all_outputs]
-report_checks -path_delay max -digits 4 -group_path_count 1
+report_checks -path_delay max -digits 4 -group_path_count 1000 -endpoint_path_count 1
 report_checks -path_delay min -digits 4
+report_check_types -min_pulse_width -verbose
 report_power
 """)
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "sta.tcl"], cwd=wd, capture_output=True, text=True)

@@ -35,6 +35,47 @@ def liberty_function(expr):
     return f"({e})"
 
 
+def state_function(expr, q):
+    """A NEXT expression of cellspec with the stored output q renamed to the ff group's IQ."""
+    return liberty_function(re.sub(rf"\b{q}\b", "IQ", expr))
+
+
+def sop(fn, names):
+    """Minimal-ish sum of products (Quine-McCluskey prime implicants, greedy cover) of a boolean function of
+    a few variables; fn(dict) -> 0/1. Liberty syntax (! & |)."""
+    import itertools
+    ones = [bits for bits in itertools.product((0, 1), repeat=len(names)) if fn(dict(zip(names, bits)))]
+    if not ones:
+        return "0"
+    if len(ones) == 2 ** len(names):
+        return "1"
+    terms = {tuple(b) for b in ones}
+    primes = set()
+    while terms:
+        nxt, used = set(), set()
+        for a in terms:
+            for b in terms:
+                diff = [k for k in range(len(a)) if a[k] != b[k]]
+                if len(diff) == 1 and "-" not in (a[diff[0]], b[diff[0]]):
+                    nxt.add(a[:diff[0]] + ("-",) + a[diff[0] + 1:])
+                    used |= {a, b}
+        primes |= terms - used
+        terms = nxt
+    allm = {tuple(b) for b in ones}
+    covers = lambda p, m: all(x == "-" or x == y for x, y in zip(p, m))
+    cover, left = [], set(allm)
+    while left:
+        p = max(sorted(primes, key=str), key=lambda p: sum(covers(p, m) for m in left))
+        cover.append(p)
+        left = {m for m in left if not covers(p, m)}
+    for p in list(cover):          # drop terms the others already cover
+        rest = [x for x in cover if x != p]
+        if all(any(covers(x, m) for x in rest) for m in allm):
+            cover = rest
+    return " | ".join("(" + "&".join((n if x else "!" + n) for n, x in zip(names, p) if x != "-") + ")"
+                      for p in cover)
+
+
 def _vals(tab, scale):
     rows = [", ".join(num(v / scale) for v in row) for row in tab]
     return rows
@@ -71,6 +112,9 @@ def library_text(corner, entries, tool, skipped=()):
          "   (input ramps are linear, 0-100 % = transition / 0.6). Index points: loads per drive strength,",
          "   input transitions scaled by the extracted inv_1 measured at this corner.",
          "   Internal energy per output edge = supply energy - leakage in the window - C_load VDD^2 / 2.",
+         "   Flip-flops (goslice.charz_seq): clock-to-Q over CLK transition x Q load; setup, hold (CLK transition",
+         "   x data transition) and min pulse width (CLK transition) by bisection on pass/fail of a capture: Q",
+         "   must reach 50 % no later than 1.1 x its clock-to-Q with data settled long before, and stay.",
          "   Command: python -m goslice liberty"]
     if excl:
         L += [f"   NOT IN THIS FILE (DC output level below {LEVEL_MIN:.0%} of the swing at this corner, i.e. the cell",
@@ -130,8 +174,13 @@ def library_text(corner, entries, tool, skipped=()):
          f"        index_1 (\"{', '.join(str(k + 1) for k in range(n))}\");",
          f"        index_2 (\"{', '.join(str(k + 1) for k in range(m))}\");",
          "    }"]
+    seq_n = sorted({len(d["slews"]) for _, d in good if "seq" in d})
+    for k in seq_n:
+        L += seq_templates(k, m, define_delay=k != n)
+    if seq_n:
+        L += constraint_templates()
     for c, d in good:
-        L += [""] + cell_lines(d, c, n, m)
+        L += [""] + (seq_cell_lines(d, len(d["slews"]), m) if "seq" in d else cell_lines(d, c, n, m))
     L += ["}", ""]
     return "\n".join(L)
 
@@ -189,6 +238,159 @@ def cell_lines(d, c, n, m):
             L.append(f"{I}        }}")
         L.append(f"{I}    }}")
     L.append(f"{I}}}")
+    return L
+
+
+def seq_templates(n, m, define_delay=True):
+    """Templates of the flops' clock-to-Q (n clock transitions x m loads) and clock pin power tables."""
+    L = []
+    if define_delay:
+        for kind, name in (("lu_table_template", "delay"), ("power_lut_template", "energy")):
+            L += [f"    {kind} (\"{name}_{n}x{m}\") {{",
+                  "        variable_1 : input_net_transition;" if name == "delay" else
+                  "        variable_1 : input_transition_time;",
+                  "        variable_2 : total_output_net_capacitance;",
+                  f"        index_1 (\"{', '.join(str(k + 1) for k in range(n))}\");",
+                  f"        index_2 (\"{', '.join(str(k + 1) for k in range(m))}\");",
+                  "    }"]
+    L += [f"    power_lut_template (\"energy_in_{n}\") {{",
+          "        variable_1 : input_transition_time;",
+          f"        index_1 (\"{', '.join(str(i + 1) for i in range(n))}\");",
+          "    }"]
+    return L
+
+
+def constraint_templates():
+    from .charz_seq import NC
+    k = ", ".join(str(i + 1) for i in range(NC))
+    return [f"    lu_table_template (\"constraint_{NC}x{NC}\") {{",
+            "        variable_1 : related_pin_transition;",
+            "        variable_2 : constrained_pin_transition;",
+            f"        index_1 (\"{k}\");",
+            f"        index_2 (\"{k}\");",
+            "    }",
+            f"    lu_table_template (\"mpw_{NC}\") {{",
+            "        variable_1 : related_pin_transition;",
+            f"        index_1 (\"{k}\");",
+            "    }"]
+
+
+SCAN_IN, SCAN_ENABLE = ("SI", "SCD"), ("SE", "SCE")
+
+
+def _table1(L, ind, name, tmpl, idx, vals, scale):
+    L.append(f"{ind}{name} (\"{tmpl}\") {{")
+    L.append(f"{ind}    index_1 (\"{', '.join(num(s / TIME) for s in idx)}\");")
+    L.append(f"{ind}    values (\"{', '.join(num(v / scale) for v in vals)}\");")
+    L.append(f"{ind}}}")
+
+
+def _table2(L, ind, name, tmpl, idx1, idx2, tab, scale):
+    L.append(f"{ind}{name} (\"{tmpl}\") {{")
+    L.append(f"{ind}    index_1 (\"{', '.join(num(s / TIME) for s in idx1)}\");")
+    L.append(f"{ind}    index_2 (\"{', '.join(num(s / TIME) for s in idx2)}\");")
+    rows = [f'"{r}"' for r in _vals(tab, scale)]
+    L.append(f"{ind}    values (" + (", \\\n" + ind + "            ").join(rows) + ");")
+    L.append(f"{ind}}}")
+
+
+def seq_cell_lines(d, n, m):
+    """A flip-flop: ff group, test_cell for scan flops, clock pin with min_pulse_width and internal power,
+    data pins with setup_rising / hold_rising, Q with the rising_edge arc and its internal power."""
+    from .charz_seq import NC
+    I = "    "
+    sq = d["seq"]
+    ck, q = sq["clock"], sq["q"]
+    pins = list(d["pincap"])
+    data = [p for p in pins if p != ck]
+    nxt = state_function(sq["next"], q)
+    L = [f"{I}cell (\"{d['name']}\") {{", f"{I}    area : {d['area']:.6g};"]
+    leaks = d["leakage"]
+    L.append(f"{I}    cell_leakage_power : {num(sum(leaks.values()) / len(leaks) / 1e-9)};")
+    for when, p in sorted(leaks.items()):
+        L += [f"{I}    leakage_power () {{", f"{I}        value : {num(p / 1e-9)};",
+              f"{I}        when : \"{when}\";", f"{I}    }}"]
+    L += [f"{I}    ff (\"IQ\", \"IQN\") {{", f"{I}        clocked_on : \"{ck}\";",
+          f"{I}        next_state : \"{nxt}\";", f"{I}    }}"]
+    scan_in = [p for p in data if p in SCAN_IN]
+    scan_en = [p for p in data if p in SCAN_ENABLE]
+    if scan_in and scan_en:
+        # the non-scan function: NEXT with the scan enable at 0, simplified
+        env0 = {p: 0 for p in scan_en}
+        rest = [p for p in data if p not in scan_in + scan_en] + ["IQ"]
+        expr = re.sub(rf"\b{q}\b", "IQ", sq["next"])
+        fn = lambda e: int(eval(expr, {}, {**env0, **{p: 0 for p in scan_in}, **e})) & 1
+        L += [f"{I}    test_cell () {{", f"{I}        ff (\"IQ\", \"IQN\") {{", f"{I}            clocked_on : \"{ck}\";",
+              f"{I}            next_state : \"{sop(fn, rest)}\";", f"{I}        }}"]
+        for p in pins:
+            L += [f"{I}        pin (\"{p}\") {{", f"{I}            direction : input;"]
+            if p in scan_in:
+                L.append(f"{I}            signal_type : test_scan_in;")
+            if p in scan_en:
+                L.append(f"{I}            signal_type : test_scan_enable;")
+            L.append(f"{I}        }}")
+        L += [f"{I}        pin (\"{q}\") {{", f"{I}            direction : output;", f"{I}            function : \"IQ\";",
+              f"{I}            signal_type : test_scan_out;", f"{I}        }}", f"{I}    }}"]
+    for pin, typ, bias in PG:
+        L.append(f"{I}    pg_pin (\"{pin}\") {{")
+        L.append(f"{I}        voltage_name : \"{pin}\";")
+        L.append(f"{I}        pg_type : {typ};")
+        if bias:
+            L.append(f"{I}        related_bias_pin : \"{bias}\";")
+        L.append(f"{I}    }}")
+    smax, cmax = d["slews"][-1], d["loads"][-1]
+    cs = sq["cslews"]
+    for p in pins:
+        cap = d["pincap"][p]
+        L += [f"{I}    pin (\"{p}\") {{", f"{I}        direction : input;"]
+        if p == ck:
+            L.append(f"{I}        clock : true;")
+        L += [f"{I}        capacitance : {num((cap['rise'] + cap['fall']) / 2 / CAP)};",
+              f"{I}        rise_capacitance : {num(cap['rise'] / CAP)};",
+              f"{I}        fall_capacitance : {num(cap['fall'] / CAP)};",
+              f"{I}        max_transition : {num(smax / TIME)};",
+              f"{I}        related_power_pin : \"VPWR\";", f"{I}        related_ground_pin : \"VGND\";"]
+        if p == ck:
+            L.append(f"{I}        internal_power () {{")
+            for k in ("rise_power", "fall_power"):
+                _table1(L, I * 4, k, f"energy_in_{n}", d["slews"], sq["clock_power"][k], ENERGY)
+            L.append(f"{I}        }}")
+            L += [f"{I}        timing () {{", f"{I}            related_pin : \"{ck}\";",
+                  f"{I}            timing_type : min_pulse_width;"]
+            _table1(L, I * 4, "rise_constraint", f"mpw_{NC}", cs, sq["mpw"]["high"], TIME)
+            _table1(L, I * 4, "fall_constraint", f"mpw_{NC}", cs, sq["mpw"]["low"], TIME)
+            L.append(f"{I}        }}")
+        else:
+            pw = sq["data_power"].get(p, {})
+            if pw:
+                L.append(f"{I}        internal_power () {{")
+                for k in ("rise_power", "fall_power"):
+                    L += [f"{I}            {k} (\"scalar\") {{", f"{I}                values (\"{num(pw[k] / ENERGY)}\");",
+                          f"{I}            }}"]
+                L.append(f"{I}        }}")
+            for kind in ("setup", "hold"):
+                tabs = sq[kind].get(p)
+                if not tabs:
+                    continue
+                L += [f"{I}        timing () {{", f"{I}            related_pin : \"{ck}\";",
+                      f"{I}            timing_type : {kind}_rising;"]
+                for edge in ("rise", "fall"):
+                    if edge in tabs:
+                        _table2(L, I * 4, f"{edge}_constraint", f"constraint_{NC}x{NC}", cs, cs, tabs[edge], TIME)
+                L.append(f"{I}        }}")
+        L.append(f"{I}    }}")
+    tq = sq["tcq"]
+    L += [f"{I}    pin (\"{q}\") {{", f"{I}        direction : output;", f"{I}        function : \"IQ\";",
+          f"{I}        related_power_pin : \"VPWR\";", f"{I}        related_ground_pin : \"VGND\";",
+          f"{I}        max_capacitance : {num(cmax / CAP)};", f"{I}        max_transition : {num(smax / TIME)};",
+          f"{I}        timing () {{", f"{I}            related_pin : \"{ck}\";",
+          f"{I}            timing_sense : non_unate;", f"{I}            timing_type : rising_edge;"]
+    for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        _table(L, I * 4, k, f"delay_{n}x{m}", d["slews"], d["loads"], tq[k], TIME)
+    L += [f"{I}        }}", f"{I}        internal_power () {{", f"{I}            related_pin : \"{ck}\";"]
+    for k in ("rise_power", "fall_power"):
+        _table(L, I * 4, k, f"energy_{n}x{m}", d["slews"], d["loads"], tq[k], ENERGY)
+    L += [f"{I}        }}", f"{I}    }}", f"{I}}}"]
     return L
 
 

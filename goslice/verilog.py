@@ -80,11 +80,36 @@ def lib_delays(path=SPECIFY_LIB):
     for name, c in liberty.cells(liberty.read(path)).items():
         for pin in c.sub("pin"):
             for t in pin.sub("timing"):
+                if not t.sub("cell_rise"):          # setup / hold / min pulse width: lib_constraints
+                    continue
                 key = (t.attrs["related_pin"], pin.args[0])
                 r = max(liberty.interp(liberty.table(g), *SPECIFY_POINT) for g in t.sub("cell_rise"))
                 f = max(liberty.interp(liberty.table(g), *SPECIFY_POINT) for g in t.sub("cell_fall"))
                 old = out.setdefault(name, {}).get(key, (r, f))
                 out[name][key] = (max(old[0], r), max(old[1], f))
+    return out
+
+
+@lru_cache(None)
+def lib_constraints(path=SPECIFY_LIB):
+    """{cell: {data pin: (setup ns, hold ns)}} from the Liberty at SPECIFY_POINT's transition (clock and data),
+    the larger of the rise and fall constraints."""
+    if not path.exists():
+        return {}
+    from . import liberty
+    out = {}
+    s = SPECIFY_POINT[0]
+    for name, c in liberty.cells(liberty.read(path)).items():
+        for pin in c.sub("pin"):
+            for t in pin.sub("timing"):
+                kind = t.attrs.get("timing_type")
+                if kind not in ("setup_rising", "hold_rising"):
+                    continue
+                v = max(liberty.interp(liberty.table(g), s, s) for k in ("rise_constraint", "fall_constraint")
+                        for g in t.sub(k))
+                old = out.setdefault(name, {}).get(pin.args[0], (None, None))
+                new = (v, old[1]) if kind == "setup_rising" else (old[0], v)
+                out[name][pin.args[0]] = new
     return out
 
 
@@ -106,18 +131,22 @@ def sequential_lines(cell):
     for o in cell.next_state:
         L.append(f"    assign {o} = {o}_state;")
     lib = lib_delays().get(cell.full, {})
-    if all((ck, o) in lib for o in cell.next_state):
-        L.append(f"    // clock-to-output delays (ns) from {SPECIFY_LIB.name}; setup/hold limits not characterized (0)")
+    cons = lib_constraints().get(cell.full, {})
+    if all((ck, o) in lib for o in cell.next_state) and all(d in cons and None not in cons[d] for d in data):
+        L.append(f"    // clock-to-output delays and setup/hold limits (ns) from {SPECIFY_LIB.name} (tt, 25 C, 1.8 V) at "
+                 f"transition {SPECIFY_POINT[0]} ns, load {SPECIFY_POINT[1] * 1000:g} fF; negative limits as 0")
         dl = {o: lib[(ck, o)] for o in cell.next_state}
+        lim = {d: (max(0.0, cons[d][0]), max(0.0, cons[d][1])) for d in data}
     else:
         L.append("    // timing placeholders (not characterized yet): clock-to-output paths, setup/hold checks")
         dl = {o: (0.0, 0.0) for o in cell.next_state}
+        lim = {d: (0.0, 0.0) for d in data}
     L.append("    specify")
     for o in cell.next_state:
         L.append(f"        (posedge {ck} => ({o} : {ck})) = ({dl[o][0]:.3f}, {dl[o][1]:.3f});")
     for d in data:
-        L.append(f"        $setup({d}, posedge {ck}, 0.0);")
-        L.append(f"        $hold(posedge {ck}, {d}, 0.0);")
+        L.append(f"        $setup({d}, posedge {ck}, {lim[d][0]:.3f});")
+        L.append(f"        $hold(posedge {ck}, {d}, {lim[d][1]:.3f});")
     L.append("    endspecify")
     return L
 
