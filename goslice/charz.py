@@ -154,6 +154,31 @@ def kit_target(name, function, area, seq=None):
     return Target(name, sub, ports, ins, dict(function), area, drive_of(name), seq)
 
 
+def kit_extracted_target(name, function, area, seq=None):
+    """A kit hd cell from the kit GDS, extracted by Magic with R and C like our cells (a check of what layout
+    parasitics do to a kit cell's timing; the kit comparison's main numbers use the kit SPICE netlist)."""
+    import gdstk
+    from .tools import kit_hd, extract
+    wd = WORK / "kit" / name / "extracted"
+    wd.mkdir(parents=True, exist_ok=True)
+    gds = wd / f"{name}.gds"
+    if not gds.exists():
+        lib = gdstk.read_gds(str(kit_hd("gds/sky130_fd_sc_hd.gds")))
+        c = next(x for x in lib.cells if x.name == name)
+        out = gdstk.Library("kit", unit=1e-6, precision=1e-9)
+        out.add(c, *c.dependencies(True))
+        out.write_gds(str(gds))
+    net = wd / f"{name}_rc.spice"
+    if not net.exists():
+        net = extract(gds, name, wd, rc=True)
+    sub = canonical(subckt_text(Path(net).read_text(), name))
+    ports = sub.split("\n", 1)[0].split()[2:]
+    outs = set(function) | set((seq or {}).get("next", {}))
+    ins = [p for p in kit_target(name, function, area, seq).inputs]
+    assert set(ins) <= set(ports) and outs <= set(ports), (ins, ports)
+    return Target(name, sub, ports, ins, dict(function), area, drive_of(name), seq)
+
+
 def arc_groups(t):
     """[(pin, out, sense, [side vectors])] for every input/output pair the output depends on."""
     groups = {}
@@ -635,8 +660,8 @@ def _seq_part_job(name, net, area, corner, cal, part, seed=None):
     if not cal_ok(cal):
         raise GosliceError(f"{name} {corner.name}: the reference inv_1 does not work here; no index for the flop")
     return corner, name, part, charz_seq.run_part(t, corner, cal, WORK / corner.name / name, part,
-                                                  charz_seq.flop_slews(slew_index(cal)), load_index(t.drive),
-                                                  seed=seed)
+                                                  charz_seq.flop_slews(slew_index(cal)),
+                                                  load_index(t.drive), seed=seed)
 
 
 def run(names=(), jobs=None, corner_list=None, log=print, outdir=ROOT / "views"):

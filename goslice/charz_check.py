@@ -309,10 +309,15 @@ def kit_compare(jobs=2, log=lambda *_: None):
 KIT_FLOPS = {"sky130_fd_sc_hd__dfxtp_1": {"clock": "CLK", "next": {"Q": "D"}}}
 
 
-def _kit_seq_part(name, seq, area, corner, cal, part, slews, loads, cslews):
+def _kit_seq_part(name, seq, area, corner, cal, part, slews, loads, cslews, extracted=False):
     from . import charz_seq
-    t = charz.kit_target(name, {}, area, seq)
-    return part, charz_seq.run_part(t, corner, cal, charz.WORK / "kit" / name, part, slews, loads, cslews)
+    if extracted:
+        t = charz.kit_extracted_target(name, {}, area, seq)
+        wd = charz.WORK / "kit" / name / "extracted"
+    else:
+        t = charz.kit_target(name, {}, area, seq)
+        wd = charz.WORK / "kit" / name
+    return ("ext:" if extracted else "") + part, charz_seq.run_part(t, corner, cal, wd, part, slews, loads, cslews)
 
 
 def kit_compare_seq(jobs=2, log=lambda *_: None):
@@ -339,9 +344,12 @@ def kit_compare_seq(jobs=2, log=lambda *_: None):
         with ProcessPoolExecutor(jobs) as ex:
             futs = [ex.submit(_kit_seq_part, name, seq, area, corner, cal, part, slews, loads, cslews)
                     for part in charz_seq.parts(t)]
+            # the kit cell extracted from its GDS with R and C (as our cells): clock-to-Q and pin capacitance only
+            futs.append(ex.submit(_kit_seq_part, name, seq, area, corner, cal, "timing", slews, loads, cslews, True))
             for f in as_completed(futs):
                 part, d = f.result()
                 pieces[part] = d
+        ext = pieces.pop("ext:timing")
         d = charz_seq.assemble(t, corner, pieces, slews, loads)
         sq = d["seq"]
         arcs = {}
@@ -350,9 +358,13 @@ def kit_compare_seq(jobs=2, log=lambda *_: None):
             ours = [[v * 1e9 for v in row] for row in sq["tcq"][qq]]
             devs = [(o - k) / k for ro, rk in zip(ours, kv) for o, k in zip(ro, rk)]
             mid = (len(i1) // 2, len(i2) // 2)
+            oe = [[v * 1e9 for v in row] for row in ext["tcq"][qq]]
+            dext = [(o - k) / k for ro, rk in zip(oe, kv) for o, k in zip(ro, rk)]
             arcs[qq] = {"mean": sum(devs) / len(devs), "min": min(devs), "max": max(devs),
                         "mid_ours": ours[mid[0]][mid[1]], "mid_kit": kv[mid[0]][mid[1]],
-                        "first_ours": ours[0][0], "first_kit": kv[0][0]}
+                        "first_ours": ours[0][0], "first_kit": kv[0][0],
+                        "ext_mean": sum(dext) / len(dext), "ext_min": min(dext), "ext_max": max(dext),
+                        "mid_ext": oe[mid[0]][mid[1]]}
         cons = {}
         for kind in ("setup", "hold"):
             for edge in ("rise", "fall"):
@@ -369,7 +381,8 @@ def kit_compare_seq(jobs=2, log=lambda *_: None):
         for p in t.inputs:
             kp = next(x for x in kc.sub("pin") if x.args[0] == p)
             pins[p] = {"ours_pf": (d["pincap"][p]["rise"] + d["pincap"][p]["fall"]) / 2e-12,
-                       "kit_pf": float(kp.attrs["capacitance"])}
+                       "kit_pf": float(kp.attrs["capacitance"]),
+                       "ext_pf": (ext["pincap"][p]["rise"] + ext["pincap"][p]["fall"]) / 2e-12}
         out[name] = {"arcs": arcs, "constraints": cons, "mpw": mpw, "pins": pins,
                      "leak_ours_nw": sum(d["leakage"].values()) / len(d["leakage"]) / 1e-9,
                      "leak_kit_nw": float(kc.attrs["cell_leakage_power"]),
@@ -564,19 +577,26 @@ def write_report(res, rs, kit, sw, t_char, jobs, path=ROOT / "reports" / "libert
           "Plain ngspice transient (PULSE input, trig/targ `.meas`) at input transition = geometric middle of "
           "index points 3 and 4, load likewise; compared with the bilinear interpolation of the table. "
           f"Tolerance {RESIM_TOL:.0%}.", "",
-          "| corner | worst error | cell / quantity |", "|---|---:|---|"]
+          "Flops: the clock-to-Q arc (rising_edge), re-simulated by a plain transient (PWL clock and data with a "
+          "preset edge, trig/targ `.meas`) at the same kind of off-grid point of their own index.", "",
+          "| corner | worst error | cell / quantity | worst flop error (clock-to-Q) | flop / quantity |",
+          "|---|---:|---|---:|---|"]
     for c in cl:
         r = rs.get(c)
         if not r:
             continue
         w, wc = max(((e, f"{n} {q}") for n, x in r.items() for q, (_, _, e) in x["q"].items()),
                     default=(0, "-"))
-        L.append(f"| {c.name} | {w:.2%} | {wc} |")
+        wf, wfc = max(((e, f"{n} {q}") for n, x in r.items() if "rising_edge" in x["arc"]
+                       for q, (_, _, e) in x["q"].items()), default=(0, "-"))
+        L.append(f"| {c.name} | {w:.2%} | {wc} | {wf:.2%} | {wfc} |")
     L += ["", "The largest errors are in rise_transition of the inverters and nand2 at the low supply: the "
           "off-grid input transition lies in the knee where the input ramp becomes as slow as the output's own "
           "transition, and linear interpolation between index points about 3x apart overshoots there. At the grid "
           "points themselves the same re-simulation agrees within 2 % (checked once with the point moved onto "
-          "the grid), so the error is interpolation, not the bench.", "",
+          "the grid), so the error is interpolation, not the bench. The flops' clock-to-Q errors are largest at 1.8 V "
+          "(about 2-4 %, table below the simulation): their index has every other clock transition of the gates' "
+          "(5 points), and on the grid points the same re-simulation of dff_1 agreed within 1.2 %.", "",
           "Per cell at tt 25 C, both supplies (relative error table vs simulation):", ""]
     for c in cl:
         if c.temp != 25 or c not in rs:
@@ -629,10 +649,13 @@ def flop_method_lines():
     from . import charz_seq as cs
     return ["## Flip-flops (goslice.charz_seq)", "",
             "Same extracted netlists, trimmed kit models, thresholds and cache as the combinational cells; each flop "
-            "at each corner runs as independent parts in the same worker pool (timing, min pulse width, one per data "
-            "input). Every test starts with a preset (a fast capture edge with D selected, SE = 0, DE = 1), so no "
-            "result depends on the DC solution of a latch loop. tau = the D-path clock-to-Q at the fastest clock, "
-            "smallest load (measured first) scales every window.", "",
+            "at each corner runs as two parts in the same worker pool as the gates (timing: clock-to-Q, power, "
+            "capacitance, leakage; constraints: setup, hold, min pulse width, every bisection round of all of the "
+            "flop's tables in one ngspice run). Every test starts with a preset (a fast capture edge with D "
+            "selected, SE = 0, DE = 1), so no result depends on the DC solution of a latch loop. tau = the D-path "
+            "clock-to-Q at the fastest clock, smallest load (measured first) scales every window. The 25 C "
+            "constraint results (in units of tau) seed the searches at -40 and 125 C of the same supply (the start "
+            "points only: every result is still bracketed by a pass and a fail within the resolution).", "",
             f"- Clock-to-Q (`timing_type : rising_edge`, `non_unate`): CLK rising with data settled long before; "
             f"cell_rise/cell_fall/rise_transition/fall_transition over {len(cs.flop_slews(list(range(charz.NS))))} "
             f"CLK transitions (every other point of the gates' index) x the {len(charz.LOADS_FF)} loads; internal "
@@ -690,11 +713,14 @@ def kit_seq_lines(kit_seq):
               f"clock-to-Q over CLK transition {ix['slew_ns'][0]:g}..{ix['slew_ns'][-1]:g} ns x load "
               f"{ix['load_pf'][0] * 1000:g}..{ix['load_pf'][-1] * 1000:g} fF (7 x 7); setup, hold and min pulse width "
               f"at {', '.join(f'{x:g}' for x in ix['constraint_ns'])} ns. Kit: `sky130_fd_sc_hd__tt_025C_1v80.lib`.",
-              "", "| table | mean | range | first entry ours / kit (ns) | middle ours / kit (ns) |",
-              "|---|---:|---|---|---|"]
+              "Deviation = (ours - kit) / kit over the 49 entries: mean [min, max]. Second set of columns: the same "
+              "characterizer on the kit cell extracted from the kit GDS by Magic with R and C (as our own cells).",
+              "", "| table | mean | range | first entry ours / kit (ns) | middle ours / kit (ns) | extracted: mean | "
+              "range | middle (ns) |", "|---|---:|---|---|---|---:|---|---|"]
         for q, v in k["arcs"].items():
             L.append(f"| CLK->Q {q} | {_pct(v['mean'])} | {_pct(v['min'])} .. {_pct(v['max'])} | "
-                     f"{v['first_ours']:.4f} / {v['first_kit']:.4f} | {v['mid_ours']:.4f} / {v['mid_kit']:.4f} |")
+                     f"{v['first_ours']:.4f} / {v['first_kit']:.4f} | {v['mid_ours']:.4f} / {v['mid_kit']:.4f} | "
+                     f"{_pct(v['ext_mean'])} | {_pct(v['ext_min'])} .. {_pct(v['ext_max'])} | {v['mid_ext']:.4f} |")
         L += ["", "Constraints on D (ns; rows = CLK transition, columns = D transition; ours / kit, and ours - kit):", "",
               "| table | " + " | ".join(f"CLK {a:g} / D {b:g}" for a in ix["constraint_ns"] for b in ix["constraint_ns"])
               + " |", "|---|" + "---|" * len(ix["constraint_ns"]) ** 2]
@@ -706,14 +732,29 @@ def kit_seq_lines(kit_seq):
             L.append(f"| min pulse width {kind} | " + " | ".join(
                 f"{o:.3f} / {kk:.3f}" for o, kk in zip(v["ours"], v["kit"])) + " |")
         L.append("")
-        L.append(f"- pin capacitance " + ", ".join(f"{p} {v['ours_pf'] * 1000:.2f} fF (kit {v['kit_pf'] * 1000:.2f} fF)"
-                                               for p, v in k["pins"].items())
+        L.append(f"- pin capacitance " + ", ".join(f"{p} {v['ours_pf'] * 1000:.2f} fF (extracted {v['ext_pf'] * 1000:.2f} "
+                                               f"fF, kit {v['kit_pf'] * 1000:.2f} fF)" for p, v in k["pins"].items())
                  + f"; mean leakage {k['leak_ours_nw']:.4g} nW (kit {k['leak_kit_nw']:.4g} nW).")
         L += ["", KIT_SEQ_NOTES, ""]
     return L
 
 
-KIT_SEQ_NOTES = "(notes are filled in after the first comparison run)"
+KIT_SEQ_NOTES = """Reading the flop comparison:
+- Clock-to-Q from the kit's SPICE netlist is 20-35 % faster than the kit's tables, and the pin capacitances are
+  25-35 % lower. The kit netlist is the schematic: a flop has much more internal wiring than an inverter, and its
+  clock-to-Q runs through five or six internal nodes. The same characterizer on the kit cell extracted from the kit
+  GDS with R and C (the procedure our own cells get) lands within a few % of the kit's clock-to-Q tables (mean
+  deviation in the last columns) and within about 10 % of its pin capacitances: the large deviation is the missing
+  layout parasitics, not the bench. The extracted Q transitions come out 15-30 % slower than the kit's (not
+  investigated further; SkyWater's extraction is not Magic's).
+- Setup and hold agree within a few tens of ps at the fastest transitions, the entries that matter most. With a
+  1.5 ns clock ramp our setup stays near its fast-clock value while the kit's falls by about 0.1 ns (and the hold
+  rises). Where in a slow ramp the internal clock switches depends on the clock buffer's threshold and loading,
+  which the missing parasitics (and possibly the model revision) move; the differences are about 4 % of that ramp. Both use the same
+  pass/fail definition (10 % clock-to-Q push-out, the kit's violation_delay_degrade_pct).
+- Min pulse width: ours is 40 % shorter than the kit's at the fastest clock, in line with the schematic's
+  35 % faster clock-to-Q; at 0.5 and 1.5 ns both are the full-swing limit (ramp / 0.6).
+- Leakage: about 2 x the kit's value (the installed tt models; the same direction as for inv_1 and nand2_1)."""
 
 
 # ------------------------------------------------------------------------------------------------

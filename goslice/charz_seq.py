@@ -47,10 +47,10 @@ from . import charz
 from .tools import kit_models, ngspice
 
 SEQ_VERSION = "seq-1"
-OPTIONS = charz.OPTIONS + " trtol=0.5"
+OPTIONS = charz.OPTIONS + " trtol=0.5\n.option klu"    # KLU: the same numbers, 30 % less time on these netlists
 # pass/fail tests (references, bisections): looser step control (reltol 1e-3, trtol 1): 40 % fewer steps; on
 # sedff_1 at 1.8 V the clock-to-Q of the same tests moved by 1 % at most, and references and tests share it
-PASS_OPTIONS = charz.OPTIONS.replace("reltol=5e-4", "reltol=1e-3") + " trtol=1"
+PASS_OPTIONS = charz.OPTIONS.replace("reltol=5e-4", "reltol=1e-3") + " trtol=1\n.option klu"
 PUSHOUT = 0.10                # clock-to-Q push-out that fails a capture (the kit's violation_delay_degrade_pct)
 BIS_TOL = 0.05                # bisection resolution, x (clock-to-Q at the entry's clock slew + half its data ramp)
 NC = 2                        # constraint / min-pulse-width index points: fastest and slowest slew (see
@@ -102,24 +102,31 @@ def preset(t, q):
 
 
 def series(t):
-    """Constraint series: (pin, data rises?, side vector, stored q); per (pin, direction) at most one side vector
-    per Q direction, the one closest to the data vector."""
+    """Constraint series: (pin, data rises?, side vector, stored q, stay). A data edge that flips Q (stay False:
+    the old value keeps Q = q, the new one gives 1 - q; the test passes when Q flips in time), or, for an edge
+    that never flips Q (DE falling: it turns a capture into a hold), one that keeps it (stay True: the old value
+    would flip Q, the new one holds it; the test passes when Q stays at q). Per (pin, direction) at most one
+    side vector per stored q, the one closest to the data vector."""
     dv = data_vector(t)
     out = []
     for p in data_pins(t):
         others = [x for x in data_pins(t) if x != p]
         for rise in (True, False):
             old = 0 if rise else 1
-            best = {}
-            for bits in itertools.product((0, 1), repeat=len(others)):
-                s = dict(zip(others, bits))
-                for q in (0, 1):
-                    if nxt(t, {**s, p: old}, q) == q and nxt(t, {**s, p: 1 - old}, q) == 1 - q:
-                        dist = sum(s[k] != dv.get(k, 0) for k in others)
-                        if q not in best or dist < best[q][0]:
-                            best[q] = (dist, s)
-            for q in sorted(best):
-                out.append((p, rise, best[q][1], q))
+            for stay in (False, True):
+                best = {}
+                for bits in itertools.product((0, 1), repeat=len(others)):
+                    s = dict(zip(others, bits))
+                    for q in (0, 1):
+                        a, b = nxt(t, {**s, p: old}, q), nxt(t, {**s, p: 1 - old}, q)
+                        if (a, b) == ((1 - q, q) if stay else (q, 1 - q)):
+                            dist = sum(s[k] != dv.get(k, 0) for k in others)
+                            if q not in best or dist < best[q][0]:
+                                best[q] = (dist, s)
+                for q in sorted(best):
+                    out.append((p, rise, best[q][1], q, stay))
+                if best:
+                    break
     return out
 
 
@@ -274,7 +281,7 @@ class Scale:
 
     def settle(self, ramp, c, k=1.0):
         """Time after the start of an edge with this ramp by which Q has settled at load c."""
-        return ramp + k * (2 * self.tau + 3 * self.tr(c))
+        return ramp + k * (1.5 * self.tau + 3 * self.tr(c))
 
     def tmax(self, c, loose=False):
         """Step limit: resolves Q's edge for the tables; pass/fail tests (loose) take 3 x (their clock-to-Q
@@ -374,7 +381,8 @@ def probe(ctx, cal, scale_factor=1.0):
         tcq = max(r["m0"] - ts.info["edges"][0], r["m1"] - ts.info["edges"][1])
         tr = max(abs(r["h0"] - r["l0"]), abs(r["h1"] - r["l1"]))
         out.append((tcq, tr))
-    ctx.sc = Scale(out[0][0], out[0][1], out[1][1], ctx.loads[0], ctx.loads[-1], r0)
+    # edges that are not measured (presets, data changes, falling clock): tau / 8 or the fastest slew's ramp
+    ctx.sc = Scale(out[0][0], out[0][1], out[1][1], ctx.loads[0], ctx.loads[-1], max(r0, out[0][0] / 8))
     return ctx.sc
 
 
@@ -636,9 +644,9 @@ def part_timing(ctx):
 
 def constraint_test(ctx, kind, ser, rc_slew, rd_slew, x):
     """kind 'setup' (x = data 50 % before CLK 50 %), 'hold' (x = data return after CLK), 'ref' (data long
-    before), 'high' / 'low' (x = CLK pulse width 50-50 %). ser = (pin, rise, side, q)."""
+    before), 'high' / 'low' (x = CLK pulse width 50-50 %). ser = (pin, rise, side, q, stay) (see series)."""
     sc = ctx.sc
-    pin, rise, side, q = ser
+    pin, rise, side, q, stay = ser
     old = 0 if rise else 1
     rc, rd, r0 = rc_slew * charz.RAMP, rd_slew * charz.RAMP, sc.r0
     c = ctx.loads[min(CONSTRAINT_LOAD, len(ctx.loads) - 1)]
@@ -655,8 +663,8 @@ def constraint_test(ctx, kind, ser, rc_slew, rd_slew, x):
         tc = tf + rc / 2 + x
         ck.to(tc - rc / 2, 1, rc)
     else:
-        ck.to(ta + r0, 0, r0)
-        t0 = ta + 2 * r0 + 2 * sc.tau             # master settled with the old data
+        ck.to(ta, 0, r0)                          # inputs to the test vector and CLK low together
+        t0 = ta + r0 + 1.5 * sc.tau               # master settled with the old data
         if kind == "ref":
             ts.waves[pin].to(t0, 1 - old, rd)
             tc = t0 + rd + 2 * sc.tau + rc / 2
@@ -674,22 +682,26 @@ def constraint_test(ctx, kind, ser, rc_slew, rd_slew, x):
             ts.waves[pin].to(tc + x - rd / 2, old, rd)
         if kind == "high":
             ck.to(tc + x - rc / 2, 0, rc)
-    ref = ctx.refs.get((s_key(ser), rc_slew)) if kind != "ref" else None
+    ref = ctx.refs.get((q, rc_slew)) if kind != "ref" else None
     lim = (1 + PUSHOUT) * ref if ref else rc / 2 + 6 * sc.tau
-    ts.tstop = tc + lim + 1.5 * sc.tau + 2 * sc.tr(c)
+    ts.tstop = tc + lim + 0.5 * sc.tau + 2 * sc.tr(c)
     if kind == "hold":
         ts.tstop = max(ts.tstop, tc + x + rd + 2 * sc.tau)
     ts.tmax = sc.tmax(c, loose=True)
     ts.meas = [ctx.at("b", tc - rc / 2), ctx.cross("m", 0.5, q == 0, tc - rc / 2), ctx.at("z", ts.tstop)]
-    ts.info = {"tc": tc, "lim": lim, "q": q, "kind": kind}
+    ts.info = {"tc": tc, "lim": lim, "q": q, "kind": kind, "stay": stay}
     return ts
 
 
 def passed(ctx, ts, r):
+    """A flip (Q crosses 50 % towards 1 - q no later than tc + lim and ends there) or, for a stay series, no
+    flip at all (Q never crosses 50 % and ends at q)."""
     q = ts.info["q"]
     if "b" not in r or not ctx.high(r["b"], q):
         raise GosliceError(f"{ctx.t.name} {ctx.corner.name}: Q not at {q} before the {ts.info['kind']} test edge "
                            f"({r}); see {ctx.wd}")
+    if ts.info["stay"]:
+        return "m" not in r and "z" in r and ctx.high(r["z"], q)
     return "m" in r and r["m"] - ts.info["tc"] <= ts.info["lim"] and "z" in r and ctx.high(r["z"], 1 - q)
 
 
@@ -773,21 +785,21 @@ def part_constraints(ctx, pins, seed=None):
                 tables.setdefault((kind, s[0], s[1]), []).append(s)
     if ctx.ck in pins:
         for kind in ("high", "low"):
-            tables[(kind, ctx.ck, True)] = [(D, q == 0, dv, q) for q in (0, 1)]
-    # references: clock-to-Q with data long settled, per series and clock slew
+            tables[(kind, ctx.ck, True)] = [(D, q == 0, dv, q, False) for q in (0, 1)]
+    # references: clock-to-Q with data long settled, per Q edge and clock slew (the D path; with the data
+    # settled the clock-to-Q is the same whichever input selected it)
     ref_tests = {}
-    for sers in tables.values():
-        for s in sers:
-            for rc in cs:
-                if (s_key(s), rc) not in ref_tests:
-                    ref_tests[(s_key(s), rc)] = constraint_test(ctx, "ref", s, rc, cs[0], 0.0)
+    for q in (0, 1):
+        for rc in cs:
+            ref_tests[(q, rc)] = constraint_test(ctx, "ref", (D, q == 0, dv, q, False), rc, cs[0], 0.0)
     res = ctx.run(list(ref_tests.values()), "refs", PASS_OPTIONS)
     ctx.refs = {}
-    for (k, rc), ts in ref_tests.items():
+    for (q, rc), ts in ref_tests.items():
         r = res.get(ts.tid, {})
         if not passed(ctx, ts, r):
-            raise GosliceError(f"{t.name} {ctx.corner.name}: reference capture {k} failed ({r}); see {ctx.wd}")
-        ctx.refs[(k, rc)] = r["m"] - ts.info["tc"]
+            raise GosliceError(f"{t.name} {ctx.corner.name}: reference capture (Q from {q}) failed ({r}); "
+                               f"see {ctx.wd}")
+        ctx.refs[(q, rc)] = r["m"] - ts.info["tc"]
     R = charz.RAMP
     entries = {}          # table -> {(i, j): value}
     centre = {}           # table -> {vector index: value}
@@ -803,7 +815,7 @@ def part_constraints(ctx, pins, seed=None):
         return [(i, 0) for i in range(n)] if is_mpw(tab) else [(i, j) for i in range(n) for j in range(n)]
 
     def ref(ser, i):
-        return ctx.refs[(s_key(ser), cs[i])]
+        return ctx.refs[(ser[3], cs[i])]
 
     def start(tab, i, j, vi, g, w):
         xmin, xmax = bounds(tab[0], sc, cs[i] * R, cs[j] * R)
@@ -906,8 +918,8 @@ def part_constraints(ctx, pins, seed=None):
 
 
 def s_key(s):
-    pin, rise, side, q = s
-    return f"{pin}{'r' if rise else 'f'}q{q}:" + "".join(f"{k}{v}" for k, v in sorted(side.items()))
+    pin, rise, side, q, stay = s
+    return f"{pin}{'r' if rise else 'f'}q{q}{'s' if stay else ''}:" + "".join(f"{k}{v}" for k, v in sorted(side.items()))
 
 
 # ------------------------------------------------------------------------------------------------
@@ -1014,9 +1026,8 @@ def d_path_timing(t, corner, cal, wd, slew, load):
     d = part_constraints(ctx, [main_data(t)])
     D = main_data(t)
     out = {}
-    for s_ in series(t):
-        if s_[0] == D:
-            out[f"tcq{1 - s_[3]}"] = ctx.refs[(s_key(s_), slew)]
+    for q in (0, 1):
+        out[f"tcq{1 - q}"] = ctx.refs[(q, slew)]
     for kind in ("setup", "hold"):
         for edge, bit in (("rise", 1), ("fall", 0)):
             out[f"{kind}{bit}"] = d[kind][D][edge][0][0]

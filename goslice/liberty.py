@@ -174,13 +174,13 @@ def library_text(corner, entries, tool, skipped=()):
          f"        index_1 (\"{', '.join(str(k + 1) for k in range(n))}\");",
          f"        index_2 (\"{', '.join(str(k + 1) for k in range(m))}\");",
          "    }"]
-    seq_n = sorted({len(d["slews"]) for _, d in good if "seq" in d})
-    for k in seq_n:
-        L += seq_templates(k, m, define_delay=k != n)
-    if seq_n:
+    seq_nm = sorted({(len(d["slews"]), len(d["loads"])) for _, d in good if "seq" in d})
+    for k, j in seq_nm:
+        L += seq_templates(k, j, define_delay=(k, j) != (n, m))
+    if seq_nm:
         L += constraint_templates()
     for c, d in good:
-        L += [""] + (seq_cell_lines(d, len(d["slews"]), m) if "seq" in d else cell_lines(d, c, n, m))
+        L += [""] + (seq_cell_lines(d, len(d["slews"]), len(d["loads"])) if "seq" in d else cell_lines(d, c, n, m))
     L += ["}", ""]
     return "\n".join(L)
 

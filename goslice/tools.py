@@ -31,11 +31,25 @@ def magicrc():
     return kit_path("libs.tech/magic/sky130A.magicrc")
 
 
-def magic(tcl, cwd, log="magic.log"):
+def magic(tcl, cwd, log="magic.log", reproducible=False):
+    """reproducible: Magic without address-space randomization and with a minimal environment (see
+    reproducible_prefix); for parasitic extraction, whose output feeds committed Liberty files."""
     require("magic")
     cwd = Path(cwd)
     (cwd / "script.tcl").write_text(tcl + "\nquit -noprompt\n")
-    return run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), "script.tcl"], cwd, log)[1]
+    pre = reproducible_prefix() if reproducible else []
+    return run(pre + ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), "script.tcl"], cwd, log)[1]
+
+
+def reproducible_prefix():
+    """Magic orders parasitics (and sums some of them) by pointer hash: with address-space randomization the same
+    GDS gave up to three different R/C netlists (elements in another order, a capacitance off in its last
+    digit), which moved flop characterization results in the 4th digit. `setarch -R` fixes the addresses; a
+    minimal environment (and relative paths in the script) keeps the heap layout independent of the caller's
+    environment and checkout folder."""
+    import platform
+    env = ["env", "-i"] + [f"{k}={os.environ[k]}" for k in ("PATH", "PDK_ROOT") if k in os.environ] + ["HOME=/"]
+    return env + (["setarch", platform.machine(), "-R"] if shutil.which("setarch") else [])
 
 
 def magic_drc(gds, top, cwd):
@@ -77,8 +91,9 @@ def klayout_drc(gds, top, cwd, threads=2):
 def extract(gds, top, cwd, rc=True):
     """Magic extraction. rc=False: LVS netlist (<top>.spice); rc=True: netlist with C and R (<top>_rc.spice)."""
     cwd = Path(cwd)
+    gds_arg = os.path.relpath(Path(gds).resolve(), cwd.resolve())
     if rc:
-        tcl = f"""gds read {Path(gds).resolve()}
+        tcl = f"""gds read {gds_arg}
 load {top}
 select top cell
 extract all
@@ -94,7 +109,7 @@ ext2spice -o {top}_rc.spice
 """
         out = cwd / f"{top}_rc.spice"
     else:
-        tcl = f"""gds read {Path(gds).resolve()}
+        tcl = f"""gds read {gds_arg}
 load {top}
 select top cell
 extract all
@@ -104,7 +119,18 @@ ext2spice -o {top}.spice
         out = cwd / f"{top}.spice"
     if out.exists():
         out.unlink()
-    magic(tcl, cwd, "extract_rc.log" if rc else "extract.log")
+    if rc:
+        # in a folder of fixed name length (Magic's heap layout, and with it the order of its parasitics, depends on
+        # the paths it holds; see reproducible_prefix), the netlist copied back
+        import tempfile
+        with tempfile.TemporaryDirectory(prefix="goslice_rc_", dir="/tmp") as tmp:
+            shutil.copy(Path(gds).resolve(), Path(tmp) / "cell.gds")
+            magic(tcl.replace(f"gds read {gds_arg}", "gds read cell.gds"), tmp, "extract_rc.log", reproducible=True)
+            for f in (f"{top}_rc.spice", "extract_rc.log"):
+                if (Path(tmp) / f).exists():
+                    shutil.copy(Path(tmp) / f, cwd / f)
+    else:
+        magic(tcl, cwd, "extract.log")
     if not out.exists():
         raise GosliceError(f"magic extraction wrote no netlist for {top}; see {cwd}")
     if rc:

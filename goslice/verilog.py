@@ -140,13 +140,13 @@ def sequential_lines(cell):
     else:
         L.append("    // timing placeholders (not characterized yet): clock-to-output paths, setup/hold checks")
         dl = {o: (0.0, 0.0) for o in cell.next_state}
-        lim = {d: (0.0, 0.0) for d in data}
+        lim = None
     L.append("    specify")
     for o in cell.next_state:
         L.append(f"        (posedge {ck} => ({o} : {ck})) = ({dl[o][0]:.3f}, {dl[o][1]:.3f});")
     for d in data:
-        L.append(f"        $setup({d}, posedge {ck}, {lim[d][0]:.3f});")
-        L.append(f"        $hold(posedge {ck}, {d}, {lim[d][1]:.3f});")
+        L.append(f"        $setup({d}, posedge {ck}, {'0.0' if lim is None else f'{lim[d][0]:.3f}'});")
+        L.append(f"        $hold(posedge {ck}, {d}, {'0.0' if lim is None else f'{lim[d][1]:.3f}'});")
     L.append("    endspecify")
     return L
 

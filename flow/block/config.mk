@@ -16,6 +16,9 @@ export ADDITIONAL_GDS  = $(BLOCK_WORK)/goslice_sc_lv.gds
 export DONT_USE_CELLS += goslice_sc_lv__inv_1 goslice_sc_lv__inv_2 goslice_sc_lv__inv_4 goslice_sc_lv__buf_2 \
   goslice_sc_lv__nand2_1 goslice_sc_lv__nor2_1 goslice_sc_lv__aoi21_1 goslice_sc_lv__oai21_1 \
   goslice_sc_lv__xor2_1 goslice_sc_lv__xnor2_1 goslice_sc_lv__conb_1 goslice_sc_lv__fill_1 goslice_sc_lv__fill_2
+# our flops are in the Liberty too (same function and pin names as the kit's dfxtp_1): the block keeps the kit's
+export DONT_USE_CELLS += goslice_sc_lv__dff_1 goslice_sc_lv__sdff_1 goslice_sc_lv__edff_1 goslice_sc_lv__sedff_1 \
+  goslice_sc_lv__sedff_2 goslice_sc_lv__sdff_eq_1 goslice_sc_lv__edff_eq_1 goslice_sc_lv__sedff_eq_1
 # fill: ours for the 1- and 2-site gaps, kit fill_4/fill_8 for wider ones
 export FILL_CELLS      = goslice_sc_lv__fill_1 goslice_sc_lv__fill_2 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_8
 export TAPCELL_TCL     = $(HERE)tapcell.tcl

@@ -1,14 +1,16 @@
-"""Liberty from our own ngspice characterization (goslice.charz, goslice.liberty):
-committed files equal the regenerated ones, OpenSTA and Yosys read them and time a netlist with every cell,
-one arc per cell re-simulated off-grid agrees within 10 %, a damaged copy fails that check, the kit
-comparison runs, and the Verilog specify delays come from the tt_025C 1.8 V file."""
+"""Liberty from our own ngspice characterization (goslice.charz, goslice.charz_seq, goslice.liberty):
+committed files equal the regenerated ones, every flop is in every file with its ff group (test_cell for scan
+flops), OpenSTA and Yosys read them and time a netlist with every cell (flops included), one arc per cell
+(clock-to-Q for the flops) re-simulated off-grid agrees within 10 %, damaged copies (a halved delay, a halved
+clock-to-Q) fail that check, the kit comparison runs (inv_1, nand2_1, dfxtp_1), and the Verilog specify delays
+and setup/hold limits come from the tt_025C 1.8 V file."""
 import os
 import re
 import shutil
 
 import pytest
 
-from goslice import LIB, ROOT, charz, charz_check, liberty, verilog
+from goslice import LIB, ROOT, cellspec, charz, charz_check, liberty, verilog
 
 JOBS = int(os.environ.get("GOSLICE_JOBS", os.cpu_count() or 2))
 CORNERS = charz.corners()
@@ -26,8 +28,10 @@ def regenerated(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def nets():
-    cells = [c for c in charz.lib_cells() if not getattr(c, "sequential", False)]
-    return charz.extract_all(cells, JOBS)
+    return charz.extract_all(charz.lib_cells(), JOBS)
+
+
+FLOPS = sorted(c.full for c in cellspec.select([]) if c.sequential)
 
 
 def test_six_files_named_by_supply():
@@ -66,6 +70,41 @@ def test_header_states_conventions(corner):
                 assert "function" in p.attrs
 
 
+@pytest.mark.parametrize("corner", CORNERS, ids=IDS)
+def test_every_flop_in_every_file(corner):
+    lib = liberty.read(liberty.lib_path(corner, VIEWS))
+    cells = liberty.cells(lib)
+    assert FLOPS and set(FLOPS) <= set(cells), sorted(set(FLOPS) - set(cells))
+    for name in FLOPS:
+        c, cell = cells[name], cellspec.get(name)
+        ff = c.sub("ff")
+        assert len(ff) == 1 and ff[0].attrs["clocked_on"] == cell.clock, name
+        assert ff[0].attrs["next_state"] == liberty.state_function(cell.next_state["Q"], "Q")
+        pins = {p.args[0]: p for p in c.sub("pin")}
+        assert pins[cell.clock].attrs.get("clock") == "true"
+        mpw = [t for t in pins[cell.clock].sub("timing") if t.attrs["timing_type"] == "min_pulse_width"]
+        assert mpw and mpw[0].sub("rise_constraint") and mpw[0].sub("fall_constraint"), name
+        for d in cell.inputs:
+            if d == cell.clock:
+                continue
+            kinds = {t.attrs["timing_type"]: t for t in pins[d].sub("timing")}
+            for k in ("setup_rising", "hold_rising"):
+                assert kinds[k].sub("rise_constraint") and kinds[k].sub("fall_constraint"), (name, d, k)
+                i1, i2, v = liberty.table(kinds[k].sub("rise_constraint")[0])
+                assert len(i1) == len(i2) == len(v) < 9, (name, d, k)    # own, smaller index
+        q = [t for t in pins["Q"].sub("timing") if t.attrs["timing_type"] == "rising_edge"]
+        assert q and all(q[0].sub(k) for k in charz_check.QUANTITIES)
+        assert pins["Q"].sub("internal_power") and pins[cell.clock].sub("internal_power")
+        assert len(c.sub("leakage_power")) == 2 ** len(cell.inputs) * 2       # every input state x stored Q
+        scan = "SI" in cell.inputs
+        assert bool(c.sub("test_cell")) == scan, name
+        if scan:
+            tc = {p.args[0]: p for p in c.sub("test_cell")[0].sub("pin")}
+            assert tc["SI"].attrs["signal_type"] == "test_scan_in"
+            assert tc["SE"].attrs["signal_type"] == "test_scan_enable"
+            assert tc["Q"].attrs["signal_type"] == "test_scan_out"
+
+
 @pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA not installed")
 @pytest.mark.parametrize("corner", CORNERS, ids=IDS)
 def test_opensta_times_every_cell(corner, tmp_path):
@@ -76,6 +115,9 @@ def test_opensta_times_every_cell(corner, tmp_path):
     maxpath = out.split("Path Type: min")[0]
     for name in chain:
         assert f"({name})" in maxpath, f"{name} not on the timed path:\n{out}"
+    # the flops' own checks are used: setup and hold from their tables, clock pulse width
+    assert "library setup time" in out and "library hold time" in out, out
+    assert "required pulse width" in out, out
 
 
 @pytest.mark.skipif(not shutil.which("yosys"), reason="Yosys not installed")
@@ -114,6 +156,42 @@ def test_halved_delay_fails(tmp_path, nets):
     assert charz_check.worst(res) > charz_check.RESIM_TOL
 
 
+def test_halved_clock_to_q_fails(tmp_path, nets):
+    """The same check on a flop: dff_1's clock-to-Q (cell_rise) halved in a copy must fail the re-simulation."""
+    corner = next(c for c in CORNERS if c.temp == 25 and c.vdd == max(x.vdd for x in CORNERS))
+    src = liberty.lib_path(corner, VIEWS)
+    text = src.read_text()
+    cell = f"{LIB}__dff_1"
+    i = text.index(f'cell ("{cell}")')
+    j = text.index("timing_type : rising_edge;", i)
+    j = text.index("cell_rise (", j)
+    k = text.index("values (", j)
+    e = text.index(");", k)
+    vals = re.sub(r"-?\d+(\.\d+)?(e-?\d+)?", lambda m: liberty.num(float(m.group(0)) / 2), text[k + 8:e])
+    bad = tmp_path / src.name
+    bad.write_text(text[:k + 8] + vals + text[e:])
+    assert bad.read_text() != text
+    good = charz_check.resim(src, corner, nets)
+    assert good[cell]["q"]["cell_rise"][2] <= charz_check.RESIM_TOL
+    res = charz_check.resim(bad, corner, nets)
+    assert res[cell]["q"]["cell_rise"][2] > charz_check.RESIM_TOL
+    assert charz_check.worst(res) > charz_check.RESIM_TOL
+
+
+def test_kit_flop_comparison_runs():
+    res = charz_check.kit_compare_seq(JOBS)
+    assert set(res) == set(charz_check.KIT_FLOPS)
+    for name, k in res.items():
+        assert set(k["arcs"]) == set(charz_check.QUANTITIES)
+        for q, v in k["arcs"].items():
+            # same thresholds, same devices: the middle of the clock-to-Q table within a factor of 2
+            assert 0.5 < v["mid_ours"] / v["mid_kit"] < 2.0, (name, q, v)
+        assert set(k["constraints"]) == {"setup rise", "setup fall", "hold rise", "hold fall"}
+        for kind, tab in k["constraints"].items():
+            assert len(tab["ours"]) == len(tab["kit"]) == 3, kind
+        assert set(k["mpw"]) == {"high", "low"}
+
+
 def test_kit_comparison_runs():
     res = charz_check.kit_compare(JOBS)
     assert set(res) == set(charz_check.KIT_CELLS)
@@ -136,3 +214,11 @@ def test_verilog_specify_from_liberty():
     d = verilog.lib_delays()
     m = re.search(rf"module {LIB}__inv_1 .*?\(A => Y\) = \(([\d.]+), ([\d.]+)\);", text, re.S)
     assert m and float(m.group(1)) == pytest.approx(d[f"{LIB}__inv_1"][("A", "Y")][0], abs=1e-3)
+    # flops: clock-to-Q paths and setup/hold limits from the same file
+    verilog.lib_constraints.cache_clear()
+    cons = verilog.lib_constraints()
+    body = re.search(rf"module {LIB}__dff_1 .*?endmodule", text, re.S).group(0)
+    m = re.search(r"\(posedge CLK => \(Q : CLK\)\) = \(([\d.]+), ([\d.]+)\);", body)
+    assert m and float(m.group(1)) == pytest.approx(d[f"{LIB}__dff_1"][("CLK", "Q")][0], abs=1e-3)
+    m = re.search(r"\$setup\(D, posedge CLK, ([\d.]+)\);", body)
+    assert m and float(m.group(1)) == pytest.approx(max(0.0, cons[f"{LIB}__dff_1"]["D"][0]), abs=1e-3)

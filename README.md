@@ -16,7 +16,8 @@ make test      # sets up .venv, runs the test ladder in tests/cases (rules, cell
 Other commands: `make signoff` (per-cell DRC/LVS/extracted-simulation table in reports/signoff.md),
 `make lowsupply` (the minimum-energy bench that chose the low supply, reports/low_supply.md),
 `make slice` (the slice plus its extracted-netlist simulation, reports/slice.md),
-`make liberty` (ngspice characterization -> views/goslice_sc_lv__tt_{n40C,025C,125C}_{low,1v80}.lib, checks and
+`make liberty` (ngspice characterization of every cell, flip-flops included (`goslice/charz.py`,
+`goslice/charz_seq.py`) -> views/goslice_sc_lv__tt_{n40C,025C,125C}_{low,1v80}.lib, checks and
 plots in reports/liberty.md),
 `python -m goslice block` (a block using every row cell through OpenROAD-flow-scripts, reports/block.md).
 A missing tool or PDK stops either command with one line naming it.
