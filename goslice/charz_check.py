@@ -669,7 +669,15 @@ def flop_method_lines():
             f"Resolution {cs.BIS_TOL:.0%} of the entry's time scale (clock-to-Q at its clock slew + half its data ramp). "
             "Every side vector that lets the input flip Q is tried at the fastest entry (e.g. SE rising with D = 0, "
             "SI = 1 and with D = 1, SI = 0); the worst is kept for the table. A hold rise_constraint is the data "
-            "rising after the clock (Liberty's convention: named by the checked data edge).",
+            "rising after the clock (Liberty's convention: named by the checked data edge). DE falling turns a "
+            "capture into a hold: its tests pass when Q stays. On the equalized enable flops (edff_eq_1, sedff_eq_1) "
+            "the hold path recirculates the open master, so once DE = 1 has let D into the master during the low "
+            "phase, DE = 0 holds D, not Q: no setup against the rising edge exists, and the bench finds the limit "
+            "against the falling CLK edge instead (`setup_falling`, fall_constraint: DE must fall before CLK "
+            "falls, by the table's value). Hold tests apply the new value from the high phase on.",
+            "- Searches are bounded (setup from -(4 tau + CLK ramp) to 6 tau + ramps; hold from -(3 tau + CLK ramp "
+            "/ 2 + data ramp / 2)): a hold that passes at its lower bound is reported at the bound (pessimistic; "
+            "e.g. DE on the equalized enable flops, whose master keeps the captured value once DE returns).",
             "- Min pulse width (`min_pulse_width` timing group on CLK: rise_constraint = high, fall_constraint = low) "
             "over the constraint index, same criterion, full-swing pulses only (never shorter than the ramp, as in "
             "the kit's tables).",

@@ -644,7 +644,8 @@ def part_timing(ctx):
 
 def constraint_test(ctx, kind, ser, rc_slew, rd_slew, x):
     """kind 'setup' (x = data 50 % before CLK 50 %), 'hold' (x = data return after CLK), 'ref' (data long
-    before), 'high' / 'low' (x = CLK pulse width 50-50 %). ser = (pin, rise, side, q, stay) (see series)."""
+    before), 'high' / 'low' (x = CLK pulse width 50-50 %), 'setup_f' (x = data 50 % before the falling CLK's
+    50 %, see part_constraints). ser = (pin, rise, side, q, stay) (see series)."""
     sc = ctx.sc
     pin, rise, side, q, stay = ser
     old = 0 if rise else 1
@@ -654,8 +655,21 @@ def constraint_test(ctx, kind, ser, rc_slew, rd_slew, x):
     ta = ctx.preset(ts, q, c)
     for p, v in side.items():
         ts.waves[p].to(ta, v, r0)
-    ts.waves[pin].to(ta, old, r0)
+    # hold tests: the new value from the high phase on (as launched by the previous edge; the master never sees
+    # the old one, which matters for flops whose hold path recirculates the master), back to old at tc + x
+    ts.waves[pin].to(ta, 1 - old if kind == "hold" else old, r0)
     ck = ts.waves[ctx.ck]
+    if kind == "setup_f":              # x = data 50 % before the falling CLK's 50 %; then a full low phase
+        tf50 = max(ta + r0 + 0.5 * sc.tau + rc / 2, ta + r0 + x + rd / 2)
+        ck.to(tf50 - rc / 2, 0, rc)
+        ts.waves[pin].to(tf50 - x - rd / 2, 1 - old, rd)
+        tc = max(tf50 + rc + 2 * sc.tau, tf50 - x + rd / 2 + 2 * sc.tau + rc / 2)
+        ck.to(tc - rc / 2, 1, rc)
+        ts.tstop = tc + rc / 2 + 3 * sc.tau + 2 * sc.tr(c)
+        ts.tmax = sc.tmax(c, loose=True)
+        ts.meas = [ctx.at("b", tf50 - rc / 2), ctx.cross("m", 0.5, q == 0, tf50 - rc / 2), ctx.at("z", ts.tstop)]
+        ts.info = {"tc": tc, "lim": None, "q": q, "kind": kind, "stay": stay}
+        return ts
     if kind == "low":                  # data to the new value while CLK is high; CLK low for x; edge
         ts.waves[pin].to(ta + r0, 1 - old, r0)
         tf = ta + 2 * r0 + sc.tau
@@ -671,8 +685,7 @@ def constraint_test(ctx, kind, ser, rc_slew, rd_slew, x):
         elif kind == "setup":
             tc = t0 + max(rc / 2, x + rd / 2) + rd / 2
             ts.waves[pin].to(tc - x - rd / 2, 1 - old, rd)
-        elif kind == "hold":         # new value well before the edge; back to old at tc + x (>= bounds())
-            ts.waves[pin].to(t0, 1 - old, rd)
+        elif kind == "hold":         # new value since ta; back to old at tc + x (>= bounds())
             tc = t0 + 2 * rd + HOLD_SETUP * sc.tau + rc / 2
         elif kind == "high":
             ts.waves[pin].to(t0, 1 - old, rd)
@@ -786,6 +799,9 @@ def part_constraints(ctx, pins, seed=None):
     if ctx.ck in pins:
         for kind in ("high", "low"):
             tables[(kind, ctx.ck, True)] = [(D, q == 0, dv, q, False) for q in (0, 1)]
+    for tab in list(tables):
+        if seed and tab[0] == "setup" and tab_key(("setup_f",) + tab[1:]) in seed:
+            tables[("setup_f",) + tab[1:]] = tables.pop(tab)
     # references: clock-to-Q with data long settled, per Q edge and clock slew (the D path; with the data
     # settled the clock-to-Q is the same whichever input selected it)
     ref_tests = {}
@@ -835,7 +851,7 @@ def part_constraints(ctx, pins, seed=None):
         if i and j:
             return E[(i, 0)] + E[(0, j)] - E[(0, 0)], 0.05 * (cs[i] + cs[j]) * R
         if i:
-            kappa = -1 if tab[0] == "setup" else 1
+            kappa = -1 if tab[0].startswith("setup") else 1
             return E[(0, 0)] + kappa * (ref(ser, i) - ref(ser, 0)), 0.05 * (cs[i] - cs[0]) * R
         return E[(0, 0)] + DATA_SLOPE * (cs[j] - cs[0]) * R, DATA_SLOPE * (cs[j] - cs[0]) * R
 
@@ -855,7 +871,8 @@ def part_constraints(ctx, pins, seed=None):
                 continue
             if tab not in centre:
                 centre[tab] = {}
-                g0 = {"setup": 0.15 * sc.tau, "hold": 0.2 * sc.tau, "high": cs[0] * R + 0.7 * sc.tau,
+                g0 = {"setup": 0.15 * sc.tau, "setup_f": 0.15 * sc.tau, "hold": 0.2 * sc.tau,
+                      "high": cs[0] * R + 0.7 * sc.tau,
                       "low": cs[0] * R + 0.7 * sc.tau}[tab[0]]
                 for vi in range(len(sers)):
                     start(tab, 0, 0, vi, g0, sc.tau / 4)
@@ -882,13 +899,29 @@ def part_constraints(ctx, pins, seed=None):
         res = ctx.run(list(tests.values()), f"bisect{rnd}", PASS_OPTIONS)
         rnd += 1
         for key, ts in tests.items():
+            if key not in active:
+                continue
             b = active[key]
             ok = passed(ctx, ts, res.get(ts.tid, {}))
             if os.environ.get("GOSLICE_SEQ_DEBUG") == "2":
                 r = res.get(ts.tid, {})
                 print("TEST", key, f"x {b.x / sc.tau:.3f} ok {ok} dq {((r.get('m', math.nan) - ts.info['tc']) / sc.tau):.3f}"
                       f" lim {ts.info['lim'] / sc.tau:.3f} z {r.get('z')}")
-            b.result(ok)
+            try:
+                b.result(ok)
+            except GosliceError:
+                tab = key[0]
+                if tab[0] != "setup" or not all(sr[4] for sr in tables[tab]):
+                    raise
+                # a data edge that turns a capture into a hold never holds in time for the rising edge when the
+                # flop's hold path recirculates the master (the equalized enable flops: once DE = 1 has let D into
+                # the open master, DE = 0 holds D, not Q): its limit is against the falling CLK edge
+                tables[("setup_f",) + tab[1:]] = tables.pop(tab)
+                for k in [k for k in active if k[0] == tab]:
+                    del active[k]
+                for dct in (centre, best, entries):
+                    dct.pop(tab, None)
+                continue
             if b.done:
                 tab, i, j, vi = key
                 ntests[key] = b.n
@@ -900,14 +933,14 @@ def part_constraints(ctx, pins, seed=None):
                 else:
                     entries[tab][(i, j)] = b.value
                 del active[key]
-    out = {"setup": {}, "hold": {}, "mpw": {}, "rounds": rnd, "tests_per_bisection":
+    out = {"setup": {}, "setup_f": {}, "hold": {}, "mpw": {}, "rounds": rnd, "tests_per_bisection":
            round(sum(ntests.values()) / max(1, len(ntests)), 2), "vectors": {}, "seed": {}}
     for tab, E in entries.items():
         kind, pin, rise = tab
         out["seed"][tab_key(tab)] = {"best": best[tab], "vals": {f"{i},{j}": v / sc.tau for (i, j), v in E.items()}}
         # Liberty names a constraint by the constrained (data) edge: a setup series' data edge goes old -> new
         # (rise = its direction); a hold series' checked edge is the return new -> old, i.e. the opposite
-        edge = rise if kind == "setup" else not rise
+        edge = rise if kind.startswith("setup") else not rise
         out["vectors"][f"{kind} {pin} {'rise' if edge else 'fall'}"] = s_key(tables[tab][best[tab]])
         if is_mpw(tab):
             out["mpw"][kind] = [E[(i, 0)] for i in range(n)]
@@ -997,6 +1030,7 @@ def assemble(t, corner, pieces, slews, loads):
              "clock": t.seq["clock"], "q": qname(t), "next": t.seq["next"][qname(t)],
              "tcq": tm["tcq"], "clock_power": tm["clock_power"], "data_power": tm["data_power"],
              "cslews": tm["cslews"], "setup": pieces["cons"]["setup"], "hold": pieces["cons"]["hold"],
+             "setup_f": pieces["cons"].get("setup_f", {}),
              "mpw": pieces["cons"]["mpw"], "tau": tm["tau"], "vectors": pieces["cons"]["vectors"]}}
     d["groups"], d["power"] = [], {}
     return d

@@ -368,12 +368,12 @@ def seq_cell_lines(d, n, m):
                     L += [f"{I}            {k} (\"scalar\") {{", f"{I}                values (\"{num(pw[k] / ENERGY)}\");",
                           f"{I}            }}"]
                 L.append(f"{I}        }}")
-            for kind in ("setup", "hold"):
-                tabs = sq[kind].get(p)
+            for kind, ttype in (("setup", "setup_rising"), ("hold", "hold_rising"), ("setup_f", "setup_falling")):
+                tabs = sq.get(kind, {}).get(p)
                 if not tabs:
                     continue
                 L += [f"{I}        timing () {{", f"{I}            related_pin : \"{ck}\";",
-                      f"{I}            timing_type : {kind}_rising;"]
+                      f"{I}            timing_type : {ttype};"]
                 for edge in ("rise", "fall"):
                     if edge in tabs:
                         _table2(L, I * 4, f"{edge}_constraint", f"constraint_{NC}x{NC}", cs, cs, tabs[edge], TIME)

@@ -88,10 +88,16 @@ def test_every_flop_in_every_file(corner):
             if d == cell.clock:
                 continue
             kinds = {t.attrs["timing_type"]: t for t in pins[d].sub("timing")}
-            for k in ("setup_rising", "hold_rising"):
-                assert kinds[k].sub("rise_constraint") and kinds[k].sub("fall_constraint"), (name, d, k)
-                i1, i2, v = liberty.table(kinds[k].sub("rise_constraint")[0])
-                assert len(i1) == len(i2) == len(v) < 9, (name, d, k)    # own, smaller index
+            # both data edges are constrained: setup against the rising CLK edge, or against the falling one
+            # (DE falling on the equalized enable flops, whose hold path recirculates the open master)
+            for k in ("setup", "hold"):
+                got = [(t, e) for tt, t in kinds.items() if tt.startswith(k) for e in ("rise", "fall")
+                       if t.sub(f"{e}_constraint")]
+                assert sorted(e for _, e in got) == ["fall", "rise"], (name, d, k, sorted(kinds))
+                for t, e in got:
+                    i1, i2, v = liberty.table(t.sub(f"{e}_constraint")[0])
+                    assert len(i1) == len(i2) == len(v) < 9, (name, d, k)    # own, smaller index
+            assert "hold_rising" in kinds and "setup_rising" in kinds, (name, d)
         q = [t for t in pins["Q"].sub("timing") if t.attrs["timing_type"] == "rising_edge"]
         assert q and all(q[0].sub(k) for k in charz_check.QUANTITIES)
         assert pins["Q"].sub("internal_power") and pins[cell.clock].sub("internal_power")
