@@ -94,11 +94,11 @@ module goslice_sc_lv__dff_1 (
         Q_state <= D;
     end
     assign Q = Q_state;
-    // timing placeholders (not characterized yet): clock-to-output paths, setup/hold checks
+    // clock-to-output delays and setup/hold limits (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at transition 0.1 ns, load 2 fF; negative limits as 0
     specify
-        (posedge CLK => (Q : CLK)) = (0.000, 0.000);
-        $setup(D, posedge CLK, 0.0);
-        $hold(posedge CLK, D, 0.0);
+        (posedge CLK => (Q : CLK)) = (0.433, 0.397);
+        $setup(D, posedge CLK, 0.165);
+        $hold(posedge CLK, D, 0.054);
     endspecify
 endmodule
 
@@ -125,13 +125,13 @@ module goslice_sc_lv__edff_1 (
         Q_state <= (DE & D) | (~DE & Q_state);
     end
     assign Q = Q_state;
-    // timing placeholders (not characterized yet): clock-to-output paths, setup/hold checks
+    // clock-to-output delays and setup/hold limits (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at transition 0.1 ns, load 2 fF; negative limits as 0
     specify
-        (posedge CLK => (Q : CLK)) = (0.000, 0.000);
-        $setup(D, posedge CLK, 0.0);
-        $hold(posedge CLK, D, 0.0);
-        $setup(DE, posedge CLK, 0.0);
-        $hold(posedge CLK, DE, 0.0);
+        (posedge CLK => (Q : CLK)) = (0.428, 0.391);
+        $setup(D, posedge CLK, 0.270);
+        $hold(posedge CLK, D, 0.000);
+        $setup(DE, posedge CLK, 0.266);
+        $hold(posedge CLK, DE, 0.000);
     endspecify
 endmodule
 
@@ -158,13 +158,13 @@ module goslice_sc_lv__edff_eq_1 (
         Q_state <= (DE & D) | (~DE & Q_state);
     end
     assign Q = Q_state;
-    // timing placeholders (not characterized yet): clock-to-output paths, setup/hold checks
+    // clock-to-output delays and setup/hold limits (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at transition 0.1 ns, load 2 fF; negative limits as 0
     specify
-        (posedge CLK => (Q : CLK)) = (0.000, 0.000);
-        $setup(D, posedge CLK, 0.0);
-        $hold(posedge CLK, D, 0.0);
-        $setup(DE, posedge CLK, 0.0);
-        $hold(posedge CLK, DE, 0.0);
+        (posedge CLK => (Q : CLK)) = (0.411, 0.416);
+        $setup(D, posedge CLK, 0.455);
+        $hold(posedge CLK, D, 0.000);
+        $setup(DE, posedge CLK, 0.432);
+        $hold(posedge CLK, DE, 0.000);
     endspecify
 endmodule
 
@@ -370,15 +370,15 @@ module goslice_sc_lv__sdff_1 (
         Q_state <= (SE & SI) | (~SE & D);
     end
     assign Q = Q_state;
-    // timing placeholders (not characterized yet): clock-to-output paths, setup/hold checks
+    // clock-to-output delays and setup/hold limits (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at transition 0.1 ns, load 2 fF; negative limits as 0
     specify
-        (posedge CLK => (Q : CLK)) = (0.000, 0.000);
-        $setup(D, posedge CLK, 0.0);
-        $hold(posedge CLK, D, 0.0);
-        $setup(SE, posedge CLK, 0.0);
-        $hold(posedge CLK, SE, 0.0);
-        $setup(SI, posedge CLK, 0.0);
-        $hold(posedge CLK, SI, 0.0);
+        (posedge CLK => (Q : CLK)) = (0.428, 0.397);
+        $setup(D, posedge CLK, 0.222);
+        $hold(posedge CLK, D, 0.007);
+        $setup(SE, posedge CLK, 0.340);
+        $hold(posedge CLK, SE, 0.000);
+        $setup(SI, posedge CLK, 0.211);
+        $hold(posedge CLK, SI, 0.000);
     endspecify
 endmodule
 
@@ -406,15 +406,15 @@ module goslice_sc_lv__sdff_eq_1 (
         Q_state <= (SE & SI) | (~SE & D);
     end
     assign Q = Q_state;
-    // timing placeholders (not characterized yet): clock-to-output paths, setup/hold checks
+    // clock-to-output delays and setup/hold limits (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at transition 0.1 ns, load 2 fF; negative limits as 0
     specify
-        (posedge CLK => (Q : CLK)) = (0.000, 0.000);
-        $setup(D, posedge CLK, 0.0);
-        $hold(posedge CLK, D, 0.0);
-        $setup(SE, posedge CLK, 0.0);
-        $hold(posedge CLK, SE, 0.0);
-        $setup(SI, posedge CLK, 0.0);
-        $hold(posedge CLK, SI, 0.0);
+        (posedge CLK => (Q : CLK)) = (0.397, 0.409);
+        $setup(D, posedge CLK, 0.391);
+        $hold(posedge CLK, D, 0.000);
+        $setup(SE, posedge CLK, 0.499);
+        $hold(posedge CLK, SE, 0.000);
+        $setup(SI, posedge CLK, 0.380);
+        $hold(posedge CLK, SI, 0.000);
     endspecify
 endmodule
 
@@ -443,17 +443,17 @@ module goslice_sc_lv__sedff_1 (
         Q_state <= (SE & SI) | (~SE & ((DE & D) | (~DE & Q_state)));
     end
     assign Q = Q_state;
-    // timing placeholders (not characterized yet): clock-to-output paths, setup/hold checks
+    // clock-to-output delays and setup/hold limits (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at transition 0.1 ns, load 2 fF; negative limits as 0
     specify
-        (posedge CLK => (Q : CLK)) = (0.000, 0.000);
-        $setup(D, posedge CLK, 0.0);
-        $hold(posedge CLK, D, 0.0);
-        $setup(DE, posedge CLK, 0.0);
-        $hold(posedge CLK, DE, 0.0);
-        $setup(SE, posedge CLK, 0.0);
-        $hold(posedge CLK, SE, 0.0);
-        $setup(SI, posedge CLK, 0.0);
-        $hold(posedge CLK, SI, 0.0);
+        (posedge CLK => (Q : CLK)) = (0.423, 0.397);
+        $setup(D, posedge CLK, 0.315);
+        $hold(posedge CLK, D, 0.000);
+        $setup(DE, posedge CLK, 0.363);
+        $hold(posedge CLK, DE, 0.000);
+        $setup(SE, posedge CLK, 0.387);
+        $hold(posedge CLK, SE, 0.000);
+        $setup(SI, posedge CLK, 0.223);
+        $hold(posedge CLK, SI, 0.000);
     endspecify
 endmodule
 
@@ -482,17 +482,17 @@ module goslice_sc_lv__sedff_2 (
         Q_state <= (SE & SI) | (~SE & ((DE & D) | (~DE & Q_state)));
     end
     assign Q = Q_state;
-    // timing placeholders (not characterized yet): clock-to-output paths, setup/hold checks
+    // clock-to-output delays and setup/hold limits (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at transition 0.1 ns, load 2 fF; negative limits as 0
     specify
-        (posedge CLK => (Q : CLK)) = (0.000, 0.000);
-        $setup(D, posedge CLK, 0.0);
-        $hold(posedge CLK, D, 0.0);
-        $setup(DE, posedge CLK, 0.0);
-        $hold(posedge CLK, DE, 0.0);
-        $setup(SE, posedge CLK, 0.0);
-        $hold(posedge CLK, SE, 0.0);
-        $setup(SI, posedge CLK, 0.0);
-        $hold(posedge CLK, SI, 0.0);
+        (posedge CLK => (Q : CLK)) = (0.413, 0.416);
+        $setup(D, posedge CLK, 0.276);
+        $hold(posedge CLK, D, 0.000);
+        $setup(DE, posedge CLK, 0.351);
+        $hold(posedge CLK, DE, 0.000);
+        $setup(SE, posedge CLK, 0.365);
+        $hold(posedge CLK, SE, 0.000);
+        $setup(SI, posedge CLK, 0.192);
+        $hold(posedge CLK, SI, 0.000);
     endspecify
 endmodule
 
@@ -521,17 +521,17 @@ module goslice_sc_lv__sedff_eq_1 (
         Q_state <= (SE & SI) | (~SE & ((DE & D) | (~DE & Q_state)));
     end
     assign Q = Q_state;
-    // timing placeholders (not characterized yet): clock-to-output paths, setup/hold checks
+    // clock-to-output delays and setup/hold limits (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at transition 0.1 ns, load 2 fF; negative limits as 0
     specify
-        (posedge CLK => (Q : CLK)) = (0.000, 0.000);
-        $setup(D, posedge CLK, 0.0);
-        $hold(posedge CLK, D, 0.0);
-        $setup(DE, posedge CLK, 0.0);
-        $hold(posedge CLK, DE, 0.0);
-        $setup(SE, posedge CLK, 0.0);
-        $hold(posedge CLK, SE, 0.0);
-        $setup(SI, posedge CLK, 0.0);
-        $hold(posedge CLK, SI, 0.0);
+        (posedge CLK => (Q : CLK)) = (0.402, 0.411);
+        $setup(D, posedge CLK, 0.467);
+        $hold(posedge CLK, D, 0.000);
+        $setup(DE, posedge CLK, 0.439);
+        $hold(posedge CLK, DE, 0.000);
+        $setup(SE, posedge CLK, 0.553);
+        $hold(posedge CLK, SE, 0.000);
+        $setup(SI, posedge CLK, 0.380);
+        $hold(posedge CLK, SI, 0.000);
     endspecify
 endmodule
 
