@@ -141,95 +141,173 @@ def icarus_core(struct_v, top, workdir, vecs=None):
 
 # ---- full slice: scan in, capture, scan out ---------------------------------------------------
 
-from .model import scan_test
+from .model import Slice8, scan_test
 
-SCAN_PAIRS = [(0xFF, 0x01, 1), (0xA5, 0x5A, 1)]
-SCAN_PERIOD = {"tt": 20e-6}      # s per clock cycle at the low supply
+# pairs (a, b, cin): pairs[0] is shifted in, the others are loaded through the ports at the captures; the last
+# one's result is shifted out. 0xFF + 0x01 + 1 is the longest carry chain (all 8 carries, both lookahead groups,
+# each carry flips from the previous add's 0); 0x80 + 0x80 carries out of bit 7 only.
+SCAN_PAIRS = [(0xA5, 0x5A, 1), (0x0F, 0x01, 0), (0x80, 0x80, 0), (0xFF, 0x01, 1)]
+# Clock periods from reports/flops.md (extracted, tt 27 C, Q load 2 fF; sdff_1 and sdff_eq_1):
+#   0.40 V: clock-to-Q <= 0.84 us, setup <= 0.22 us, hold <= 0.34 us
+#   1.8 V:  clock-to-Q <= 0.40 ns, setup <= 0.29 ns, hold <= 0.03 ns
+# A shift cycle is Q -> SI directly (tCQ + setup: 1.06 us / 0.69 ns). At 0.40 V the S outputs set the shift period
+# instead: S[i] is sdff_eq_1's Q driving the port (2 fF) and the route to row i+1's SI, and in the extracted slice
+# a falling S takes 1.8-2.1 us to 50 % and 3.2-3.6 us to 10 % of VDD after the edge (tt 27 C), while the check
+# samples S just before the next edge with full swing; SHIFT = 6 us. At 1.8 V SHIFT = 10 ns (14x tCQ + setup; the
+# 1 ns clock ramps set the floor). Inputs change at the falling clock edge, half a shift period after the rising
+# one (hold) and before the next (setup). A capture cycle adds the adder's critical path (reports/slice.md,
+# period search on the extracted netlist); CAPTURE keeps at least 2x on it at tt 27 C.
+# The two supplies run one after the other in one ngspice session (two circuits), each on its own clock:
+# one circuit with both copies costs the union of both supplies' time points at twice the size per point.
+TIMING = {"lo": (6e-6, 20e-6), "hi": (10e-9, 20e-9)}      # (shift period, capture period) in s
 CLK_EDGE = 1e-9                  # s (as goslice.sim: a slow clock edge races data through master and slave at 1.8 V)
 GMIN = 1e-15                     # S (as goslice.sim.GMIN_SEQ)
+RELTOL = 1e-4
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"   # the kit's combined/spinit: halves the deck parse time
+OUTS = ["SO", "CO"] + [f"S[{i}]" for i in range(N)]
 
 
-def scan_deck(netlist, top, pairs, vlo, vhi, corner="tt", temp=27, T=None):
-    """Returns (deck text, cycles, expected). Cycle k: SE/SI change at k*T + T/4, CLK rises at (k+1)*T;
-    SO, S, CO are sampled just before the edge after that, (k+2)*T."""
+def _edges(kinds, shift_t, capture_t):
+    """Rising clock edge times: edge k ends cycle k, whose length is capture_t for a capture, else shift_t."""
+    t, out = 0.0, []
+    for k in kinds:
+        t += capture_t if k == "capture" else shift_t
+        out.append(t)
+    return out
+
+
+def _pwl(times_levels):
+    """PWL text from [(t_change, level)]: level before the first change = times_levels[0][1] at t=0."""
+    pts = [f"0 {times_levels[0][1]:g}"]
+    prev = times_levels[0][1]
+    for t, lvl in times_levels[1:]:
+        if lvl != prev:
+            pts += [f"{t:.9g} {prev:g}", f"{t + CLK_EDGE:.9g} {lvl:g}"]
+            prev = lvl
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def scan_circuit(netlist, top, cycles, kinds, sfx, v, corner="tt", temp=27, timing=None, extra=(), meas=True):
+    """One supply's circuit of the scan test. Cycle k's inputs (SE, SI, A, B, CI) change at the falling clock
+    edge after edge k-1 (t=0 for k=0); edge k captures them; SO, S, CO are sampled just before edge k+1 (after
+    the last edge: one shift period later). Returns (text, edges, sample times)."""
     ports = subckt_ports(netlist, top)
-    cycles, exp, _ = scan_test(pairs)
-    n = len(cycles)
-    T = T or SCAN_PERIOD[corner]
-    tr = T / 2000
-    L = [f"* {top}: scan in / capture / scan out, {corner} {temp} C, {vlo} V and {vhi} V in one session",
+    shift_t, capture_t = timing or TIMING[sfx]
+    edges = _edges(kinds, shift_t, capture_t)
+    half = shift_t / 2
+    change = [0.0] + [e + half for e in edges[:-1]]
+    sample = edges[1:] + [edges[-1] + shift_t]
+    tr = min(shift_t / 1000, 1e-9)
+    L = [f"* {top}: scan in / capture / scan out at {v} V, {corner} {temp} C",
          f'.lib "{kit_models()}" {corner}', f'.include "{Path(netlist).resolve()}"', f".temp {temp}",
-         ".option method=gear", f".option gmin={GMIN:g} abstol=1e-16"]
-    meas = []
-    fixed0 = [p for p in ports if re.match(r"(A|B)\[\d\]$|CI$", p)]
-    for sfx, v in (("lo", vlo), ("hi", vhi)):
-        L.append(f"Vdd_{sfx} vdd_{sfx} 0 {v}")
-        conn = ["vdd_" + sfx if p.upper() == "VPWR" else "0" if p.upper() == "VGND"
-                else "0" if p in fixed0 else _node(p, sfx) for p in ports]
-        L.append(f"X{sfx} {' '.join(conn)} {top}")
-        for name, idx in (("SE", 0), ("SI", 1)):
-            pts = [f"0 {v * cycles[0][idx]}"]
-            for k in range(1, n):
-                pts += [f"{k * T + T / 4:.9g} {v * cycles[k - 1][idx]}", f"{k * T + T / 4 + tr:.9g} {v * cycles[k][idx]}"]
-            L.append(f"V{_node(name, sfx)} {_node(name, sfx)} 0 PWL({' '.join(pts)})")
-        ck = []
-        for k in range(1, n + 1):
-            ck += [f"{k * T:.9g} 0", f"{k * T + CLK_EDGE:.9g} {v}", f"{k * T + T / 2:.9g} {v}",
-                   f"{k * T + T / 2 + CLK_EDGE:.9g} 0"]
-        L.append(f"V{_node('CLK', sfx)} {_node('CLK', sfx)} 0 PWL(0 0 {' '.join(ck)})")
-        for o in ["SO", "CO"] + [f"S[{i}]" for i in range(N)]:
-            L.append(f"C{_node(o, sfx)} {_node(o, sfx)} 0 {LOAD_FF}f")
-        for k in range(n):
-            for o in ["SO", "CO"] + [f"S[{i}]" for i in range(N)]:
-                meas.append(f".meas tran {_node(o, sfx)}_{k} find v({_node(o, sfx)}) at={(k + 2) * T - tr:.9g}")
-    L.append(f".tran {T / 50:.6g} {(n + 1) * T:.9g}")
-    return "\n".join(L + meas + [".end"]) + "\n", cycles, exp
+         ".option method=gear klu", f".option gmin={GMIN:g} abstol=1e-16 reltol={RELTOL:g}",
+         f"Vdd_{sfx} vdd_{sfx} 0 {v}"]
+    conn = ["vdd_" + sfx if p.upper() == "VPWR" else "0" if p.upper() == "VGND" else _node(p, sfx) for p in ports]
+    L.append(f"X{sfx} {' '.join(conn)} {top}")
+    src = {"SE": lambda c: c[0], "SI": lambda c: c[1], "CI": lambda c: c[4]}
+    for i in range(N):
+        src[f"A[{i}]"] = lambda c, i=i: (c[2] >> i) & 1
+        src[f"B[{i}]"] = lambda c, i=i: (c[3] >> i) & 1
+    for name, f in src.items():
+        L.append(f"V{_node(name, sfx)} {_node(name, sfx)} 0 " + _pwl([(t, v * f(c)) for t, c in zip(change, cycles)]))
+    ck = []
+    for e in edges:
+        ck += [f"{e:.9g} 0", f"{e + CLK_EDGE:.9g} {v}", f"{e + half:.9g} {v}", f"{e + half + CLK_EDGE:.9g} 0"]
+    L.append(f"V{_node('CLK', sfx)} {_node('CLK', sfx)} 0 PWL(0 0 {' '.join(ck)})")
+    for o in OUTS:
+        L.append(f"C{_node(o, sfx)} {_node(o, sfx)} 0 {LOAD_FF}f")
+    L += list(extra)
+    L.append(f".tran {shift_t / 20:.6g} {sample[-1]:.9g} 0 {shift_t / 10:.6g}")
+    if meas:
+        L += [f".meas tran {_node(o, sfx)}_{k} find v({_node(o, sfx)}) at={t - tr:.9g}"
+              for k, t in enumerate(sample) for o in OUTS]
+    return "\n".join(L + [".end"]) + "\n", edges, sample
 
 
-def run_scan(netlist, top, workdir, pairs=None, vsup=None, corner="tt", temp=27, T=None):
-    """Returns (failures, {supply: SO bit string}, seconds). Cycles before the chain is known (first L-1) are
-    not compared."""
+def session(circuits, title="slice"):
+    """One ngspice session running the given circuit files one after the other."""
+    L = [f"* {title}: one ngspice session", ".control", "set noaskquit"]
+    for c in circuits:
+        L += [f"source {Path(c).resolve()}", "run", "rusage time"]
+    return "\n".join(L + ["quit", ".endc", ".end"]) + "\n"
+
+
+def run_scan(netlist, top, workdir, pairs=None, vsup=None, corner="tt", temp=27, name=None, first_fail=False):
+    """Test 1: in one ngspice session (low supply, then 1.8 V) on the extracted netlist, the model's scan
+    sequence (goslice.slice.model.scan_test). Returns (failures, {supply: SO bit string}, seconds). Cycles before
+    the chain is known (first L-1) are not compared; from then on SO, CO and S[7:0] must equal the model after
+    every edge, full swing (sim.SWING).
+    first_fail=True (for a copy expected to fail): the same session is first run on the low supply's circuit only,
+    cut after the first capture (L + 2 edges); if that part already fails, test 1 has failed and the rest is not
+    simulated; otherwise the whole test runs."""
     pairs = pairs or SCAN_PAIRS
     vlo, vhi = vsup or supplies()
     wd = Path(workdir).resolve()
     wd.mkdir(parents=True, exist_ok=True)
-    text, cycles, exp = scan_deck(netlist, top, pairs, vlo, vhi, corner, temp, T)
-    deck = wd / f"{top}_scan.sp"
-    deck.write_text(text)
+    (wd / ".spiceinit").write_text(SPICEINIT)
+    cycles, exp, kinds, _ = scan_test(pairs)
+    name = name or f"{top}_scan"
+    netlist, _ = reduce_rc(netlist, wd / f"{name}_net.spice")
+    Lc = len(Slice8().chain())
+    if first_fail:
+        n = Lc + 2
+        fails, stream, dt = _scan_session(netlist, top, wd, f"{name}_first", cycles[:n], exp[:n], kinds[:n],
+                                          [("lo", vlo)], corner, temp)
+        if fails:
+            return fails, stream, dt
+    return _scan_session(netlist, top, wd, name, cycles, exp, kinds, [("lo", vlo), ("hi", vhi)], corner, temp)
+
+
+def _scan_session(netlist, top, wd, name, cycles, exp, kinds, sups, corner, temp):
+    files = []
+    for sfx, v in sups:
+        text, _, _ = scan_circuit(netlist, top, cycles, kinds, sfx, v, corner, temp)
+        f = wd / f"{name}_{sfx}.cir"
+        f.write_text(text)
+        files.append(f)
+    deck = wd / f"{name}.sp"
+    deck.write_text(session(files, f"{top} scan test"))
     t0 = time.time()
-    out = ngspice(deck, wd, f"{top}_scan.log")
+    out = ngspice(deck, wd, f"{name}.log", timeout=3600)
     dt = time.time() - t0
-    Lc = 26
+    Lc = len(Slice8().chain())
     fails, stream = [], {}
-    for sfx, v in (("lo", vlo), ("hi", vhi)):
+
+    def level(x, v):
+        return None if x is None else (1 if x >= SWING * v else 0 if x <= (1 - SWING) * v else None)
+
+    for sfx, v in sups:
         bits = []
         for k, (so, s, co) in enumerate(exp):
-            x = _num(out, f"{_node('SO', sfx)}_{k}")
-            b = None if x is None else (1 if x >= SWING * v else 0 if x <= (1 - SWING) * v else None)
+            b = level(_num(out, f"{_node('SO', sfx)}_{k}"), v)
             bits.append("x" if b is None else str(b))
-            if k >= Lc - 1 and b != so:
-                fails.append(f"{v} V cycle {k}: SO={x} expected {so}")
-            if k >= Lc - 1:
-                for i in range(N):
-                    y = _num(out, f"{_node(f'S[{i}]', sfx)}_{k}")
-                    want = (s >> i) & 1
-                    if y is None or not (y >= SWING * v if want else y <= (1 - SWING) * v):
-                        fails.append(f"{v} V cycle {k}: S[{i}]={y} expected {want}")
+            if k < Lc - 1:
+                continue
+            want = {"SO": so, "CO": co} | {f"S[{i}]": (s >> i) & 1 for i in range(N)}
+            for o, w in want.items():
+                x = _num(out, f"{_node(o, sfx)}_{k}")
+                if level(x, v) != w:
+                    fails.append(f"{v} V cycle {k}: {o}={x} expected {w}")
         stream[v] = "".join(bits)
+        if not any(_num(out, f"{_node('SO', sfx)}_{k}") is not None for k in range(len(exp))):
+            fails.insert(0, f"{v} V: ngspice gave no measurements (see {wd / (name + '.log')})")
     return fails, stream, dt
 
 
 def icarus_scan(struct_v, top, workdir, pairs=None):
-    """Full structural netlist + views/goslice_sc_lv.v, the same scan sequence: returns failures."""
+    """Full structural netlist + views/goslice_sc_lv.v, the same sequence as run_scan: returns (failures,
+    SO bit string after every edge)."""
     pairs = pairs or SCAN_PAIRS
-    cycles, exp, _ = scan_test(pairs)
+    cycles, exp, _, _ = scan_test(pairs)
     wd = Path(workdir).resolve()
     wd.mkdir(parents=True, exist_ok=True)
-    Ltb = ["`timescale 1ns/1ps", "module tb; reg CLK=0, SE=0, SI=0; wire [7:0] S; wire CO, SO;",
-           f"{top} dut(.CLK(CLK), .SE(SE), .SI(SI), .A(8'h00), .B(8'h00), .CI(1'b0), .S(S), .CO(CO), .SO(SO));",
+    Ltb = ["`timescale 1ns/1ps",
+           "module tb; reg CLK=0, SE=0, SI=0, CI=0; reg [7:0] A=0, B=0; wire [7:0] S; wire CO, SO;",
+           f"{top} dut(.CLK(CLK), .SE(SE), .SI(SI), .A(A), .B(B), .CI(CI), .S(S), .CO(CO), .SO(SO));",
            "initial begin"]
-    for se, si in cycles:
-        Ltb.append(f"  SE={se}; SI={si}; #5 CLK=1; #4 $display(\"R %b %b %b\", SO, S, CO); #1 CLK=0;")
+    for se, si, a, b, ci in cycles:
+        Ltb.append(f"  SE={se}; SI={si}; A=8'h{a:02x}; B=8'h{b:02x}; CI={ci}; #5 CLK=1; #4 "
+                   f"$display(\"R %b %b %b\", SO, S, CO); #1 CLK=0;")
     Ltb += ["  $finish; end", "endmodule"]
     (wd / "tb_scan.v").write_text("\n".join(Ltb) + "\n")
     subprocess.run(["iverilog", "-g2012", "-o", str(wd / "scan.vvp"), str(wd / "tb_scan.v"), str(struct_v),
@@ -237,9 +315,107 @@ def icarus_scan(struct_v, top, workdir, pairs=None):
     out = subprocess.run(["vvp", "-n", str(wd / "scan.vvp")], capture_output=True, text=True, check=True).stdout
     rows = [l.split() for l in out.splitlines() if l.startswith("R ")]
     if len(rows) != len(exp):
-        return [f"icarus printed {len(rows)} cycles for {len(exp)}"]
+        return [f"icarus printed {len(rows)} cycles for {len(exp)}"], ""
+    Lc = len(Slice8().chain())
     fails = []
     for k, ((so, s, co), r) in enumerate(zip(exp, rows)):
-        if k >= 25 and (r[1] != str(so) or r[2] != f"{s:08b}" or r[3] != str(co)):
+        if k >= Lc - 1 and (r[1] != str(so) or r[2] != f"{s:08b}" or r[3] != str(co)):
             fails.append(f"cycle {k}: SO={r[1]} S={r[2]} CO={r[3]} expected {so} {s:08b} {co}")
-    return fails
+    return fails, "".join(r[1] for r in rows)
+
+
+# ---- parasitic network reduction --------------------------------------------------------------
+
+R_MERGE = 10.0       # ohm: extracted resistors below this are shorted (10 ohm x 10 fF = 0.1 ps, far below any delay
+                     # here); about half of Magic's extresist resistors are below it (down to mohm), and each adds a
+                     # node to every Newton iteration
+
+
+def reduce_rc(netlist, out, r_merge=R_MERGE):
+    """Copy of an extracted R+C netlist with resistors below r_merge shorted (their nodes merged; ports and
+    device terminals keep a name from the merged set, ports first), zero and self capacitors dropped and parallel
+    capacitors summed. Returns (out path, {"r": (before, after), "c": (before, after)})."""
+    lines = Path(netlist).read_text().splitlines()
+    # join continuation lines
+    joined = []
+    for l in lines:
+        if l.startswith("+") and joined:
+            joined[-1] += " " + l[1:].strip()
+        else:
+            joined.append(l)
+    ports = set()
+    for l in joined:
+        t = l.split()
+        if t and t[0].lower() == ".subckt":
+            ports |= set(t[2:])
+    parent = {}
+
+    def find(x):
+        while parent.get(x, x) != x:
+            parent[x] = parent.get(parent[x], parent[x])
+            x = parent[x]
+        return x
+
+    def union(a, b):
+        ra, rb = find(a), find(b)
+        if ra == rb:
+            return
+        if rb in ports and ra not in ports:
+            ra, rb = rb, ra
+        if ra in ports and rb in ports:
+            return          # never merge two ports (keep the resistor)
+        parent[rb] = ra
+
+    def val(s):
+        m = re.match(r"([-+0-9.eE]+)([a-zA-Z]*)$", s)
+        mult = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+        return float(m.group(1)) * mult[m.group(2).lower()]
+
+    nr = nc = 0
+    kept_r = []
+    for l in joined:
+        t = l.split()
+        if t and t[0][0] in "Rr" and len(t) >= 4:
+            nr += 1
+            if val(t[3]) < r_merge and not (find(t[1]) in ports and find(t[2]) in ports):
+                union(t[1], t[2])
+            else:
+                kept_r.append(l)
+    caps = {}
+    out_lines, nr2 = [], 0
+    for l in joined:
+        t = l.split()
+        if not t:
+            out_lines.append(l)
+            continue
+        c = t[0][0].upper()
+        if c == "R" and len(t) >= 4:
+            if l in kept_r:
+                a, b = find(t[1]), find(t[2])
+                if a != b:
+                    out_lines.append(" ".join([t[0], a, b] + t[3:]))
+                    nr2 += 1
+        elif c == "C" and len(t) >= 4:
+            nc += 1
+            a, b = sorted((find(t[1]), find(t[2])))
+            v = val(t[3])
+            if a != b and v > 0:
+                caps[(a, b)] = caps.get((a, b), 0.0) + v
+        elif c == "X":
+            # device: every token up to the model name is a node (model = first token with no '/', '.', '[' that
+            # names a subcircuit; Magic writes 'Xn d g s b model params')
+            nodes = []
+            for k, tok in enumerate(t[1:], 1):
+                if "=" in tok:
+                    break
+                nodes.append(k)
+            model_k = nodes[-1]
+            out_lines.append(" ".join([t[0]] + [find(x) for x in t[1:model_k]] + t[model_k:]))
+        elif t[0].lower() == ".ends":
+            for k, ((a, b), v) in enumerate(sorted(caps.items())):
+                out_lines.append(f"Cr{k} {a} {b} {v * 1e15:.6g}f")
+            out_lines.append(l)
+        else:
+            out_lines.append(l)
+    Path(out).write_text("\n".join(out_lines) + "\n")
+    return Path(out), {"r": (nr, nr2), "c": (nc, len(caps))}

@@ -55,24 +55,32 @@ def choose_style(lef, full=None, log=print):
     return "nand", blocked
 
 
-def build(full=None, outdir=None, swap_rows=None, signoff=True, threads=2, style="auto", log=print):
+def build(full=None, outdir=None, swap_rows=None, signoff=True, threads=2, style="auto", flop_eq=netmod.FLOP_EQ,
+          log=print):
+    """flop_eq: the output (sum) flop cell; netmod.FLOP gives the non-equalized copy of the slice."""
     t0 = time.time()
-    out = Path(outdir) if outdir else OUT
+    out = (Path(outdir) if outdir else OUT).resolve()
     out.mkdir(parents=True, exist_ok=True)
     gds_lib, lef, widths = _lib_views(out)
     blocked = {}
-    if full is None and netmod.have_flops():
-        # the full slice needs a router to reach every scan-flop pin; otherwise build the core, said loudly
-        fb = access.blocked_pins(lef, {f"{LIB}__{netmod.FLOP}", f"{LIB}__{netmod.FLOP_EQ}"})
-        full = not fb
+    if full is None:
+        full = netmod.have_flops()
+        if not full:
+            raise GosliceError(f"flop cells {netmod.FLOP}/{netmod.FLOP_EQ} are not in goslice/cells; "
+                               "build the combinational core explicitly with --core")
+    if full:
+        # the full slice needs a router to reach every scan-flop pin: a blocked pin is an error, never a
+        # quiet downgrade to the core
+        fb = access.blocked_pins(lef, {f"{LIB}__{netmod.FLOP}", f"{LIB}__{flop_eq}"})
         if fb:
-            log("[slice] WARNING: router cannot reach " + "; ".join(f"{m}: {', '.join(p)}" for m, p in fb.items())
-                + " -> building the combinational core (slice8_core)")
+            raise GosliceError("router cannot reach " + "; ".join(f"{m}: {', '.join(p)}" for m, p in fb.items())
+                               + " (li1 pin under another net's met1; goslice/slice/access.py); the full slice "
+                               "cannot be routed (use --core for the combinational core only)")
     if style == "auto":
         style, blocked = choose_style(lef, full, log)
-    nl = netmod.build(full=full, swap_rows=swap_rows, style=style)
+    nl = netmod.build(full=full, swap_rows=swap_rows, style=style, flop_eq=flop_eq)
     top = nl.top
-    res = {"top": top, "full": nl.full, "style": style, "blocked_pins": blocked}
+    res = {"top": top, "full": nl.full, "style": style, "blocked_pins": blocked, "flop_eq": flop_eq if nl.full else None}
     vfile, sfile = netmod.write(nl, out)
     widths[TAP] = placemod.TAP_W
     placed, W, H = placemod.place(nl, widths)
@@ -82,7 +90,7 @@ def build(full=None, outdir=None, swap_rows=None, signoff=True, threads=2, style
     phys = out / f"{top}_phys.v"
     phys.write_text(placemod.physical_verilog(vfile.read_text(), placed, nl))
     log(f"[slice] {top}: {len(nl.insts)} cells, placement {W:.2f} x {H:.2f} um -> {deff}")
-    res.update(width=W, height=H, cells=len(nl.insts), placed=len(placed))
+    res.update(width=W, height=H, cells=len(nl.insts), placed=len(placed), widths=widths)
     res["area_cells"] = round(sum(widths[x.cell] for x in nl.insts) * 2.72, 3)
     res["area_taps"] = round(sum(p.width for p in placed if p.macro == TAP) * 2.72, 3)
     res["area_bbox"] = round(W * H, 3)
@@ -204,8 +212,12 @@ def verify(res, outdir=None, log=print):
     v = {"extract_s": round(time.time() - t0, 1)}
     if res["full"]:
         fails, stream, dt = bench.run_scan(rc, top, sd)
-        v.update(kind="scan", pairs=bench.SCAN_PAIRS, period=bench.SCAN_PERIOD["tt"], so=stream)
-        ifails = bench.icarus_scan(out / f"{top}_struct.v", top, sd)
+        ifails, istream = bench.icarus_scan(out / f"{top}_struct.v", top, sd)
+        Lc = len(bench.Slice8().chain())
+        for vdd, st in stream.items():      # Icarus and ngspice agree bit for bit on SO once the chain is known
+            if st[Lc - 1:] != istream[Lc - 1:]:
+                ifails.append(f"SO differs from ngspice at {vdd} V: icarus {istream[Lc - 1:]} ngspice {st[Lc - 1:]}")
+        v.update(kind="scan", pairs=bench.SCAN_PAIRS, timing=bench.TIMING, so=stream, so_icarus=istream)
     else:
         vecs = bench.vectors()
         fails, got, dt = bench.run_core(rc, top, sd, vecs)
@@ -218,7 +230,7 @@ def verify(res, outdir=None, log=print):
     return v
 
 
-def command(core=False, style="auto", report=False, jobs=2, log=print):
+def command(core=False, style="auto", report=False, jobs=2, measure=True, log=print):
     t0 = time.time()
     res = build(full=False if core else None, style=style, threads=jobs, log=log)
     ok = not res["magic"] and not res["klayout"] and res["lvs_ok"] and res["lvs_ref_ok"] and res["drt_violations"] == 0
@@ -226,6 +238,19 @@ def command(core=False, style="auto", report=False, jobs=2, log=print):
         v = verify(res, log=log)
         ok &= not v["spice_fails"] and not v["icarus_fails"]
         res["verify"] = v
+        if res["full"] and measure:
+            from . import measure as M
+            ne = build(full=True, outdir=BUILD / "slice_ne", style=res["style"], threads=jobs, flop_eq=netmod.FLOP,
+                       log=log)
+            ok &= not ne["magic"] and not ne["klayout"] and ne["lvs_ok"] and ne["lvs_ref_ok"] and ne["drt_violations"] == 0
+            res["ne"] = ne
+            sd = BUILD / "slice_ne" / "sim"
+            sd.mkdir(parents=True, exist_ok=True)
+            ne_rc = tools.extract(ne["gds"], ne["top"], sd, rc=True)
+            t1 = time.time()
+            res["measure"] = M.measure_all({"eq": (OUT / "sim" / f"{res['top']}_rc.spice", res["top"]),
+                                            "ne": (ne_rc, ne["top"])}, BUILD / "slice_measure", jobs=jobs, log=log)
+            res["measure_s"] = round(time.time() - t1, 1)
         res["total_s"] = round(time.time() - t0, 1)
         path = write_report(res, jobs)
         log(f"[slice] report -> {path.relative_to(ROOT)}")
@@ -237,35 +262,52 @@ def _dict(d):
     return ", ".join(f"{v} x {k}" for k, v in sorted(d.items())) or "0"
 
 
+PAPER = ("UMC 130 nm, 8-bit CLA, seeds/000 (Sub-threshold Logic Circuit Design using Feedback Equalization): "
+         "equalized vs plain output flops: operating frequency +22.87 % on average over 250-350 mV (+16.2 % at "
+         "350 mV, +27.8 % at 250 mV); critical path 255 vs 226 ns at 350 mV (Table I); leakage energy -22.6 %, "
+         "dynamic +3.47 %; at each design's minimum-energy supply 12.63 vs 10.3 fJ/cycle at 1.28 vs 1.62 MHz "
+         "(Table II) and EDP -35.4 %; equalizer area overhead about 27 %")
+
+
+def _eng(x, unit):
+    if x is None:
+        return "-"
+    for f, p in ((1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1, "")):
+        if abs(x) < f * 1000:
+            return f"{x / f:.3g} {p}{unit}"
+    return f"{x:.3g} {unit}"
+
+
 def write_report(res, jobs, path=ROOT / "reports" / "slice.md"):
     from . import bench
     top = res["top"]
     v = res.get("verify", {})
+    ne = res.get("ne")
+    meas = res.get("measure")
     L = ["# The 8-bit adder slice", "",
-         f"Command: `make slice` (`python -m goslice slice --report --jobs {jobs}`); {res.get('total_s', res['seconds'])} s wall "
-         f"(build + sign-off {res['seconds']} s, of which OpenROAD {res['route_s']} s; RC extraction {v.get('extract_s')} s; "
-         f"ngspice {v.get('spice_s')} s).", ""]
+         f"Command: `make slice` (`python -m goslice slice --report --jobs {jobs}`); {res.get('total_s', res['seconds'])} s "
+         f"wall: build + sign-off {res['seconds']} s (OpenROAD {res['route_s']} s); RC extraction {v.get('extract_s')} s; "
+         f"test 1 ngspice session {v.get('spice_s')} s"
+         + (f"; non-equalized copy build + sign-off {ne['seconds']} s" if ne else "")
+         + (f"; measurements {res.get('measure_s')} s" if meas else "") + ".", ""]
     if not res["full"]:
-        L += ["**Variant built: the combinational core** (`slice8_core`): the scan flops `sdff_1`/`sdff_eq_1` are not "
-              "in the library yet, so the flops are removed and their Q/D nets are ports (AQ[7:0], BQ[7:0], CIQ in; "
-              "SD[7:0], C8 out). The full slice is built by the same command as soon as both flop cells exist.", ""]
-    if res["style"] != "cells":
-        L += [f"**Row style: `{res['style']}`.** OpenROAD's detailed router gives a standard cell's pin on the lowest "
-              "layer via access only (no planar access on li1), and these pins have no legal mcon + met1 landing "
-              "because another net's met1 jumper runs over them (goslice/slice/access.py): "
-              + "; ".join(f"`{m}` {', '.join(p)}" for m, p in res["blocked_pins"].items())
-              + ". The router stops with DRT-0073 (no access point). Each row is therefore built from nand2_1/inv_1 "
-              "only, with the same logic (p = xor from 4 nand2; G_j = nand(!g, nand(p, G_(j-1))); "
-              "P_j = inv(nand(p, P_(j-1))); c_(i+1) = nand(!G_j, nand(P_j, cg)); s = xor from 4 nand2). "
-              "The specified row (xor2, nand2+inv, aoi21+inv, nand2+inv, aoi21+inv, xor2) is `--style cells` and is "
-              "chosen automatically once those pins are reachable.", ""]
+        L += ["**Variant built: the combinational core** (`slice8_core`, `--core`): the flops are removed and their "
+              "Q/D nets are ports (AQ[7:0], BQ[7:0], CIQ in; SD[7:0], C8 out).", ""]
     L += ["## Structure", "",
-          f"- {res['cells']} logic cells ({res['placed']} placed with taps and fills); every row holds the same cell "
-          "sequence, extra cells (conb_1 in rows 0 and 4; carry flops) at the row end; odd rows mirrored (FS).",
-          f"- Kit `sky130_fd_sc_hd__tapvpwrvgnd_1` at most every 14 um (tap.pitch) and at both row ends; rows padded "
-          f"with fill_1/fill_2 to one width.",
+          f"- {res['cells']} logic cells ({res['placed']} placed with taps and fills), one bit per row; every row "
+          "holds the same cell sequence"
+          + (" (sdff_1 A, sdff_1 B, xor2, nand2+inv, aoi21+inv, nand2+inv, aoi21+inv, xor2, sdff_eq_1 S)" if res["full"] else "")
+          + "; extra cells at the row end (conb_1 in rows 0 and 4"
+          + ("; carry-in flop in row 0; carry-out flop and two inv_1 driving SO in row 7" if res["full"] else "")
+          + "); odd rows mirrored (FS), sharing rails.",
+          "- Scan chain (SE = 1 shifts): SI -> ci -> a0 -> b0 -> s0 -> a1 -> ... -> s7 -> co -> SO, row by row "
+          "(rtl/slice8.v, goslice/slice/netlist.py)." if res["full"] else "",
+          f"- Kit `sky130_fd_sc_hd__tapvpwrvgnd_1` at most every 14 um (tap.pitch) and at both row ends; the scan "
+          f"flops (sdff_1 {res['widths'].get('sdff_1')} um, sdff_eq_1 {res['widths'].get('sdff_eq_1')} um) are wider than "
+          "the pitch, so each gets a tap abutting it on both sides (no diffusion farther than half a flop, 10.8 um, "
+          "from a tap; Magic checks LU.2/LU.3 at 15 um). Rows padded with fill_1/fill_2 to one width.",
           f"- Placement {res['width']:.2f} x {res['height']:.2f} um (8 rows x 2.72 um); pins on met3 at the left "
-          "(row inputs) and right (row outputs) edges; PDN: met1 followpins + met4 straps (VPWR/VGND pins).",
+          "(row inputs, CLK, SE, SI, CI) and right (S, CO, SO) edges; PDN: met1 followpins + met4 straps.",
           f"- Routing: OpenROAD global_route + detailed_route on li1..met3 (flow/slice/route.tcl), "
           f"{res['drt_violations']} violations.", "",
           "## Sign-off of the merged GDS", "",
@@ -273,57 +315,85 @@ def write_report(res, jobs, path=ROOT / "reports" / "slice.md"):
           f"- Kit KLayout deck (feol, beol, offgrid): {_dict(res['klayout'])} markers.",
           f"- netgen LVS, Magic extraction vs OpenROAD `write_verilog -include_pwr_gnd` with our CIRCUITs as the "
           f"cell references: **{res['lvs']}**; vs the Python SPICE reference (goslice/slice/netlist.py): "
-          f"**{res['lvs_ref']}**.", "",
-          "## Simulation", ""]
-    if v.get("kind") == "vectors":
-        L += [f"One ngspice session on the Magic-extracted netlist with R and C (tt, 27 C): two copies of the core, "
-              f"at {supplies_text()}, {len(v['vectors'])} operand vectors of {v['step'] * 1e6:g} us each, outputs "
-              f"sampled at the end of each vector, full swing required ({bench.SWING:.0%} of VDD).", "",
-              "| # | a + b + cin | model sum, cout | low supply | 1.8 V |", "|---|---|---|---|---|"]
+          f"**{res['lvs_ref']}**."]
+    if ne:
+        L.append(f"- Non-equalized copy (output flops sdff_1, build/slice_ne): {ne['drt_violations']} DRT violations, "
+                 f"Magic {_dict(ne['magic'])}, KLayout {_dict(ne['klayout'])}, LVS {ne['lvs']} / {ne['lvs_ref']}.")
+    L += ["", "## Simulation", ""]
+    if v.get("kind") == "scan":
+        lo, hi = v["timing"]["lo"], v["timing"]["hi"]
         vlo, vhi = supplies_pair()
-        for k, (a, b, ci) in enumerate(v["vectors"]):
-            t = a + b + ci
-            g = v["got"]
-            f = lambda s: "x" if s[0] is None or s[1] is None else f"{s[0]:#04x}, {s[1]}"
-            L.append(f"| {k} | {a:#04x} + {b:#04x} + {ci} | {t & 0xFF:#04x}, {t >> 8} | {f(g[f'{vlo} V #{k}'])} | "
-                     f"{f(g[f'{vhi} V #{k}'])} |")
-        L += ["", f"ngspice: {'all outputs match the model' if not v['spice_fails'] else str(len(v['spice_fails'])) + ' FAILURES: ' + v['spice_fails'][0]}. "
-              f"Icarus (structural netlist + views/goslice_sc_lv.v): {'all match' if not v['icarus_fails'] else 'FAILURES: ' + v['icarus_fails'][0]}."]
-    elif v.get("kind") == "scan":
-        L += [f"One ngspice session on the Magic-extracted netlist with R and C (tt, 27 C), low supply and 1.8 V: "
-              f"scan-in, capture, scan-out of {', '.join(f'{a:#04x}+{b:#04x}+{c}' for a, b, c in v['pairs'])}, "
-              f"clock period {v['period'] * 1e6:g} us.", "",
-              f"ngspice: {'SO and S match the model in every cycle' if not v['spice_fails'] else str(len(v['spice_fails'])) + ' FAILURES: ' + v['spice_fails'][0]}. "
-              f"Icarus: {'all match' if not v['icarus_fails'] else 'FAILURES: ' + v['icarus_fails'][0]}."]
+        L += [f"**Test 1**: one ngspice session (`{top}_scan.sp`: two circuits run one after the other, {vlo} V then "
+              f"{vhi} V, tt 27 C) on the Magic-extracted netlist with R and C (resistors below {bench.R_MERGE:g} ohm "
+              "shorted, goslice/slice/bench.py reduce_rc). Sequence (goslice.slice.model.scan_test): "
+              f"{v['pairs'][0][0]:#04x} + {v['pairs'][0][1]:#04x} + {v['pairs'][0][2]} shifted in through the chain "
+              "(26 shifts), then one capture per pair, each loading the next pair through the A/B/CI ports ("
+              + ", ".join(f"{a:#04x}+{b:#04x}+{c}" for a, b, c in v["pairs"][1:])
+              + "), then 26 shifts moving the last result (0xff + 0x01 + 1 = 0x01, carry 1) and its operands out at SO "
+              "while another pattern moves in: 56 clock edges. After every edge from the 26th on, SO, CO and S[7:0] "
+              f"must equal the model with full swing ({bench.SWING:.0%} of VDD). Clock: shift period "
+              f"{lo[0] * 1e6:g} us / capture period {lo[1] * 1e6:g} us at {vlo} V, {hi[0] * 1e9:g} ns / "
+              f"{hi[1] * 1e9:g} ns at {vhi} V (reasons in goslice/slice/bench.py TIMING: flops.md timing, and the S "
+              "outputs' slow fall at the low supply).", "",
+              f"- ngspice: {'every compared cycle matches the model at both supplies' if not v['spice_fails'] else str(len(v['spice_fails'])) + ' FAILURES, first: ' + '; '.join(v['spice_fails'][:3])}.",
+              f"- SO stream (after each edge) at {vlo} V: `{v['so'].get(vlo, v['so'].get(str(vlo)))}`; at {vhi} V: "
+              f"`{v['so'].get(vhi, v['so'].get(str(vhi)))}`; model/Icarus: `{v['so_icarus']}` (x: flops not yet known).",
+              f"- **Test 2** (Icarus, structural netlist + views/goslice_sc_lv.v, same sequence): "
+              f"{'agrees with the model and bit for bit with both ngspice SO streams' if not v['icarus_fails'] else 'FAILURES: ' + '; '.join(v['icarus_fails'][:3])}.",
+              "- **Test 3** (tests/cases/test_10_slice.py): a copy with the scan-chain hops into a_2 and a_5 swapped "
+              "(a_2 takes S[4], a_5 takes S[1]), routed clean, must fail test 1.", ""]
+    elif v.get("kind") == "vectors":
+        L += [f"Combinational core: {len(v['vectors'])} operand vectors in ngspice (extracted R+C) and Icarus: "
+              f"ngspice {'pass' if not v['spice_fails'] else 'FAILURES'}, Icarus {'pass' if not v['icarus_fails'] else 'FAILURES'}.", ""]
     B = BASELINE
-    L += ["", "## Area against the kit baseline (/work/shared/baseline/kit-slice.md, ORFS defaults)", "",
-          "| | this slice | kit baseline |", "|---|---:|---:|",
+    L += ["## Area", "",
+          "| | this slice (sdff_eq_1 S flops) | non-equalized copy (sdff_1 S flops) | kit baseline (ORFS, /work/shared/baseline/kit-slice.md) |",
+          "|---|---:|---:|---:|",
           f"| logic cells (no taps/fills) | {res['area_cells']} um2 ({res['cells']} cells) | "
-          + (f"{B['comb']} um2 combinational ({B['comb_cells']} cells); {B['std_cells_no_io']} um2 with flops and clock tree |"
-             if not res["full"] else f"{B['std_cells_no_io']} um2 (no IO buffers); {B['std_cells']} um2 with them |"),
-          f"| taps | {res['area_taps']} um2 | {B['taps']} um2 |",
-          f"| bounding box | {res['area_bbox']} um2 ({res['width']:.2f} x {res['height']:.2f}) | core {B['core']} um2, die {B['die']} um2 |",
-          f"| utilization (cells / box) | {res['area_cells'] / res['area_bbox']:.1%} | 50.5 % (std cells / core) |", "",
-          "Files: goslice/slice/{netlist,place,flow,bench,access}.py, flow/slice/route.tcl; outputs in build/slice/. "
-          "The route uses the LEF written from the same generator run as the library GDS (build/slice/goslice_sc_lv.lef; "
-          "same text as views/goslice_sc_lv.lef when views are current). The GDS merge follows "
-          "$FLOW_HOME/util/def2stream.py with the klayout Python module and the kit's sky130A.map (pins on x/16, "
-          "their text on x/5).", ""]
-    if not res["full"] or res["style"] != "cells":
-        L += ["## Open", ""]
-        if not res["full"]:
-            L.append("- The full slice (scan flops, scan-in / capture / scan-out in ngspice and Icarus, damaged copy with "
-                     "two scan hops swapped) waits for `sdff_1` and `sdff_eq_1`; the code paths exist "
-                     "(netlist.build(full=True), bench.run_scan, bench.icarus_scan) and were checked only in Icarus "
-                     "with behavioural stand-in flops.")
-        if res["style"] != "cells":
-            L.append("- The specified row needs router-reachable input pins on xor2_1 and aoi21_1 (cell layouts).")
-        L.append("- The issue's measurements (critical path by ngspice search and STA, leakage/total energy per add, "
-                 "EDP at -40/27/125 C, equalized vs plain output flops) are not in this report yet.")
-        L.append("")
+          f"{ne['area_cells'] if ne else '-'} um2 | {B['std_cells_no_io']} um2 (no IO buffers); {B['std_cells']} um2 with them |",
+          f"| taps | {res['area_taps']} um2 | {ne['area_taps'] if ne else '-'} um2 | {B['taps']} um2 |",
+          f"| bounding box | {res['area_bbox']} um2 ({res['width']:.2f} x {res['height']:.2f}) | "
+          + (f"{ne['area_bbox']} um2 ({ne['width']:.2f} x {ne['height']:.2f})" if ne else "-")
+          + f" | core {B['core']} um2, die {B['die']} um2 |",
+          f"| utilization (cells / box) | {res['area_cells'] / res['area_bbox']:.1%} | "
+          + (f"{ne['area_cells'] / ne['area_bbox']:.1%}" if ne else "-") + " | 50.5 % (std cells / core) |", ""]
+    if meas:
+        from . import measure as M
+        L += ["## Critical path, energy per add, EDP (extracted R+C, tt)", "",
+              "Definitions and method: goslice/slice/measure.py. Critical path: the shortest launch-to-capture period at "
+              "which the worst-case carry transitions (" + "; ".join(f"{p[0]:#04x}+{p[1]:#04x}+{p[2]} -> {q[0]:#04x}+{q[1]:#04x}+{q[2]}" for p, q in M.TRANSITIONS)
+              + ") all capture correctly, by bracketing and bisection in ngspice to "
+              f"{(M.RESOLUTION - 1) * 100:.0f} % (the next shorter period probed failed). Energy per add: {M.ADDS} random adds "
+              "(fixed seed) through the ports at that period, supply + clock-source energy per add (every add checked "
+              "against the model). Leakage: clock stopped, supply current at rest x VDD x period. EDP = energy per add "
+              "x period.", "",
+              "| S flops | VDD | T | period (fails at) | energy/add | of which leakage | leak. current | clock-source share | EDP | adds wrong at T |",
+              "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
+        for name in ("eq", "ne"):
+            for (sfx, temp), r in sorted(meas.get(name, {}).items(), key=lambda kv: (kv[0][0] != "lo", kv[0][1])):
+                L.append(f"| {'sdff_eq_1' if name == 'eq' else 'sdff_1'} | {r['vdd']} V | {temp} C | "
+                         f"{_eng(r['period'], 's')} ({_eng(r['fail_below'], 's')}) | {_eng(r['e_add'], 'J')} | "
+                         f"{_eng(r['e_leak'], 'J')} ({r['e_leak'] / r['e_add']:.0%}) | {_eng(r['i_leak'], 'A')} | "
+                         f"{r['e_clk'] / r['e_add']:.0%} | {_eng(r['edp'], 'Js')} | {len(r['capture_fails'])} |")
+        if "eq" in meas and "ne" in meas:
+            L += ["", "Equalized against non-equalized output flops (negative = the equalized slice is smaller/faster):", "",
+                  "| VDD | T | period | energy/add | leakage energy/add | EDP |", "|---:|---:|---:|---:|---:|---:|"]
+            for key in sorted(meas["eq"], key=lambda k: (k[0] != "lo", k[1])):
+                if key not in meas["ne"]:
+                    continue
+                e, n = meas["eq"][key], meas["ne"][key]
+                d = lambda f: f"{(e[f] / n[f] - 1) * 100:+.1f} %"
+                L.append(f"| {e['vdd']} V | {key[1]} C | {d('period')} | {d('e_add')} | {d('e_leak')} | {d('edp')} |")
+        area_eq = res['area_cells']
+        L += ["", f"Set beside the paper (compared, never required): {PAPER}. Here the slice's cell area with "
+              f"equalized output flops is {(area_eq / ne['area_cells'] - 1) * 100:+.1f} % against the plain copy." if ne else "", ""]
+        L += ["STA with the project's Liberty and the extracted parasitics is not in this report: the flops' Liberty is "
+              "being added on another branch, and this branch does not depend on it.", ""]
+    L += ["Files: goslice/slice/{netlist,place,flow,bench,measure,model,access}.py, flow/slice/route.tcl, rtl/slice8.v; "
+          "outputs in build/slice/ (and build/slice_ne/, build/slice_measure/).", ""]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(L))
+    path.write_text("\n".join(x for x in L if x is not None))
     return path
 
 

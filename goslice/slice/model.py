@@ -75,25 +75,29 @@ def add_sequence(a, b, ci):
     return cycles, so, (tot & 0xFF, tot >> 8)
 
 
-def scan_test(pairs):
-    """Several adds back to back through the scan chain: shift the first pair in, then for every pair one
-    capture (A=B=CI=0 at the ports) followed by L shifts that move the result out while the next pair (or
-    zeros) moves in. Returns (cycles [(se, si)], expected [(SO, S, CO)] after each edge, results [(sum, cout)]).
-    The chain is fully known after the first L edges (compare from index L-1 on)."""
+def chain_bits(a, b, ci):
+    """Flop values in scan order for registered operands a, b, ci (sum and carry-out flops 0)."""
+    return Slice8(a=[(a >> i) & 1 for i in range(N)], b=[(b >> i) & 1 for i in range(N)], ci=ci).chain()
+
+
+def scan_test(pairs, tail=(0x3C, 0xC3, 0)):
+    """The slice test sequence: shift pairs[0] in through the scan chain (L shifts), then one capture per pair;
+    capture k adds the registered pair k and loads pair k+1 from the A/B/CI ports (zeros after the last), so
+    every add is seen at S/CO right after its capture; then L shifts move the last result (and the operands
+    loaded with it) out at SO while the chain bits of `tail` move in.
+    Returns (cycles [(se, si, A, B, CI)], expected [(SO, S, CO)] after each edge, kinds ['shift'|'capture'],
+    results [(sum, cout)]). The chain is fully known after the first L edges (compare from index L-1 on)."""
     L = len(Slice8().chain())
-
-    def bits_of(a, b, ci):
-        return Slice8(a=[(a >> i) & 1 for i in range(N)], b=[(b >> i) & 1 for i in range(N)], ci=ci).chain()
-
-    cycles = [(1, x) for x in reversed(bits_of(*pairs[0]))]
+    cycles = [(1, x, 0, 0, 0) for x in reversed(chain_bits(*pairs[0]))]
     for k in range(len(pairs)):
-        cycles.append((0, 0))
-        nxt = bits_of(*pairs[k + 1]) if k + 1 < len(pairs) else [0] * L
-        cycles += [(1, x) for x in reversed(nxt)]
+        A, B, CI = pairs[k + 1] if k + 1 < len(pairs) else (0, 0, 0)
+        cycles.append((0, 0, A, B, CI))
+    cycles += [(1, x, 0, 0, 0) for x in reversed(chain_bits(*tail))]
     m = Slice8()
-    exp = []
-    for se, si in cycles:
-        m.clock(se, si)
+    exp, kinds = [], []
+    for se, si, A, B, CI in cycles:
+        m.clock(se, si, A, B, CI)
         exp.append((m.so, m.S, m.co))
+        kinds.append("shift" if se else "capture")
     res = [((a + b + ci) & 0xFF, (a + b + ci) >> 8) for a, b, ci in pairs]
-    return cycles, exp, res
+    return cycles, exp, kinds, res

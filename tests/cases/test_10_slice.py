@@ -2,10 +2,14 @@
 Magic-extracted netlist (R+C) at the low supply and 1.8 V against the Python model, Icarus on the structural
 netlist, and a damaged copy that the ngspice test must catch.
 
-Without the flop cells (sdff_1, sdff_eq_1) the combinational core is built and tested with operand vectors;
-with them, the full slice with the scan-in / capture / scan-out sequence."""
+The full slice (scan flops sdff_1, equalized output flops sdff_eq_1) with the scan-in / capture / scan-out sequence
+(goslice.slice.model.scan_test); a flop pin the router cannot reach is an error, not a fallback to the core."""
+import os
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
+from goslice import LIB
 from goslice.build import TAP
 from goslice.slice import bench, flow, netlist, place
 from goslice.tech import R
@@ -36,11 +40,23 @@ def test_placement_rules(built):
         x, y = int(c[6]), int(c[7])
         rows.setdefault(y, []).append((x, c[2]))
     assert len(rows) == 8
+    widths = {f"{LIB}__{n}": w for n, w in res["widths"].items()}
+    tap_w = round(place.TAP_W * 1000)
+    pitch = R("tap.pitch") * 1000
     ends = set()
     for y, cells in rows.items():
         taps = sorted(x for x, m in cells if m == TAP)
         assert taps[0] == 0
-        assert max(b - a for a, b in zip(taps, taps[1:])) <= R("tap.pitch") * 1000
+        for a, b in zip(taps, taps[1:]):
+            if b - a <= pitch:
+                continue
+            # a gap wider than the pitch is allowed only around ONE cell that is itself wider than the pitch
+            # (the scan flops), with taps abutting it on both sides
+            inside = [(x, m) for x, m in cells if a < x < b]
+            assert len(inside) == 1, (y, a, b, inside)
+            x, m = inside[0]
+            w = round(widths[m] * 1000)
+            assert w > pitch - tap_w and x == a + tap_w and b == x + w, (y, a, b, m)
         ends.add(max(taps))
     assert len(ends) == 1, "rows of unequal width"
 
@@ -55,30 +71,62 @@ def test_routed_and_clean(built):
 
 
 @pytest.fixture(scope="module")
-def verified(built):
+def damaged(built, tmp_path_factory):
+    """A copy of the slice with the scan-chain hops into a_2 and a_5 swapped (a_2 takes S[4], a_5 takes S[1])."""
+    _, good = built
+    out = tmp_path_factory.mktemp("slice_damaged")
+    res = flow.build(full=good["full"], outdir=out, swap_rows=(2, 5), signoff=False, style=good["style"],
+                     log=lambda *_: None)
+    return out, res
+
+
+def _damaged_sim(out, res):
+    from goslice import tools
+    sd = out / "sim"
+    sd.mkdir(exist_ok=True)
+    rc = tools.extract(res["gds"], res["top"], sd, rc=True)
+    if res["full"]:
+        fails, _, _ = bench.run_scan(rc, res["top"], sd, first_fail=True)
+    else:
+        fails, _, _ = bench.run_core(rc, res["top"], sd, vecs=[(0x00, 0x00, 0), (0x0F, 0x01, 0)])
+    return fails
+
+
+@pytest.fixture(scope="module")
+def sims(built, damaged):
+    """Test 1 (and Icarus) on the slice and test 1 on the damaged copy, side by side on two cores when there are
+    two (each is one single-threaded ngspice session)."""
     out, res = built
-    return flow.verify(res, outdir=out, log=lambda *_: None)
+    jobs = 2 if int(os.environ.get("GOSLICE_JOBS", os.cpu_count() or 1)) >= 2 else 1
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        good = ex.submit(flow.verify, res, outdir=out, log=lambda *_: None)
+        bad = ex.submit(_damaged_sim, *damaged)
+        return good.result(), bad.result()
 
 
-def test_extracted_ngspice_matches_model(verified):
+def test_extracted_ngspice_matches_model(sims):
+    verified, _ = sims
+    assert verified["kind"] == "scan"
     assert not verified["spice_fails"], verified["spice_fails"][:5]
 
 
-def test_icarus_matches_model(verified):
+def test_icarus_matches_model(sims):
+    verified, _ = sims
     assert not verified["icarus_fails"], verified["icarus_fails"][:5]
 
 
-def test_damaged_copy_fails_ngspice(built, tmp_path):
-    """Core: the A inputs of rows 2 and 5 swapped. Full slice: the scan-chain hops into a_2 and a_5 swapped."""
-    _, good = built
-    res = flow.build(full=good["full"], outdir=tmp_path, swap_rows=(2, 5), signoff=False, style=good["style"],
-                     log=lambda *_: None)
+def test_damaged_copy_fails_ngspice(damaged, sims):
+    """Full slice: the scan-chain hops into a_2 and a_5 swapped; routed clean, and test 1 must fail."""
+    _, res = damaged
     assert res["drt_violations"] == 0
-    from goslice import tools
-    (tmp_path / "sim").mkdir()
-    rc = tools.extract(res["gds"], res["top"], tmp_path / "sim", rc=True)
-    if res["full"]:
-        fails, _, _ = bench.run_scan(rc, res["top"], tmp_path / "sim")
-    else:
-        fails, _, _ = bench.run_core(rc, res["top"], tmp_path / "sim", vecs=[(0x00, 0x00, 0), (0x0F, 0x01, 0)])
+    _, fails = sims
     assert fails, "the damaged slice passed the ngspice test"
+
+
+def test_blocked_flop_pin_is_an_error(tmp_path, monkeypatch):
+    """A scan-flop pin the router cannot reach stops the build with a clear error (no quiet fallback to the core)."""
+    from goslice import GosliceError
+    from goslice.slice import access
+    monkeypatch.setattr(access, "blocked_pins", lambda lef, macros=None: {f"{LIB}__{netlist.FLOP}": ["CLK"]})
+    with pytest.raises(GosliceError, match="router cannot reach .*sdff_1: CLK"):
+        flow.build(outdir=tmp_path, signoff=False, log=lambda *_: None)
