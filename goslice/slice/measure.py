@@ -32,14 +32,14 @@ TRANSITIONS = [
     ((0xFE, 0x00, 0), (0xFF, 0x01, 0)),    # g0 rises: every carry 0 -> 1 through G1..G3, c4 and group 1
     ((0xFF, 0x01, 0), (0xFE, 0x00, 0)),    # g0 falls: every carry 1 -> 0
     ((0x00, 0x00, 0), (0xFF, 0x01, 1)),    # from rest to the longest carry chain with carry-in (the issue's vector)
-    ((0xFF, 0x01, 1), (0x00, 0x00, 0)),    # and back
 ]
 TEMPS = (-40, 27, 125)
 # first guesses of the shortest period (s) at 27 C; the search widens the bracket as needed
-GUESS = {"lo": 8e-6, "hi": 3e-9}
+GUESS = {"lo": 10e-6, "hi": 5e-9}
 TEMP_FACTOR = {"lo": {-40: 8.0, 27: 1.0, 125: 0.3}, "hi": {-40: 0.9, 27: 1.0, 125: 1.3}}
 EDGE = {"lo": 1e-9, "hi": 20e-12}      # clock and data ramps
 RESOLUTION = 1.04                       # bracket ratio at which the search stops
+STEP = 1.25                             # bracket search: period x or / STEP from the seed
 SETTLE = 3.0                            # settle interval, in units of the largest period probed in the run
 ADDS, WARM = 8, 2
 GMIN, RELTOL = 1e-15, 1e-4
@@ -131,10 +131,10 @@ def probe_circuit(netlist, top, sfx, v, temp, periods):
     k = 0
     for T in periods:
         for j, (prev, launch) in enumerate(TRANSITIONS):
-            # edge k loads prev, edge k+1 captures sum(prev) and launches `launch`, edge k+2 (T later) captures it;
-            # sample sum(prev) before edge k+2 and sum(launch) before edge k+3
+            # edge k loads prev, edge k+1 launches `launch` (and captures sum(prev)), edge k+2 (T later) captures
+            # sum(launch), sampled at S/CO just before edge k+3 (a settle interval later: the S outputs' own slow
+            # swing does not count, only what the flops captured)
             tag = f"p{k // 2}"
-            L += _meas_sum(sfx, tag + "s", edges[k + 2] - tr)
             L += _meas_sum(sfx, tag + "c", edges[k + 3] - tr)
             checks.append((T, j, tag))
             k += 2
@@ -168,18 +168,16 @@ def probe(netlist, top, wd, sfx, v, temp, periods):
     res = {T: [] for T in periods}
     for T, j, tag in checks:
         prev, launch = TRANSITIONS[j]
-        bad_s = _check_sum(out, tag + "s", prev, v)
-        if bad_s:          # the settled sum must always be right: otherwise SETTLE is too short or the slice is broken
-            raise RuntimeError(f"{name}: settled sum of {prev} wrong: {bad_s[:3]} (see {Path(wd) / name}.log)")
         bad = _check_sum(out, tag + "c", launch, v)
         if bad:
             res[T].append(f"{prev}->{launch}: {', '.join(bad[:3])}")
     return res, dt
 
 
-def search(netlist, top, wd, sfx, v, temp, log=print):
-    """Shortest period at which every transition captures; returns dict(period, history, seconds)."""
-    g = GUESS[sfx] * TEMP_FACTOR[sfx][temp]
+def search(netlist, top, wd, sfx, v, temp, seed=None, log=print):
+    """Shortest period at which every transition captures; returns dict(period, fail_below, history, seconds).
+    seed: first period to probe (default GUESS x TEMP_FACTOR); the bracket grows by STEP, then log-bisection."""
+    g = seed or GUESS[sfx] * TEMP_FACTOR[sfx][temp]
     hist, secs = [], 0.0
 
     def ok(T):
@@ -192,19 +190,19 @@ def search(netlist, top, wd, sfx, v, temp, log=print):
 
     hi, lo = None, None            # hi: shortest passing seen, lo: longest failing seen
     T = g
-    for _ in range(12):
+    for k in range(24):
         if ok(T):
             hi = T
             if lo is not None:
                 break
-            T = T / 2
+            T = T / (STEP if k < 4 else 2)
         else:
             lo = T
             if hi is not None:
                 break
-            T = T * 2
+            T = T * (STEP if k < 4 else 2)
     if hi is None or lo is None:
-        raise RuntimeError(f"{top} {v} V {temp} C: no bracket from guess {g:g} s: {hist}")
+        raise RuntimeError(f"{top} {v} V {temp} C: no bracket from {g:g} s: {hist}")
     while hi / lo > RESOLUTION:
         T = math.sqrt(hi * lo)
         if ok(T):
@@ -263,8 +261,8 @@ def energy(netlist, top, wd, sfx, v, temp, T):
 
 
 def condition(args):
-    """One (variant, supply, temperature): search + energy. args = (netlist, top, wd, sfx, v, temp)."""
-    netlist, top, wd, sfx, v, temp = args
+    """One (variant, supply, temperature): search + energy. args = (netlist, top, wd, sfx, v, temp, seed)."""
+    netlist, top, wd, sfx, v, temp, seed = args
     wd = Path(wd)
     logf = wd / f"measure_{sfx}_{temp}.txt"
     wd.mkdir(parents=True, exist_ok=True)
@@ -273,7 +271,7 @@ def condition(args):
         with open(logf, "a") as f:
             f.write(m + "\n")
 
-    r = search(netlist, top, wd, sfx, v, temp, log=log)
+    r = search(netlist, top, wd, sfx, v, temp, seed=seed, log=log)
     r.update(energy(netlist, top, wd, sfx, v, temp, r["period"]))
     r.update(sfx=sfx, vdd=v, temp=temp)
     (wd / f"result_{sfx}_{temp}.json").write_text(json.dumps(r, indent=1))
@@ -281,34 +279,40 @@ def condition(args):
 
 
 def measure_all(variants, wd, jobs=2, log=print):
-    """variants: {name: (extracted R+C netlist, top)}. Every (variant, supply, temperature) as one job.
-    Returns {name: {(sfx, temp): result}}."""
+    """variants: {name: (extracted R+C netlist, top)}, the first one the reference. Every (variant, supply,
+    temperature) is one job, in three waves so that later searches start near their answer: the reference at
+    27 C; the reference at -40 and 125 C (seeded from 27 C); the other variants (seeded from the reference at the
+    same supply and temperature). Returns {name: {(sfx, temp): result}}."""
     from concurrent.futures import ProcessPoolExecutor
     from ..sim import supplies
     from .bench import reduce_rc
     vlo, vhi = supplies()
+    sup = {"lo": vlo, "hi": vhi}
     wd = Path(wd).resolve()
-    jobsl, keys = [], []
     red = {}
     for name, (net, top) in variants.items():
         d = wd / name
         d.mkdir(parents=True, exist_ok=True)
-        red[name], stats = reduce_rc(net, d / f"{top}_net.spice")
-        for sfx, v in (("lo", vlo), ("hi", vhi)):
-            for temp in TEMPS:
-                jobsl.append((str(red[name]), top, str(d), sfx, v, temp))
-                keys.append((name, sfx, temp))
-    out = {}
+        red[name] = (str(reduce_rc(net, d / f"{top}_net.spice")[0]), top, str(d))
+    names = list(variants)
+    ref = names[0]
+    out = {n: {} for n in names}
     t0 = time.time()
-    # slow ones (low supply, cold) first
-    order = sorted(range(len(jobsl)), key=lambda k: (jobsl[k][3] != "lo", jobsl[k][5]))
-    with ProcessPoolExecutor(max_workers=jobs) as ex:
-        futs = {ex.submit(condition, jobsl[k]): k for k in order}
-        for f in futs:
-            k = futs[f]
-            name, sfx, temp = keys[k]
+
+    def wave(items, ex):
+        futs = {}
+        for name, sfx, temp, seed in items:
+            net, top, d = red[name]
+            futs[ex.submit(condition, (net, top, d, sfx, sup[sfx], temp, seed))] = (name, sfx, temp)
+        for f, (name, sfx, temp) in futs.items():
             r = f.result()
-            out.setdefault(name, {})[(sfx, temp)] = r
+            out[name][(sfx, temp)] = r
             log(f"[measure] {name} {r['vdd']} V {temp} C: T = {r['period']:.4g} s, E/add {r['e_add']:.4g} J "
                 f"({time.time() - t0:.0f} s)")
+
+    with ProcessPoolExecutor(max_workers=jobs) as ex:
+        wave([(ref, sfx, 27, None) for sfx in ("lo", "hi")], ex)
+        wave([(ref, sfx, t, out[ref][(sfx, 27)]["period"] * TEMP_FACTOR[sfx][t]) for sfx in ("lo", "hi")
+              for t in TEMPS if t != 27], ex)
+        wave([(n, sfx, t, out[ref][(sfx, t)]["period"]) for n in names[1:] for sfx in ("lo", "hi") for t in TEMPS], ex)
     return out

@@ -2,7 +2,8 @@
 
 A SKY130 standard-cell library for circuits that run near and below threshold as well as at 1.8 V,
 generated in Python with gdstk from one design-rule table transcribed from the installed kit, and
-the 8-bit adder slice that proves it (so far its combinational core; the scan flops are in progress).
+the 8-bit adder slice that proves it (scan flops sdff_1 on A, B, carry-in and carry-out, equalized output flops
+sdff_eq_1, scan chain through the rows; `python -m goslice slice --core` builds the combinational core alone).
 
 On a fresh machine with the EDA tools on PATH (magic, netgen, ngspice, klayout, openroad, sta, yosys,
 iverilog) and `PDK_ROOT` pointing at the folder holding `sky130A`:
@@ -15,7 +16,9 @@ make test      # sets up .venv, runs the test ladder in tests/cases (rules, cell
 
 Other commands: `make signoff` (per-cell DRC/LVS/extracted-simulation table in reports/signoff.md),
 `make lowsupply` (the minimum-energy bench that chose the low supply, reports/low_supply.md),
-`make slice` (the slice plus its extracted-netlist simulation, reports/slice.md),
+`make slice` (the slice, its scan test on the extracted netlist in ngspice and Icarus, a copy with plain output
+flops, and the critical-path / energy / EDP measurements at both supplies and -40/27/125 C, reports/slice.md;
+long: about an hour or more on 3 jobs),
 `make liberty` (ngspice characterization -> views/goslice_sc_lv__tt_{n40C,025C,125C}_{low,1v80}.lib, checks and
 plots in reports/liberty.md),
 `python -m goslice block` (a block using every row cell through OpenROAD-flow-scripts, reports/block.md).
