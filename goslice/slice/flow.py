@@ -10,6 +10,10 @@ Outputs in build/slice/ (<top> = slice8 with the flops, slice8_core without):
   <top>.def (placement + tracks), <top>_routed.def, <top>_pwr.v (write_verilog -include_pwr_gnd), route.log
   <top>.gds                           merged layout (our GDS + kit GDS for the tap cell + routed DEF)
   signoff/                            DRC reports, extracted netlist, LVS reports; sim/ (with --report)
+With --report also: build/slice_ne/ (the same slice with plain sdff_1 output flops, signed off the same way) and
+build/slice_measure/ (period search, energy per add: goslice/slice/measure.py; ngspice decks are re-used when the
+deck and the extracted netlist are unchanged), then reports/slice.md.
+The full slice needs the router to reach every scan-flop pin (access.blocked_pins): a blocked pin is an error.
 """
 import json
 import os
@@ -278,6 +282,20 @@ def _eng(x, unit):
     return f"{x:.3g} {unit}"
 
 
+def _limiting(r):
+    """The transitions that failed at the longest failing period probed, short form."""
+    fails = [f for T, ok, f in r.get("history", []) if not ok and T == r["fail_below"]]
+    if not fails:
+        return "-"
+    out = []
+    for f in fails[0]:
+        m = re.match(r"\((\d+), (\d+), (\d+)\)->\((\d+), (\d+), (\d+)\): (\S+)=", f)
+        if m:
+            a, b, c, d, e, g, bit = m.groups()
+            out.append(f"{int(a):#04x}+{int(b):#04x}+{c} -> {int(d):#04x}+{int(e):#04x}+{g} ({bit})")
+    return "; ".join(out) or "-"
+
+
 def write_report(res, jobs, path=ROOT / "reports" / "slice.md"):
     from . import bench
     top = res["top"]
@@ -303,7 +321,7 @@ def write_report(res, jobs, path=ROOT / "reports" / "slice.md"):
           "- Scan chain (SE = 1 shifts): SI -> ci -> a0 -> b0 -> s0 -> a1 -> ... -> s7 -> co -> SO, row by row "
           "(rtl/slice8.v, goslice/slice/netlist.py)." if res["full"] else "",
           f"- Kit `sky130_fd_sc_hd__tapvpwrvgnd_1` at most every 14 um (tap.pitch) and at both row ends; the scan "
-          f"flops (sdff_1 {res['widths'].get('sdff_1')} um, sdff_eq_1 {res['widths'].get('sdff_eq_1')} um) are wider than "
+          f"flops (sdff_1 {res.get('widths', {}).get('sdff_1')} um, sdff_eq_1 {res.get('widths', {}).get('sdff_eq_1')} um) are wider than "
           "the pitch, so each gets a tap abutting it on both sides (no diffusion farther than half a flop, 10.8 um, "
           "from a tap; Magic checks LU.2/LU.3 at 15 um). Rows padded with fill_1/fill_2 to one width.",
           f"- Placement {res['width']:.2f} x {res['height']:.2f} um (8 rows x 2.72 um); pins on met3 at the left "
@@ -367,14 +385,14 @@ def write_report(res, jobs, path=ROOT / "reports" / "slice.md"):
               "(fixed seed) through the ports at that period, supply + clock-source energy per add (every add checked "
               "against the model). Leakage: clock stopped, supply current at rest x VDD x period. EDP = energy per add "
               "x period.", "",
-              "| S flops | VDD | T | period (fails at) | energy/add | of which leakage | leak. current | clock-source share | EDP | adds wrong at T |",
-              "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
+              "| S flops | VDD | T | period (fails at) | failing at the shorter period | energy/add | of which leakage | leak. current | clock-source share | EDP (J s) | adds wrong at T |",
+              "|---|---:|---:|---:|---|---:|---:|---:|---:|---:|---:|"]
         for name in ("eq", "ne"):
             for (sfx, temp), r in sorted(meas.get(name, {}).items(), key=lambda kv: (kv[0][0] != "lo", kv[0][1])):
                 L.append(f"| {'sdff_eq_1' if name == 'eq' else 'sdff_1'} | {r['vdd']} V | {temp} C | "
-                         f"{_eng(r['period'], 's')} ({_eng(r['fail_below'], 's')}) | {_eng(r['e_add'], 'J')} | "
+                         f"{_eng(r['period'], 's')} ({_eng(r['fail_below'], 's')}) | {_limiting(r)} | {_eng(r['e_add'], 'J')} | "
                          f"{_eng(r['e_leak'], 'J')} ({r['e_leak'] / r['e_add']:.0%}) | {_eng(r['i_leak'], 'A')} | "
-                         f"{r['e_clk'] / r['e_add']:.0%} | {_eng(r['edp'], 'Js')} | {len(r['capture_fails'])} |")
+                         f"{r['e_clk'] / r['e_add']:.0%} | {r['edp']:.3g} | {len(r['capture_fails'])} |")
         if "eq" in meas and "ne" in meas:
             L += ["", "Equalized against non-equalized output flops (negative = the equalized slice is smaller/faster):", "",
                   "| VDD | T | period | energy/add | leakage energy/add | EDP |", "|---:|---:|---:|---:|---:|---:|"]

@@ -257,7 +257,7 @@ def energy(netlist, top, wd, sfx, v, temp, T):
     e_add = (-q * v - eclk) / ADDS
     e_leak = -il * v * T
     return {"e_add": e_add, "e_clk": -eclk / ADDS, "e_leak": e_leak, "i_leak": -il, "edp": e_add * T,
-            "capture_fails": fails, "seconds": round(dt, 1)}
+            "capture_fails": fails, "energy_s": round(dt, 1)}
 
 
 def condition(args):
