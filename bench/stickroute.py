@@ -7,7 +7,9 @@ end) and prints PLACE / ROUTES / PINS to paste into the cell file. The routing m
   n S/D strap of a contacted column c: li1 at (c,1), nothing of another net at (c,2);
   p S/D strap: li1 at (c,4),(c,5) (mcon only at (c,5)), nothing of another net at (c,6);
   gate pad of gate column c: li1 at (c,3), nothing of another net at (c,2),(c,4);
-  met1: no two nets on vertically adjacent grid points; mcons never on vertically adjacent points.
+  met1: no two nets on vertically adjacent grid points; mcons never on vertically adjacent points;
+  no met1 of another net over the gate pad of a pin net (OpenROAD reaches an li1 pin through an mcon and its
+  met1 landing pad only, see goslice.slice.access; --no-pin-keepout drops this).
 Usage: python bench/stickroute.py CELL [--tries N] [--seed S] [--slots K] [--place "n..." "p..."]
 The result is checked by the sign-off (Magic DRC, KLayout deck, LVS); this tool only proposes.
 """
@@ -25,6 +27,7 @@ PF_ITERS = 60
 THIN = None         # None: the cell's THIN_MET1; True/False: force
 BARS = []           # poly bars (contact column, other end column), as the cell's BARS
 TRACKS = range(1, 7)
+PIN_KEEPOUT = True  # keep other nets' met1 off the gate pads of pin nets
 
 
 # ------------------------------------------------------------------ placement
@@ -220,6 +223,17 @@ class Problem:
                 self.block[(c, t)] = g if self.block.get((c, t), g) == g else "#"
             self.terms.setdefault(g, []).append([(c, t) for t in own if t not in nom])
         self.nets = [n for n, t in self.terms.items() if n not in RAILS and (len(t) > 1)]
+        # gate pads of pin nets: met1 of any other net there would cover the pin's only via access spot
+        self.keep = {}
+        if PIN_KEEPOUT:
+            for c, g in gates.items():
+                if g in self.pins and c not in no_pad:
+                    for t in own:
+                        if t not in nom:
+                            self.keep[(c, t)] = g
+
+    def m1_allowed(self, net, nd):
+        return self.keep.get(nd, net) == net
 
     def geometry(self):
         """Per fixed shape kind (n strap, p strap, gate pad): tracks it occupies, tracks it blocks for other
@@ -322,7 +336,7 @@ def route(prob, order, rng, m1_cost=0.9, mcon_cost=3.0, edge_pen=4.0):
         c, t = nd
         if not (0 <= c < nc and 1 <= t <= 6):
             return False
-        if nd in m1_used:
+        if nd in m1_used or not prob.m1_allowed(net, nd):
             return False
         for dt in (-1, 1):
             o = m1_used.get((c, t + dt))
@@ -594,12 +608,14 @@ def main():
     ap.add_argument("--thin", action="store_true", help="route for THIN_MET1 (minimum-width jumpers)")
     ap.add_argument("--bars", nargs="*", default=[], help="poly bars as CONTACTCOL,OTHERCOL")
     ap.add_argument("--slots", type=int, default=0)
+    ap.add_argument("--no-pin-keepout", action="store_true", help="allow other nets' met1 over pin gate pads")
     ap.add_argument("--extra", type=int, default=2, help="slots above the minimum to try")
     ap.add_argument("--place", nargs=2, metavar=("N", "P"))
     ap.add_argument("--prefix", nargs=2, metavar=("N", "P"), help="fixed first slots (and their mirror image)")
     a = ap.parse_args()
     rng = random.Random(a.seed)
-    global THIN
+    global THIN, PIN_KEEPOUT
+    PIN_KEEPOUT = not a.no_pin_keepout
     BARS[:] = [tuple(int(v) for v in b.split(",")) for b in a.bars]
     if a.thin:
         THIN = True
@@ -716,14 +732,14 @@ def route_pf(prob, rng, iters=80, mcon_cost=2.5, m1_cost=0.9, edge_pen=3.0):
                     can_up = flag == 0 and (via_li or fixed_mc(nd) or (nd in tree and nd not in prob.nomcon))
                     if can_up and not prob.thin and any((c, t + e) in run for run in r["m1"] for e in (-1, 1)):
                         can_up = False
-                    if can_up and 1 <= t <= 6:
+                    if can_up and 1 <= t <= 6 and prob.m1_allowed(net, nd):
                         nb.append(((1, nd, 0), mc_cost_at(nd) + m1_cost_at(nd)))
                 else:
                     for dc, dt in ((1, 0), (-1, 0), (0, 1), (0, -1)):
                         nn = (c + dc, t + dt)
                         if not (0 <= nn[0] < nc and 1 <= nn[1] <= 6):
                             continue
-                        if any(nn in run for run in r["m1"]):
+                        if any(nn in run for run in r["m1"]) or not prob.m1_allowed(net, nn):
                             continue
                         if not prob.thin and dt == 0 and any((nn[0], nn[1] + e) in run for run in r["m1"] for e in (-1, 1)):
                             continue    # would sit beside the net's own earlier jumper without joining it

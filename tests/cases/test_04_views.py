@@ -145,3 +145,38 @@ def test_verilog_compiles(tmp_path, flags):
     r = subprocess.run([IVERILOG, "-g2012", "-o", str(tmp_path / "a.out")] + flags + [str(models)],
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
+
+
+# ---- router access: every signal pin reachable through an mcon and its met1 landing pad --------------------
+
+def _lef_of(cells, path):
+    _, results = layout.library(cells)
+    write_lef(results, path)
+    return path
+
+
+def test_no_blocked_pins(built):
+    """Every macro of the library LEF (all registered cells, discovered) has every signal pin reachable."""
+    from goslice.slice.access import _parse, blocked_pins
+    _, _, lef, _ = built
+    macros = set(_parse(lef.read_text()))
+    assert macros == {c.full for c in CELLS}
+    assert blocked_pins(lef) == {}
+
+
+@pytest.mark.parametrize("name,routes,pin", [
+    # sedff_eq_1 as it was: the met1 jumper of net sf ran over the CLK gate pad at column 3, track 3
+    ("sedff_eq_1", {"sf": [[(41, 3), (41, 6)],
+                           ["met1", (10, 1), (3, 1), (3, 3), (4, 3), (4, 4), (12, 4), (12, 5), (14, 5)],
+                           ["met1", (14, 5), (17, 5), (17, 6), (41, 6)]]}, "CLK"),
+    # nand2_1 with a foreign met1 jumper of Y across the A gate pad
+    ("nand2_1", {"Y": [[(2, 5), (2, 1), (4, 1)], ["met1", (2, 3), (4, 3), (4, 1)]]}, "A"),
+])
+def test_blocked_pin_damaged_copy(tmp_path, name, routes, pin):
+    """A cell copy with another net's met1 over a pin pad must be flagged; the true cell is not."""
+    from goslice.flops import variant
+    from goslice.slice.access import blocked_pins
+    cell = cellspec.get(name)
+    bad = variant(cell, ROUTES={**cell.routes, **routes})
+    assert blocked_pins(_lef_of([cell], tmp_path / "good.lef")) == {}
+    assert blocked_pins(_lef_of([bad], tmp_path / "bad.lef")) == {cell.full: [pin]}
