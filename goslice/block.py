@@ -1,12 +1,19 @@
 """Test block: every row cell of goslice_sc_lv instantiated once or more (flow/block/block.v, a registered 4-bit
-adder with a zero flag between kit dfxtp_1 flops), placed and routed by OpenROAD-flow-scripts (platform
+adder with a zero flag between our flip-flops: every flop of the library, scan chain and data enable driven from
+the block's inputs), placed and routed by OpenROAD-flow-scripts (platform
 sky130hd, our LEF/Liberty/GDS as ADDITIONAL_*, flow/block/config.mk), then signed off:
 Magic drc(full) and the kit KLayout deck on the merged 6_final.gds, netgen LVS of the Magic extraction against
 OpenROAD's `write_verilog -include_pwr_gnd` (kit SPICE + our cells' CIRCUITs), OpenSTA with views/*.lib.
 
     python -m goslice block [--jobs N] [--keep]        -> build/block/, result.json
 
-build/block/: goslice_sc_lv.{gds,lef} (one generator run), platform/sky130hd (copy of the ORFS platform with the
+The cell lists come from the registry (goslice.cellspec): row cells are the cells with transistors, fills those
+without; the instance counts expected in the routed netlist are those of block.v (read by Yosys). Our cells are
+DONT_USE for the flow (only where instantiated): build/block/cells.mk, written here, is included by config.mk.
+Every row cell must be in views/goslice_sc_lv__tt_025C_1v80.lib (ORFS's Yosys takes the cells from ADDITIONAL_LIBS,
+OpenROAD and OpenSTA time with it); a missing one stops the run before ORFS with the list.
+
+build/block/: goslice_sc_lv.{gds,lef} (one generator run), cells.mk, platform/sky130hd (copy of the ORFS platform with the
 kit GDS in place of the flow's own, TOOLS.md section 6), work/ (ORFS WORK_HOME), signoff/, sta/.
 """
 import collections
@@ -20,6 +27,7 @@ from pathlib import Path
 
 from . import LIB, ROOT, GosliceError
 from . import tools
+from .cellspec import all_cells
 from .tech import kit_path
 
 OUT = ROOT / "build" / "block"
@@ -27,32 +35,98 @@ CFG = ROOT / "flow" / "block" / "config.mk"
 TOP = "goslice_block"
 KIT_GDS = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KIT_LIB = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-ROW_CELLS = ("inv_1", "inv_2", "inv_4", "buf_2", "nand2_1", "nor2_1", "aoi21_1", "oai21_1", "xor2_1", "xnor2_1",
-             "conb_1")
-FILLS = ("fill_1", "fill_2")
-# instances of our cells in flow/block/block.v; the final netlist must hold exactly these (none added by the
-# resizer, none removed by synthesis)
-EXPECTED = {"inv_1": 4, "inv_2": 4, "inv_4": 4, "buf_2": 4, "nand2_1": 5, "nor2_1": 2, "aoi21_1": 2, "oai21_1": 2,
-            "xor2_1": 5, "xnor2_1": 5, "conb_1": 1}
+SRC = ROOT / "flow" / "block" / "block.v"
+ROW_CELLS = tuple(n for n, c in all_cells().items() if c.fets)
+FILLS = tuple(n for n, c in all_cells().items() if not c.fets and not c.outputs)
+FLOPS = tuple(n for n, c in all_cells().items() if c.sequential)
+KIT_FILLS = ("sky130_fd_sc_hd__fill_4", "sky130_fd_sc_hd__fill_8")    # wider gaps than our fill_1/fill_2
+FLOW_LIB = ROOT / "views" / f"{LIB}__tt_025C_1v80.lib"                # ADDITIONAL_LIBS in config.mk
 KIT_VERILOG = "libs.ref/sky130_fd_sc_hd/verilog"
 TB = """`timescale 1ns/1ps
+// Every cycle checks the registered sum, the zero flag and the scan output against a reference model that loads
+// each operand register by its flop type (block.v): sedff (qa[0..2]): se ? chain : de ? D : hold; sdff (qa[3],
+// qb[0]): se ? chain : D; edff (qb[1..3]): de ? D : hold; outputs in dff (one more cycle).
 module tb;
-  reg clk = 0; reg [3:0] a, b; wire [3:0] s; wire cout, zero;
-  goslice_block dut(.clk(clk), .a(a), .b(b), .s(s), .cout(cout), .zero(zero));
-  always #50 clk = ~clk;
-  integer i, j, bad = 0, n = 0;
-  initial begin
-    for (i = 0; i < 16; i = i + 1) for (j = 0; j < 16; j = j + 1) begin
-      a = i; b = j;
-      @(posedge clk); @(posedge clk); #10;
-      n = n + 1;
-      if ({cout, s} !== i + j || zero !== (((i + j) & 15) == 0)) begin
-        bad = bad + 1; if (bad < 5) $display("MISMATCH %0d+%0d -> %b %b z%b", i, j, cout, s, zero); end
+  reg clk = 0, se = 0, si = 0, de = 1; reg [3:0] a = 0, b = 0;
+  wire [3:0] s; wire cout, zero, so;
+  goslice_block dut(.clk(clk), .se(se), .si(si), .de(de), .a(a), .b(b), .s(s), .cout(cout), .zero(zero), .so(so));
+  reg [3:0] ra, rb; reg [4:0] esum; reg ez;
+  integer i, j, k, seed = 7, bad = 0, n = 0, nrm = 0, hold = 0, shift = 0;
+  always @(posedge clk) begin
+    esum <= ra + rb; ez <= ((ra + rb) & 15) == 0;
+    if (se) begin ra <= {ra[2:0], si}; rb[0] <= ra[3]; end
+    else begin
+      ra[3] <= a[3]; rb[0] <= b[0];
+      if (de) ra[2:0] <= a[2:0];
     end
-    $display("VECTORS=%0d FAILS=%0d", n, bad); $finish;
+    if (de) rb[3:1] <= b[3:1];
+  end
+  // one cycle: inputs applied after the falling edge, outputs checked just before the next falling edge
+  task cycle(input xse, input xsi, input xde, input [3:0] xa, input [3:0] xb);
+    begin
+      se = xse; si = xsi; de = xde; a = xa; b = xb;
+      @(posedge clk); #40;
+      if (^{esum, ez, rb[0]} !== 1'bx) begin
+        n = n + 1;
+        if ({cout, s} !== esum || zero !== ez || so !== rb[0]) begin
+          bad = bad + 1;
+          if (bad < 5) $display("MISMATCH t=%0t se%b de%b: got %b %b z%b so%b, want %b z%b so%b", $time, xse, xde,
+                                cout, s, zero, so, esum, ez, rb[0]);
+        end
+      end
+      if (xse) shift = shift + 1; else if (!xde) hold = hold + 1; else nrm = nrm + 1;
+      #10;
+    end
+  endtask
+  always #50 clk = ~clk;
+  initial begin
+    #60;
+    for (i = 0; i < 16; i = i + 1) for (j = 0; j < 16; j = j + 1) cycle(0, 0, 1, i, j);
+    for (k = 0; k < 192; k = k + 1) cycle($random(seed) % 4 == 0, $random(seed), $random(seed) % 3 != 0,
+                                          $random(seed), $random(seed));
+    for (k = 0; k < 12; k = k + 1) cycle(1, k % 3 == 0, k % 2, 4'h5, 4'ha);      // pure shift, de both ways
+    cycle(0, 0, 1, 0, 0); cycle(0, 0, 1, 0, 0);
+    $display("VECTORS=%0d FAILS=%0d NORMAL=%0d HOLD=%0d SHIFT=%0d", n, bad, nrm, hold, shift); $finish;
   end
 endmodule
 """
+
+
+def source_counts(src=SRC):
+    """{short cell name: instances} of our cells in block.v, elaborated by Yosys (generate loops included). The
+    routed netlist must hold exactly these: none added by the resizer, none removed by synthesis."""
+    import tempfile
+    with tempfile.TemporaryDirectory() as d:
+        js = Path(d) / "stat.json"
+        p = subprocess.run(["yosys", "-q", "-p", f"read_verilog -lib {ROOT / 'views' / f'{LIB}.v'}; read_verilog {src}; "
+                            f"hierarchy -check -top {TOP}; tee -q -o {js} stat -json"],
+                           capture_output=True, text=True)
+        if p.returncode or not js.exists():
+            raise GosliceError(f"yosys could not elaborate {src}: {(p.stderr or p.stdout).strip()[-400:]}")
+        d = json.loads(js.read_text())
+    mods = d["modules"]
+    top = mods.get(f"\\{TOP}") or mods[TOP]
+    return {k.lstrip("\\").split("__", 1)[1]: v for k, v in top["num_cells_by_type"].items()
+            if k.lstrip("\\").startswith(LIB + "__")}
+
+
+def liberty_cells(lib):
+    """Short names of our cells defined in a Liberty file."""
+    return set(re.findall(rf'^\s*cell\s*\(\s*"?{LIB}__(\w+?)"?\s*\)', Path(lib).read_text(), re.M))
+
+
+def missing_liberty(lib=FLOW_LIB):
+    return [c for c in ROW_CELLS if c not in liberty_cells(lib)]
+
+
+def cells_mk(out):
+    """Make fragment included by flow/block/config.mk: our cells DONT_USE (only where instantiated), fill cells."""
+    ours = " ".join(f"{LIB}__{c}" for c in ROW_CELLS + FILLS)
+    fills = " ".join([f"{LIB}__{c}" for c in FILLS] + list(KIT_FILLS))
+    path = out / "cells.mk"
+    path.write_text(f"# written by goslice/block.py from the cell registry\nexport DONT_USE_CELLS += {ours}\n"
+                    f"export FILL_CELLS = {fills}\n")
+    return path
 
 
 def flow_home():
@@ -167,9 +241,10 @@ puts STA_DONE
 
 
 def simulate(final_v, out):
-    """Icarus: the routed netlist (6_final.v) with views/goslice_sc_lv.v and the kit Verilog models, all 256
-    operand pairs against a + b and the zero flag. Returns (vectors, fails)."""
-    wd = out / "sim"
+    """Icarus: a netlist of the block (block.v itself or the routed 6_final.v) with views/goslice_sc_lv.v and the
+    kit Verilog models against the testbench TB: all 256 operand pairs, then random scan/enable/data cycles and a
+    pure scan shift. Returns {vectors, fails, normal, hold, shift} (checked cycles, mismatches, cycles per mode)."""
+    wd = out
     wd.mkdir(parents=True, exist_ok=True)
     (wd / "tb.v").write_text(TB)
     k = kit_path(KIT_VERILOG)
@@ -179,10 +254,16 @@ def simulate(final_v, out):
     if rc:
         raise GosliceError(f"iverilog failed; see {wd / 'iverilog.log'}")
     _, o = tools.run(["vvp", "-n", "tb.vvp"], wd, "vvp.log")
-    m = re.search(r"VECTORS=(\d+) FAILS=(\d+)", o)
+    m = re.search(r"VECTORS=(\d+) FAILS=(\d+) NORMAL=(\d+) HOLD=(\d+) SHIFT=(\d+)", o)
     if not m:
         raise GosliceError(f"simulation did not finish; see {wd / 'vvp.log'}")
-    return int(m.group(1)), int(m.group(2))
+    return dict(zip(("vectors", "fails", "normal", "hold", "shift"), map(int, m.groups())))
+
+
+def sim_ok(sim):
+    """Every mode exercised (the 256 pairs, enable holds, scan shifts) and every cycle checked."""
+    return (sim["fails"] == 0 and sim["normal"] >= 256 and sim["hold"] > 0 and sim["shift"] > 0
+            and sim["vectors"] == sim["normal"] + sim["hold"] + sim["shift"])
 
 
 def sign_off(gds, pwr, out, threads):
@@ -209,12 +290,21 @@ def build(jobs=None, log=print):
     out = OUT
     out.mkdir(parents=True, exist_ok=True)
     tools.require("openroad", "yosys", "magic", "netgen", "klayout", "sta", "iverilog")
+    expected = source_counts()
+    missing = missing_liberty()
+    if missing:
+        raise GosliceError(f"{FLOW_LIB.relative_to(ROOT)} has no Liberty cell for {', '.join(missing)}: ORFS's Yosys "
+                           f"takes the instantiated cells from ADDITIONAL_LIBS (else `Module ... is not part of the "
+                           f"design`), and OpenROAD (CTS clock sinks, timing repair) and OpenSTA need their pins and "
+                           f"timing (ff groups, clock pins, setup/hold and clock-to-Q arcs); the sequential "
+                           f"characterization must add them first")
+    cells_mk(out)
     gds, lef, lef_same = lib_views(out)
     platform_copy(out)
     log(f"[block] library views in {out} (LEF {'equal to' if lef_same else 'DIFFERS from'} views/{LIB}.lef); "
         f"ORFS with NUM_CORES={jobs} ...")
     work, res, orfs_s = run_orfs(out, jobs, log)
-    r = {"top": TOP, "jobs": jobs, "orfs_s": orfs_s, "lef_equals_views": lef_same,
+    r = {"top": TOP, "jobs": jobs, "orfs_s": orfs_s, "lef_equals_views": lef_same, "expected": expected,
          "drt_violations": drt_violations(work)}
     pwr = powered_netlist(res, out)
     counts = cell_counts(pwr)
@@ -225,8 +315,8 @@ def build(jobs=None, log=print):
     r["taps"] = counts.get("sky130_fd_sc_hd__tapvpwrvgnd_1", 0)
     log(f"[block] our cells in the final netlist: {r['ours']}; taps {r['taps']}; "
         f"detailed-route violations {r['drt_violations']}")
-    r["sim_vectors"], r["sim_fails"] = simulate(res / "6_final.v", out)
-    log(f"[block] Icarus on 6_final.v: {r['sim_vectors']} vectors, {r['sim_fails']} failures")
+    r["sim"] = simulate(res / "6_final.v", out / "sim")
+    log(f"[block] Icarus on 6_final.v: {r['sim']}")
     final_gds = res / "6_final.gds"
     r["gds"] = str(final_gds)
     r.update(sign_off(final_gds, pwr, out, min(jobs, 8)))
@@ -241,8 +331,8 @@ def build(jobs=None, log=print):
 
 
 def ok(r):
-    return (not r["missing"] and all(r["ours"][c] == n for c, n in EXPECTED.items()) and r["sim_vectors"] == 256
-            and r["sim_fails"] == 0 and r["drt_violations"] == 0 and not r["magic"] and not r["klayout"] and r["lvs_ok"]
+    return (not r["missing"] and {c: r["ours"][c] for c in ROW_CELLS} == {c: r["expected"].get(c, 0) for c in ROW_CELLS}
+            and sim_ok(r["sim"]) and r["drt_violations"] == 0 and not r["magic"] and not r["klayout"] and r["lvs_ok"]
             and all(r["sta"]["libs_read"].values()) and r["sta"]["wns_ns"] >= 0 and r["sta"]["hold_wns_ns"] >= 0)
 
 

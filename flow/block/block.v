@@ -1,22 +1,34 @@
-// goslice test block: every row cell of goslice_sc_lv instantiated at least once, kit flops around it.
+// goslice test block: every row cell of goslice_sc_lv instantiated at least once, flip-flops included.
 // Function (registered, one cycle latency): {cout, s[3:0]} = a[3:0] + b[3:0] + 0; zero = (s[3:0] == 0).
-// No dead logic: every instance below survives synthesis (goslice/block.py EXPECTED checks the final netlist).
+// No dead logic: every instance below survives synthesis (goslice/block.py checks the final netlist against the
+// instance counts of this file).
 // Carry chain alternates polarity: bit 0/2 make the inverted carry with aoi21, bit 1/3 the true carry with oai21.
 //   p = a ^ b (xor2), pn = ~(a ^ b) (xnor2), gn = ~(a & b) (nand2), g = ~gn (inv_1)
 //   even bit: cn_out = aoi21(p, c, g)  = ~(p&c | g);        s = xnor2(p, cn)  when carry-in is inverted
 //   odd  bit: c_out  = oai21(pn, cn, gn) = ~((pn|cn)&gn) = g | p&c
 // cin is a tie-low from goslice conb_1; the true-polarity carry into bit 0 is LO.
-module goslice_block (input clk, input [3:0] a, input [3:0] b,
-                      output [3:0] s, output cout, output zero);
+// Registers, all ours: every flip-flop of the library on the operand inputs, so each one's scan and enable
+// function is seen at the outputs (the testbench in goslice/block.py models each register by its type):
+//   scan chain si -> qa[0] (sedff_1) -> qa[1] (sedff_2) -> qa[2] (sedff_eq_1) -> qa[3] (sdff_1)
+//              -> qb[0] (sdff_eq_1) -> so            (se = 1 shifts, overriding de)
+//   data enable de on the sedff_* and on qb[1] (edff_1), qb[2] (edff_eq_1), qb[3] (edff_1): de = 0 holds
+//   qa[3] and qb[0] (sdff) load D whenever se = 0; outputs s, cout, zero in plain dff_1.
+module goslice_block (input clk, input se, input si, input de, input [3:0] a, input [3:0] b,
+                      output [3:0] s, output cout, output zero, output so);
   wire [3:0] qa, qb, d_s;
   wire d_cout, d_zero;
   wire lo, hi_unused;
   genvar i;
-  // input registers (kit)
-  generate for (i = 0; i < 4; i = i + 1) begin : rin
-    sky130_fd_sc_hd__dfxtp_1 fa (.CLK(clk), .D(a[i]), .Q(qa[i]));
-    sky130_fd_sc_hd__dfxtp_1 fb (.CLK(clk), .D(b[i]), .Q(qb[i]));
-  end endgenerate
+  // input registers
+  goslice_sc_lv__sedff_1    fa0 (.CLK(clk), .D(a[0]), .DE(de), .SE(se), .SI(si),    .Q(qa[0]));
+  goslice_sc_lv__sedff_2    fa1 (.CLK(clk), .D(a[1]), .DE(de), .SE(se), .SI(qa[0]), .Q(qa[1]));
+  goslice_sc_lv__sedff_eq_1 fa2 (.CLK(clk), .D(a[2]), .DE(de), .SE(se), .SI(qa[1]), .Q(qa[2]));
+  goslice_sc_lv__sdff_1     fa3 (.CLK(clk), .D(a[3]),          .SE(se), .SI(qa[2]), .Q(qa[3]));
+  goslice_sc_lv__sdff_eq_1  fb0 (.CLK(clk), .D(b[0]),          .SE(se), .SI(qa[3]), .Q(qb[0]));
+  goslice_sc_lv__edff_1     fb1 (.CLK(clk), .D(b[1]), .DE(de), .Q(qb[1]));
+  goslice_sc_lv__edff_eq_1  fb2 (.CLK(clk), .D(b[2]), .DE(de), .Q(qb[2]));
+  goslice_sc_lv__edff_1     fb3 (.CLK(clk), .D(b[3]), .DE(de), .Q(qb[3]));
+  assign so = qb[0];
   // operands fanned out through our drivers: a through buf_2, b through inv_2 + inv_4 (double inversion)
   wire [3:0] ax, bn, bx;
   generate for (i = 0; i < 4; i = i + 1) begin : drv
@@ -55,10 +67,10 @@ module goslice_block (input clk, input [3:0] a, input [3:0] b,
   goslice_sc_lv__nor2_1  z1 (.A(d_s[2]), .B(d_s[3]), .Y(z23));
   goslice_sc_lv__nand2_1 z2 (.A(z01), .B(z23), .Y(zn));
   goslice_sc_lv__inv_1   z3 (.A(zn), .Y(d_zero));
-  // output registers (kit)
+  // output registers
   generate for (i = 0; i < 4; i = i + 1) begin : rout
-    sky130_fd_sc_hd__dfxtp_1 fs (.CLK(clk), .D(d_s[i]), .Q(s[i]));
+    goslice_sc_lv__dff_1 fs (.CLK(clk), .D(d_s[i]), .Q(s[i]));
   end endgenerate
-  sky130_fd_sc_hd__dfxtp_1 fc (.CLK(clk), .D(d_cout), .Q(cout));
-  sky130_fd_sc_hd__dfxtp_1 fz (.CLK(clk), .D(d_zero), .Q(zero));
+  goslice_sc_lv__dff_1 fc (.CLK(clk), .D(d_cout), .Q(cout));
+  goslice_sc_lv__dff_1 fz (.CLK(clk), .D(d_zero), .Q(zero));
 endmodule

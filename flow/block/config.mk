@@ -1,6 +1,6 @@
 # goslice test block on ORFS (platform sky130hd) with goslice_sc_lv as an additional library.
 # Driven by goslice/block.py (python -m goslice block), which sets BLOCK_WORK (build/block) holding:
-#   goslice_sc_lv.{lef,gds} (one generator run), platform/sky130hd (copy with the kit GDS, see TOOLS.md 6)
+#   goslice_sc_lv.{lef,gds} (one generator run), cells.mk, platform/sky130hd (copy with the kit GDS, see TOOLS.md 6)
 export DESIGN_NAME     = goslice_block
 export DESIGN_NICKNAME = goslice_block
 export PLATFORM        = sky130hd
@@ -12,12 +12,10 @@ export SDC_FILE        = $(HERE)constraint.sdc
 export ADDITIONAL_LEFS = $(BLOCK_WORK)/goslice_sc_lv.lef
 export ADDITIONAL_LIBS = $(ROOTDIR)/views/goslice_sc_lv__tt_025C_1v80.lib
 export ADDITIONAL_GDS  = $(BLOCK_WORK)/goslice_sc_lv.gds
-# our cells only where instantiated (the platform appends its own list with +=)
-export DONT_USE_CELLS += goslice_sc_lv__inv_1 goslice_sc_lv__inv_2 goslice_sc_lv__inv_4 goslice_sc_lv__buf_2 \
-  goslice_sc_lv__nand2_1 goslice_sc_lv__nor2_1 goslice_sc_lv__aoi21_1 goslice_sc_lv__oai21_1 \
-  goslice_sc_lv__xor2_1 goslice_sc_lv__xnor2_1 goslice_sc_lv__conb_1 goslice_sc_lv__fill_1 goslice_sc_lv__fill_2
-# fill: ours for the 1- and 2-site gaps, kit fill_4/fill_8 for wider ones
-export FILL_CELLS      = goslice_sc_lv__fill_1 goslice_sc_lv__fill_2 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_8
+# our cells only where instantiated (DONT_USE_CELLS, the platform appends its own list with +=) and the fill cells
+# (ours for the 1- and 2-site gaps, kit fill_4/fill_8 for wider ones): written from the cell registry by
+# goslice/block.py (cells_mk)
+include $(BLOCK_WORK)/cells.mk
 export TAPCELL_TCL     = $(HERE)tapcell.tcl
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY   = 0.60

@@ -1,5 +1,5 @@
-"""Test block (issue 7 part 2): every row cell of goslice_sc_lv in one design between kit dfxtp_1 flops, placed and
-routed by OpenROAD-flow-scripts (flow/block/config.mk), then Magic drc(full) = 0, kit KLayout deck = 0, netgen LVS
+"""Test block (issue 7 part 2): every row cell of goslice_sc_lv in one design, flip-flops included (each flop's scan and
+enable function driven and checked by the testbench), placed and routed by OpenROAD-flow-scripts (flow/block/config.mk), then Magic drc(full) = 0, kit KLayout deck = 0, netgen LVS
 against OpenROAD's powered netlist matches, OpenSTA reads views/*.lib and times the block with positive slack.
 Runs `goslice.block.build` once (about 2-5 min); nothing is skipped: a missing tool or FLOW_HOME fails."""
 import re
@@ -15,10 +15,70 @@ def res():
     return block.build(log=lambda *_: None)
 
 
+def test_cell_lists_from_registry():
+    from goslice.cellspec import all_cells
+    cells = all_cells()
+    assert set(block.ROW_CELLS) | set(block.FILLS) == set(cells)
+    assert not set(block.ROW_CELLS) & set(block.FILLS)
+    assert set(block.FLOPS) <= set(block.ROW_CELLS)
+    assert {"dff_1", "sdff_1", "edff_1", "sedff_1", "sedff_2", "sdff_eq_1", "edff_eq_1", "sedff_eq_1"} <= set(block.FLOPS)
+
+
 def test_every_row_cell_instantiated_in_source():
-    v = (Path(block.ROOT) / "flow" / "block" / "block.v").read_text()
-    for c in block.ROW_CELLS:
-        assert re.search(rf"\bgoslice_sc_lv__{c}\b", v), c
+    n = block.source_counts()
+    assert [c for c in block.ROW_CELLS if not n.get(c)] == []
+
+
+def test_source_count_catches_a_dropped_cell(tmp_path):
+    v = block.SRC.read_text()
+    bad = tmp_path / "block.v"
+    bad.write_text(re.sub(r"^\s*goslice_sc_lv__edff_eq_1 .*$", "", v, flags=re.M))
+    n = block.source_counts(bad)
+    assert n.get("edff_eq_1", 0) == 0 and n["edff_1"] == block.source_counts()["edff_1"]
+
+
+def test_cells_mk_dont_use_every_cell_of_ours(tmp_path):
+    t = block.cells_mk(tmp_path).read_text()
+    dont = re.search(r"DONT_USE_CELLS \+= (.*)", t).group(1).split()
+    assert set(dont) == {f"goslice_sc_lv__{c}" for c in block.ROW_CELLS + block.FILLS}
+    fill = re.search(r"FILL_CELLS = (.*)", t).group(1).split()
+    assert {f"goslice_sc_lv__{c}" for c in block.FILLS} <= set(fill)
+
+
+@pytest.fixture(scope="module")
+def rtl_sim(tmp_path_factory):
+    return block.simulate(block.SRC, tmp_path_factory.mktemp("rtl"))
+
+
+def test_rtl_block_flops_and_adder(rtl_sim):
+    """block.v itself (our Verilog models) against the testbench's per-flop-type reference model."""
+    assert block.sim_ok(rtl_sim), rtl_sim
+
+
+@pytest.mark.parametrize("old,new", [
+    (".D(a[0]), .DE(de)", ".D(a[0]), .DE(1'b1)"),            # sedff_1 enable ignored
+    (".D(b[2]), .DE(de)", ".D(b[2]), .DE(1'b1)"),            # edff_eq_1 enable ignored
+    (".SI(qa[1]), .Q(qa[2])", ".SI(qa[0]), .Q(qa[2])"),      # scan chain skips sedff_2
+    (".SE(se), .SI(qa[3])", ".SE(1'b0), .SI(qa[3])"),        # sdff_eq_1 never shifts
+])
+def test_rtl_testbench_catches_damaged_registers(tmp_path, old, new):
+    v = block.SRC.read_text()
+    assert v.count(old) == 1
+    bad = tmp_path / "block.v"
+    bad.write_text(v.replace(old, new))
+    r = block.simulate(bad, tmp_path / "sim")
+    assert r["fails"] > 0 and not block.sim_ok(r)
+
+
+def test_flow_liberty_has_every_row_cell():
+    """ORFS's Yosys takes instantiated cells from ADDITIONAL_LIBS; OpenROAD and OpenSTA time with it."""
+    assert block.missing_liberty() == []
+
+
+def test_missing_liberty_is_reported(tmp_path):
+    lib = tmp_path / "part.lib"
+    lib.write_text('library (x) {\n  cell ("goslice_sc_lv__inv_1") {\n  }\n  cell (goslice_sc_lv__dff_1) {\n  }\n}\n')
+    assert set(block.missing_liberty(lib)) == set(block.ROW_CELLS) - {"inv_1", "dff_1"}
 
 
 def test_every_row_cell_survives_place_and_route(res):
@@ -28,11 +88,11 @@ def test_every_row_cell_survives_place_and_route(res):
 
 
 def test_our_cells_exactly_as_instantiated(res):
-    assert {c: res["ours"][c] for c in block.EXPECTED} == block.EXPECTED
+    assert {c: res["ours"][c] for c in block.ROW_CELLS} == {c: block.source_counts().get(c, 0) for c in block.ROW_CELLS}
 
 
-def test_routed_netlist_adds_correctly(res):
-    assert res["sim_vectors"] == 256 and res["sim_fails"] == 0
+def test_routed_netlist_adds_and_shifts_correctly(res, rtl_sim):
+    assert block.sim_ok(res["sim"]) and res["sim"] == rtl_sim, res["sim"]
 
 
 def test_fill_cells_are_ours_where_inserted(res):

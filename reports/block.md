@@ -4,19 +4,31 @@ Command: `python -m goslice block [--jobs N]` (default N = nproc); test: `tests/
 Outputs in `build/block/` (`result.json`, `orfs.log`, `work/` = ORFS WORK_HOME, `signoff/`, `sta/`, `sim/`).
 
 ## Design (flow/block/block.v, top `goslice_block`)
-Registered 4-bit adder with a zero flag: 8 kit `sky130_fd_sc_hd__dfxtp_1` input flops -> operand drivers
+Registered 4-bit adder with a zero flag, on our flip-flops only: the 8 operand registers use every flop of the library
+(a[0] `sedff_1`, a[1] `sedff_2`, a[2] `sedff_eq_1`, a[3] `sdff_1`, b[0] `sdff_eq_1`, b[1] `edff_1`, b[2]
+`edff_eq_1`, b[3] `edff_1`), chained as a scan chain si -> a[0..3] -> b[0] -> so with the block inputs se (shift,
+overrides de) and de (data enable; 0 holds the sedff/edff registers) -> operand drivers
 (a: `buf_2`; b: `inv_2` -> `inv_4`) -> per bit `xor2_1` (p), `nand2_1` (gn), `inv_1` (g, even bits) / `xnor2_1`
 (pn, odd bits) -> carry chain alternating `aoi21_1` (inverted carry) and `oai21_1` (true carry), carry-in tied low
-by our `conb_1` -> sums by `xnor2_1`/`xor2_1` -> zero = `nor2_1` x2 + `nand2_1` + `inv_1` -> 6 kit output flops.
+by our `conb_1` -> sums by `xnor2_1`/`xor2_1` -> zero = `nor2_1` x2 + `nand2_1` + `inv_1` -> 6 `dff_1` output flops.
 No dead logic: yosys keeps every instance (a first version had 4 unused-output cells that synthesis removed).
+Cell lists from the registry (`goslice.cellspec`: row cells = cells with transistors, fills = without); the
+expected instance counts are block.v's own (Yosys `stat`); the Icarus testbench (goslice/block.py `TB`) models
+each operand register by its flop type and checks sum, zero and scan-out every cycle: 256 operand pairs, 192 random
+se/de/si/data cycles, 12 pure shift cycles (462 checked cycles on block.v itself: 359 load, 49 hold, 54 shift).
+
+**Status: the block with our flops does not run through ORFS yet.** The flops have no Liberty: views/*.lib hold only
+the 11 combinational cells, and ORFS's Yosys stops at once (`Module \goslice_sc_lv__dff_1 ... is not part of the
+design`); `python -m goslice block` now says so before ORFS. The results below are from the previous version of the
+block (kit `sky130_fd_sc_hd__dfxtp_1` flops around our combinational cells).
 
 Flow (`flow/block/config.mk`): platform sky130hd from a copy `build/block/platform/sky130hd` (`cp -rL`, kit GDS in
 place of ORFS's own); our LEF + GDS written by one generator run into build/block (LEF identical to
 views/goslice_sc_lv.lef, checked each run), `views/goslice_sc_lv__tt_025C_1v80.lib` as ADDITIONAL_LIBS; all our
-cells in DONT_USE_CELLS; FILL_CELLS = our fill_1/fill_2 + kit fill_4/fill_8; TAPCELL_TCL `flow/block/tapcell.tcl`
+cells in DONT_USE_CELLS and FILL_CELLS written from the registry into build/block/cells.mk; FILL_CELLS = our fill_1/fill_2 + kit fill_4/fill_8; TAPCELL_TCL `flow/block/tapcell.tcl`
 (-distance 14 = R('tap.pitch')); clock 10 ns; GPL_TIMING_DRIVEN=0 (its remove_buffers would drop our buf_2).
 
-## Results (run with --jobs 2)
+## Results of the previous block (kit dfxtp_1 flops; run with --jobs 2)
 | check | result |
 |---|---|
 | our cells in the final netlist | inv_1 4, inv_2 4, inv_4 4, buf_2 4, nand2_1 5, nor2_1 2, aoi21_1 2, oai21_1 2, xor2_1 5, xnor2_1 5, conb_1 1 - exactly as instantiated; fill_1 39, fill_2 34 (ours) |
