@@ -19,7 +19,7 @@ setup: $(VENV)/.done
 
 build: setup
 	$(VPY) -m goslice build
-	$(VPY) -m goslice slice --core
+	$(VPY) -m goslice slice
 
 slice: setup
 	$(VPY) -m goslice slice --report

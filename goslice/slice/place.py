@@ -85,9 +85,35 @@ def place(nl, widths):
             x, since = round(x + w, 4), since + w
         items.append(Placed(f"tap_r{i}_{ntap}", TAP, x, i, TAP_W))
         out += items
+    reach, lu = tap_reach(out), min(R("LU.2"), R("LU.3"))
+    if reach >= lu:
+        raise GosliceError(f"slice placement: a cell lies {reach} um from the nearest tap (LU.2/LU.3 < {lu} um)")
     if abs(W / site - round(W / site)) > 1e-6:
         raise GosliceError(f"slice width {W} is not a whole number of sites")
     return out, W, 8 * H
+
+
+def tap_reach(placed):
+    """Worst distance (um) from any point of a non-tap cell to the nearest kit tap in its row: the latch-up
+    rules LU.2/LU.3 bound it (every N/P diffusion within that distance of a P/N tap; our cells carry no taps)."""
+    worst = 0.0
+    for i in {p.row for p in placed}:
+        row = [p for p in placed if p.row == i]
+        taps = [(p.x, p.x + p.width) for p in row if p.macro == TAP]
+        for p in row:
+            if p.macro == TAP:
+                continue
+            if not taps:
+                return math.inf
+            # the farthest point of the cell from every tap lies at an end or where the distances to the
+            # neighbouring taps on both sides are equal; checking the ends and that midpoint covers it
+            left = max((b for a, b in taps if b <= p.x + 1e-9), default=-math.inf)
+            right = min((a for a, b in taps if a >= p.x + p.width - 1e-9), default=math.inf)
+            lo, hi = p.x, p.x + p.width
+            mid = min(max((left + right) / 2, lo), hi) if math.isfinite(left + right) else None
+            for q in (lo, hi) + ((mid,) if mid is not None else ()):
+                worst = max(worst, min(q - left, right - q))
+    return round(worst, 4)
 
 
 def pin_locations(nl, W):

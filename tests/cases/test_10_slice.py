@@ -18,7 +18,7 @@ from goslice.tech import R
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("slice")
-    res = flow.build(full=False, outdir=out, log=lambda *_: None)     # the core; the full slice: issue 6
+    res = flow.build(full=True, outdir=out, log=lambda *_: None)
     return out, res
 
 
@@ -58,6 +58,16 @@ def test_placement_rules(built):
             w = round(widths[m] * 1000)
             assert w > pitch - tap_w and x == a + tap_w and b == x + w, (y, a, b, m)
         ends.add(max(taps))
+    # the pitch above is the project's policy; the kit rule behind it is latch-up: LU.2/LU.3
+    placed = [place.Placed(c[1], c[2], int(c[6]) / 1000, int(c[7]) // round(R("site.height") * 1000),
+                           res["widths"].get(c[2].removeprefix(f"{LIB}__"), place.TAP_W))
+              for c in comps]
+    lu = min(R("LU.2"), R("LU.3"))
+    assert place.tap_reach(placed) < lu
+    # damaged copies: each tap removed in turn; the check must catch the ones that leave a diffusion out of reach
+    # (e.g. a tap abutting a wide flop whose other neighbour is far)
+    reach = {t.name: place.tap_reach([p for p in placed if p is not t]) for t in placed if t.macro == TAP}
+    assert max(reach.values()) >= lu, reach
     assert len(ends) == 1, "rows of unequal width"
 
 

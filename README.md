@@ -10,7 +10,7 @@ iverilog) and `PDK_ROOT` pointing at the folder holding `sky130A`:
 
 ```sh
 make build     # sets up .venv, builds build/goslice_sc_lv.gds, views/goslice_sc_lv.{lef,v}, build/png/*.png,
-               # and the adder slice core build/slice/ (placed, routed by OpenROAD, DRC/LVS-checked)
+               # and the 8-bit scan slice build/slice/ (placed, routed by OpenROAD, DRC/LVS-checked)
 make test      # sets up .venv, runs the test ladder in tests/cases (rules, cells, full sign-off, views)
 ```
 
