@@ -523,14 +523,14 @@ module goslice_sc_lv__sedff_eq_1 (
     assign Q = Q_state;
     // clock-to-output delays and setup/hold limits (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at transition 0.1 ns, load 2 fF; negative limits as 0
     specify
-        (posedge CLK => (Q : CLK)) = (0.402, 0.411);
-        $setup(D, posedge CLK, 0.467);
+        (posedge CLK => (Q : CLK)) = (0.402, 0.412);
+        $setup(D, posedge CLK, 0.464);
         $hold(posedge CLK, D, 0.000);
-        $setup(DE, posedge CLK, 0.439);
+        $setup(DE, posedge CLK, 0.447);
         $hold(posedge CLK, DE, 0.000);
-        $setup(SE, posedge CLK, 0.553);
+        $setup(SE, posedge CLK, 0.561);
         $hold(posedge CLK, SE, 0.000);
-        $setup(SI, posedge CLK, 0.380);
+        $setup(SI, posedge CLK, 0.388);
         $hold(posedge CLK, SI, 0.000);
     endspecify
 endmodule
