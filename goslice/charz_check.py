@@ -97,17 +97,48 @@ def resim_deck(corner, items):
     return "\n".join(L) + "\n"
 
 
-def resim(lib_path, corner, nets=None, log=lambda *_: None):
-    """{cell: {quantity: (table value s, simulated s, relative error)}} for one Liberty file."""
+def _run_deck(run):
+    """One re-simulation run (cached by content): run = (cache tag, work dir, deck text, models, netlists,
+    measurement regex). Returns {name: value}."""
+    tag, wd, text, models, netlists, pattern = run
+    key = charz.cache_key(tag, text, models, *netlists)
+    cf = charz.WORK / "cache" / f"resim_{key}.json"
+    if cf.exists():
+        return json.loads(cf.read_text())
+    wd.mkdir(parents=True, exist_ok=True)
+    for k, n in enumerate(netlists):
+        (wd / f"cell{k}.spice").write_text(n)
+    (wd / "resim.sp").write_text(text)
+    (wd / "models.spice").write_text(models)
+    out = ngspice(wd / "resim.sp", wd, "resim.log", timeout=3600)
+    meas = {m.group(1): float(m.group(2)) for m in re.finditer(pattern, out, re.M)}
+    cf.parent.mkdir(parents=True, exist_ok=True)
+    tmp = cf.with_suffix(".tmp")
+    tmp.write_text(json.dumps(meas))
+    tmp.replace(cf)
+    return meas
+
+
+def _resim_plan(lib_path, corner, nets):
+    """The runs that re-simulate one Liberty file and the function that turns their measurements into
+    {cell: {quantity: (table value s, simulated s, relative error)}}: the gates in one deck, each flop in its own
+    (its time step and stop time follow its own clock-to-Q)."""
     lib = liberty.read(lib_path)
     lcells = liberty.cells(lib)
-    nets = nets or charz.extract_all([cellspec.get(n.split("__", 1)[1]) for n in lcells], 2)
-    items = []
+    items, flops = [], []
     for name, lc in lcells.items():
         cell = cellspec.get(name)
-        if not cell.inputs or getattr(cell, "sequential", False):
-            continue          # flops: resim_seq
+        if not cell.inputs:
+            continue
         t = charz.target_from_cell(cell, *nets[cell.name])
+        if getattr(cell, "sequential", False):
+            q = next(iter(t.seq["next"]))
+            tg = next(g for g in liberty.timing_groups(lc, q) if g.attrs.get("timing_type") == "rising_edge")
+            i1, i2, _ = liberty.table(tg.sub("cell_rise")[0])
+            s_ns, c_pf = offgrid(i1, i2)
+            exp = {qq: liberty.interp(liberty.table(tg.sub(qq)[0]), s_ns, c_pf) * 1e-9 for qq in QUANTITIES}
+            flops.append((t, s_ns * 1e-9, c_pf * 1e-12, exp, i1[0] * 1e-9))
+            continue
         pin, out, sense, vecs = _pick_group(t)
         tg = next(g for g in liberty.timing_groups(lc, out)
                   if g.attrs["related_pin"] == pin and g.attrs["timing_sense"] == sense)
@@ -115,39 +146,69 @@ def resim(lib_path, corner, nets=None, log=lambda *_: None):
         s_ns, c_pf = offgrid(i1, i2)
         exp = {q: liberty.interp(liberty.table(tg.sub(q)[0]), s_ns, c_pf) * 1e-9 for q in QUANTITIES}
         items.append((t, (pin, out, sense, vecs), s_ns * 1e-9, c_pf * 1e-12, exp))
-    text = resim_deck(corner, items)
-    models = charz.model_text(corner.process, "".join(it[0].netlist for it in items))
-    key = charz.cache_key("resim-1", text, models, *[it[0].netlist for it in items])
-    cf = charz.WORK / "cache" / f"resim_{key}.json"
-    if cf.exists():
-        meas = json.loads(cf.read_text())
-    else:
-        wd = charz.WORK / "resim" / corner.name
-        wd.mkdir(parents=True, exist_ok=True)
-        for k, it in enumerate(items):
-            (wd / f"cell{k}.spice").write_text(it[0].netlist)
-        (wd / "resim.sp").write_text(text)
-        (wd / "models.spice").write_text(models)
-        out = ngspice(wd / "resim.sp", wd, "resim.log", timeout=3600)
-        meas = {m.group(1): float(m.group(2)) for m in
-                re.finditer(r"^(r\d+_\d+_[rf]_[dt])\s*=\s*([-+0-9.eE]+)", out, re.M)}
-        cf.parent.mkdir(parents=True, exist_ok=True)
-        cf.write_text(json.dumps(meas))
-    res = resim_seq(lcells, corner, nets)
-    for k, (t, (pin, out, sense, vecs), slew, load, exp) in enumerate(items):
-        r = {}
-        for q in QUANTITIES:
-            e = "r" if "rise" in q else "f"
-            kind = "d" if q.startswith("cell") else "t"
-            vals = [meas.get(f"r{k}_{j}_{e}_{kind}") for j in range(len(vecs))]
-            if any(v is None for v in vals):
-                r[q] = (exp[q], None, math.inf)
-                continue
-            sim = max(abs(v) if kind == "t" else v for v in vals)
-            r[q] = (exp[q], sim, abs(exp[q] - sim) / abs(sim))
-        res[t.name] = {"arc": f"{pin}->{out} ({sense}, {len(vecs)} vector{'s' if len(vecs) > 1 else ''})",
-                       "slew": slew, "load": load, "q": r}
-    return res
+    runs = []
+    if items:
+        text = resim_deck(corner, items)
+        nl = [it[0].netlist for it in items]
+        runs.append(("resim-1", charz.WORK / "resim" / corner.name, text,
+                     charz.model_text(corner.process, "".join(nl)), nl, r"^(r\d+_\d+_[rf]_[dt])\s*=\s*([-+0-9.eE]+)"))
+    for f in flops:
+        text = resim_seq_deck(corner, [f])
+        runs.append(("resim-seq-2", charz.WORK / "resim_seq" / corner.name / f[0].name, text,
+                     charz.model_text(corner.process, f[0].netlist), [f[0].netlist],
+                     r"^(f\d+_[rf]_[dt])\s*=\s*([-+0-9.eE]+)"))
+
+    def finish(results):
+        res = {}
+        if items:
+            meas = results[0]
+            for k, (t, (pin, out, sense, vecs), slew, load, exp) in enumerate(items):
+                r = {}
+                for q in QUANTITIES:
+                    e = "r" if "rise" in q else "f"
+                    kind = "d" if q.startswith("cell") else "t"
+                    vals = [meas.get(f"r{k}_{j}_{e}_{kind}") for j in range(len(vecs))]
+                    if any(v is None for v in vals):
+                        r[q] = (exp[q], None, math.inf)
+                        continue
+                    sim = max(abs(v) if kind == "t" else v for v in vals)
+                    r[q] = (exp[q], sim, abs(exp[q] - sim) / abs(sim))
+                res[t.name] = {"arc": f"{pin}->{out} ({sense}, {len(vecs)} vector{'s' if len(vecs) > 1 else ''})",
+                               "slew": slew, "load": load, "q": r}
+        for (t, slew, load, exp, _), meas in zip(flops, results[1 if items else 0:]):
+            r = {}
+            for qq in QUANTITIES:
+                e = "r" if "rise" in qq else "f"
+                v = meas.get(f"f0_{e}_{'d' if qq.startswith('cell') else 't'}")
+                r[qq] = (exp[qq], v, math.inf if v is None else abs(exp[qq] - abs(v)) / abs(v))
+            res[t.name] = {"arc": f"CLK->{next(iter(t.seq['next']))} (rising_edge)", "slew": slew, "load": load,
+                           "q": r}
+        return res
+    return runs, finish
+
+
+def resim_many(files, nets=None, jobs=2):
+    """files: [(Liberty path, corner)]. Every run of every file in one pool of `jobs` ngspice processes.
+    Returns one result per file (see _resim_plan)."""
+    from concurrent.futures import ThreadPoolExecutor
+    if nets is None:
+        names = {n for p, _ in files for n in liberty.cells(liberty.read(p))}
+        nets = charz.extract_all([cellspec.get(n.split("__", 1)[1]) for n in sorted(names)], jobs)
+    plans = [_resim_plan(p, c, nets) for p, c in files]
+    runs = [r for rs, _ in plans for r in rs]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        meas = list(ex.map(_run_deck, runs))
+    out, k = [], 0
+    for rs, finish in plans:
+        out.append(finish(meas[k:k + len(rs)]))
+        k += len(rs)
+    return out
+
+
+def resim(lib_path, corner, nets=None, jobs=2, log=lambda *_: None):
+    """{cell: {quantity: (table value s, simulated s, relative error)}} for one Liberty file: one arc per cell
+    (clock-to-Q for the flops) at an off-grid point, by a plain transient."""
+    return resim_many([(lib_path, corner)], nets, jobs)[0]
 
 
 def resim_seq_deck(corner, items):
@@ -198,51 +259,6 @@ def resim_seq_deck(corner, items):
         tmax = min(tmax, min(d, tr) / 50)
     L += [f".tran {tmax:.6g} {tstop:.10g} 0 {tmax:.6g}"] + meas + [".end"]
     return "\n".join(L) + "\n"
-
-
-def resim_seq(lcells, corner, nets):
-    """The clock-to-Q arc of every flop in a Liberty file at the off-grid point, by a direct transient."""
-    items = []
-    for name, lc in lcells.items():
-        cell = cellspec.get(name)
-        if not getattr(cell, "sequential", False):
-            continue
-        t = charz.target_from_cell(cell, *nets[cell.name])
-        q = next(iter(t.seq["next"]))
-        tg = next(g for g in liberty.timing_groups(lc, q) if g.attrs.get("timing_type") == "rising_edge")
-        i1, i2, _ = liberty.table(tg.sub("cell_rise")[0])
-        s_ns, c_pf = offgrid(i1, i2)
-        exp = {qq: liberty.interp(liberty.table(tg.sub(qq)[0]), s_ns, c_pf) * 1e-9 for qq in QUANTITIES}
-        items.append((t, s_ns * 1e-9, c_pf * 1e-12, exp, i1[0] * 1e-9))
-    if not items:
-        return {}
-    text = resim_seq_deck(corner, items)
-    models = charz.model_text(corner.process, "".join(it[0].netlist for it in items))
-    key = charz.cache_key("resim-seq-1", text, models, *[it[0].netlist for it in items])
-    cf = charz.WORK / "cache" / f"resim_{key}.json"
-    if cf.exists():
-        meas = json.loads(cf.read_text())
-    else:
-        wd = charz.WORK / "resim_seq" / corner.name
-        wd.mkdir(parents=True, exist_ok=True)
-        for k, it in enumerate(items):
-            (wd / f"cell{k}.spice").write_text(it[0].netlist)
-        (wd / "resim.sp").write_text(text)
-        (wd / "models.spice").write_text(models)
-        out = ngspice(wd / "resim.sp", wd, "resim.log", timeout=3600)
-        meas = {m.group(1): float(m.group(2)) for m in
-                re.finditer(r"^(f\d+_[rf]_[dt])\s*=\s*([-+0-9.eE]+)", out, re.M)}
-        cf.parent.mkdir(parents=True, exist_ok=True)
-        cf.write_text(json.dumps(meas))
-    res = {}
-    for k, (t, slew, load, exp, _) in enumerate(items):
-        r = {}
-        for qq in QUANTITIES:
-            e = "r" if "rise" in qq else "f"
-            v = meas.get(f"f{k}_{e}_{'d' if qq.startswith('cell') else 't'}")
-            r[qq] = (exp[qq], v, math.inf if v is None else abs(exp[qq] - abs(v)) / abs(v))
-        res[t.name] = {"arc": f"CLK->{next(iter(t.seq['next']))} (rising_edge)", "slew": slew, "load": load, "q": r}
-    return res
 
 
 def worst(res):
@@ -506,12 +522,10 @@ def liberty_command(jobs, report=False, bench=False, log=print):
     if not report:
         return 0
     nets = charz.extract_all(charz.lib_cells(), jobs)
-    rs = {}
-    with ProcessPoolExecutor(jobs) as ex:
-        futs = {ex.submit(resim, liberty.lib_path(c, ROOT / "views"), c, nets): c for c in charz.corners()}
-        for f in as_completed(futs):
-            rs[futs[f]] = f.result()
-            log(f"[resim] {futs[f].name}: worst error {worst(rs[futs[f]]):.1%}")
+    cs = charz.corners()
+    rs = dict(zip(cs, resim_many([(liberty.lib_path(c, ROOT / "views"), c) for c in cs], nets, jobs)))
+    for c in cs:
+        log(f"[resim] {c.name}: worst error {worst(rs[c]):.1%}")
     kit = kit_compare(jobs, log)
     kit_seq = kit_compare_seq(jobs, log)
     sw = sweep(jobs, log)

@@ -134,9 +134,16 @@ def test_yosys_reads(corner):
     assert "ERROR" not in out, out
 
 
+@pytest.fixture(scope="module")
+def resims(nets):
+    """The re-simulation of all six committed files, every run in one pool."""
+    res = charz_check.resim_many([(liberty.lib_path(c, VIEWS), c) for c in CORNERS], nets, JOBS)
+    return dict(zip(IDS, res))
+
+
 @pytest.mark.parametrize("corner", CORNERS, ids=IDS)
-def test_resimulation_off_grid(corner, nets):
-    res = charz_check.resim(liberty.lib_path(corner, VIEWS), corner, nets)
+def test_resimulation_off_grid(corner, resims):
+    res = resims[corner.name]
     assert res, "no cell with timing in this file"
     worst = charz_check.worst(res)
     print(f"\n{corner.name}: worst re-simulation error {worst:.2%}")
@@ -157,7 +164,7 @@ def test_halved_delay_fails(tmp_path, nets):
     bad = tmp_path / src.name
     bad.write_text(text[:k + 8] + vals + text[e:])
     assert bad.read_text() != text
-    res = charz_check.resim(bad, corner, nets)
+    res = charz_check.resim(bad, corner, nets, JOBS)
     assert res[cell]["q"]["cell_rise"][2] > charz_check.RESIM_TOL
     assert charz_check.worst(res) > charz_check.RESIM_TOL
 
@@ -177,9 +184,9 @@ def test_halved_clock_to_q_fails(tmp_path, nets):
     bad = tmp_path / src.name
     bad.write_text(text[:k + 8] + vals + text[e:])
     assert bad.read_text() != text
-    good = charz_check.resim(src, corner, nets)
+    good = charz_check.resim(src, corner, nets, JOBS)
     assert good[cell]["q"]["cell_rise"][2] <= charz_check.RESIM_TOL
-    res = charz_check.resim(bad, corner, nets)
+    res = charz_check.resim(bad, corner, nets, JOBS)
     assert res[cell]["q"]["cell_rise"][2] > charz_check.RESIM_TOL
     assert charz_check.worst(res) > charz_check.RESIM_TOL
 
