@@ -1,7 +1,7 @@
 # goslice slice: PDN + routing of the fixed placement written by goslice/slice/place.py.
 # Driven by goslice/slice/flow.py (python -m goslice slice) through environment variables:
-#   SLICE_TOP SLICE_DEF SLICE_VERILOG SLICE_CELL_LEF SLICE_OUT SLICE_THREADS
-# Writes $SLICE_OUT/<top>_routed.def, <top>_pwr.v (write_verilog -include_pwr_gnd), <top>_drt.rpt.
+#   SLICE_TOP SLICE_DEF SLICE_VERILOG SLICE_CELL_LEF SLICE_OUT SLICE_THREADS SLICE_RCX
+# Writes $SLICE_OUT/<top>_routed.def, <top>_pwr.v (write_verilog -include_pwr_gnd), <top>_drt.rpt, <top>.spef.
 set top     $::env(SLICE_TOP)
 set out     $::env(SLICE_OUT)
 set hd      $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -47,5 +47,11 @@ detailed_route -output_drc $out/${top}_drt.rpt -verbose 1
 check_antennas
 
 write_def $out/${top}_routed.def
+# ---- parasitics of the routed nets (OpenRCX with the platform's sky130 rules) for STA with our Liberty
+if {[info exists ::env(SLICE_RCX)]} {
+  define_process_corner -ext_model_index 0 X
+  extract_parasitics -ext_model_file $::env(SLICE_RCX)
+  write_spef $out/${top}.spef
+}
 write_verilog -include_pwr_gnd $out/${top}_pwr.v
 write_db $out/${top}_routed.odb

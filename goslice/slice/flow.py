@@ -98,9 +98,13 @@ def build(full=None, outdir=None, swap_rows=None, signoff=True, threads=2, style
     res["area_cells"] = round(sum(widths[x.cell] for x in nl.insts) * 2.72, 3)
     res["area_taps"] = round(sum(p.width for p in placed if p.macro == TAP) * 2.72, 3)
     res["area_bbox"] = round(W * H, 3)
+    res["tap_reach"] = placemod.tap_reach(placed)
     # route
     env = dict(os.environ, SLICE_TOP=top, SLICE_DEF=str(deff), SLICE_VERILOG=str(phys), SLICE_CELL_LEF=str(lef),
                SLICE_OUT=str(out), SLICE_THREADS=str(threads))
+    rcx = Path(os.environ.get("FLOW_HOME", "")) / "platforms" / "sky130hd" / "rcx_patterns.rules"
+    if os.environ.get("FLOW_HOME") and rcx.is_file():
+        env["SLICE_RCX"] = str(rcx)         # OpenRCX rules for the SPEF (STA); no SPEF without them
     t1 = time.time()
     with open(out / "route.log", "w") as f:
         rc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(ROUTE_TCL)], cwd=out, env=env,
@@ -115,6 +119,8 @@ def build(full=None, outdir=None, swap_rows=None, signoff=True, threads=2, style
     log(f"[slice] routed in {res['route_s']} s, detailed-route violations {res['drt_violations']}")
     gds = merge_gds(routed, top, [gds_lib, kit_path(KIT_GDS)], lef, out / f"{top}.gds")
     res["gds"] = str(gds)
+    if (out / f"{top}.spef").exists():
+        res["spef"] = str(out / f"{top}.spef")
     if signoff:
         res.update(sign_off(gds, top, out / f"{top}_pwr.v", sfile, out / "signoff", threads=threads))
         log(f"[slice] sign-off: Magic DRC {res['magic'] or 'clean'}, KLayout {res['klayout'] or 'clean'}, "
@@ -255,6 +261,10 @@ def command(core=False, style="auto", report=False, jobs=2, measure=True, log=pr
             res["measure"] = M.measure_all({"eq": (OUT / "sim" / f"{res['top']}_rc.spice", res["top"]),
                                             "ne": (ne_rc, ne["top"])}, BUILD / "slice_measure", jobs=jobs, log=log)
             res["measure_s"] = round(time.time() - t1, 1)
+            from . import sta as S
+            from ..charz import corners
+            res["sta"] = {k: {c.name: (S.sta(r, c, BUILD / "slice_sta" / k) or {}).get("period") for c in corners()}
+                          for k, r in (("eq", res), ("ne", ne))}
         res["total_s"] = round(time.time() - t0, 1)
         path = write_report(res, jobs)
         log(f"[slice] report -> {path.relative_to(ROOT)}")
@@ -322,8 +332,9 @@ def write_report(res, jobs, path=ROOT / "reports" / "slice.md"):
           "(rtl/slice8.v, goslice/slice/netlist.py)." if res["full"] else "",
           f"- Kit `sky130_fd_sc_hd__tapvpwrvgnd_1` at most every 14 um (tap.pitch) and at both row ends; the scan "
           f"flops (sdff_1 {res.get('widths', {}).get('sdff_1')} um, sdff_eq_1 {res.get('widths', {}).get('sdff_eq_1')} um) are wider than "
-          "the pitch, so each gets a tap abutting it on both sides (no diffusion farther than half a flop, 10.8 um, "
-          "from a tap; Magic checks LU.2/LU.3 at 15 um). Rows padded with fill_1/fill_2 to one width.",
+          f"the pitch, so each gets a tap abutting it on both sides: the farthest point of any cell is "
+          f"{res.get('tap_reach')} um from a tap (place.tap_reach), under the kit's latch-up rules LU.2/LU.3 (15 um; "
+          "also checked by Magic's full DRC). Rows padded with fill_1/fill_2 to one width.",
           f"- Placement {res['width']:.2f} x {res['height']:.2f} um (8 rows x 2.72 um); pins on met3 at the left "
           "(row inputs, CLK, SE, SI, CI) and right (S, CO, SO) edges; PDN: met1 followpins + met4 straps.",
           f"- Routing: OpenROAD global_route + detailed_route on li1..met3 (flow/slice/route.tcl), "
@@ -405,8 +416,23 @@ def write_report(res, jobs, path=ROOT / "reports" / "slice.md"):
         area_eq = res['area_cells']
         L += ["", f"Set beside the paper (compared, never required): {PAPER}. Here the slice's cell area with "
               f"equalized output flops is {(area_eq / ne['area_cells'] - 1) * 100:+.1f} % against the plain copy." if ne else "", ""]
-        L += ["STA with the project's Liberty and the extracted parasitics is not in this report: the flops' Liberty is "
-              "being added on another branch, and this branch does not depend on it.", ""]
+        if res.get("sta"):
+            from ..charz import corners
+            cs = corners()
+            L += ["STA with the project's Liberty (views/goslice_sc_lv__<corner>.lib, our ngspice characterization at "
+                  "-40/25/125 C) and the routed nets' parasitics (OpenRCX, sky130hd rcx_patterns.rules, "
+                  "goslice/slice/sta.py): shortest period = 1 ns clock minus OpenSTA's worst setup slack in functional "
+                  "mode (SE = 0), ideal clock with the search's ramps. Beside it the ngspice period search above "
+                  "(27 C rather than 25 C; cell-internal and wiring R and C from Magic):", "",
+                  "| S flops | corner | STA period | ngspice period | STA / ngspice |", "|---|---|---:|---:|---:|"]
+            for name in ("eq", "ne"):
+                for c in cs:
+                    p = res["sta"][name].get(c.name)
+                    m = meas.get(name, {}).get(("lo" if c.vdd < 1 else "hi", 27 if c.temp == 25 else c.temp))
+                    ratio = f"{p / m['period']:.2f}" if p and m and m.get("period") else "-"
+                    L.append(f"| {'sdff_eq_1' if name == 'eq' else 'sdff_1'} | {c.name} | {_eng(p, 's')} | "
+                             f"{_eng(m['period'] if m else None, 's')} | {ratio} |")
+            L.append("")
     L += ["Files: goslice/slice/{netlist,place,flow,bench,measure,model,access}.py, flow/slice/route.tcl, rtl/slice8.v; "
           "outputs in build/slice/ (and build/slice_ne/, build/slice_measure/).", ""]
     path = Path(path)
