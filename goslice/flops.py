@@ -43,7 +43,7 @@ def switching_deck(cell, netlist, temp, vdd, probe="e"):
     """Deck with two instances (stored Q = 0 and Q = 1); measures the D voltage where `probe` crosses VDD/2."""
     ports = sim.subckt_ports(netlist, cell.full)
     st = _static(cell)
-    L = [f"* equalizer switching point of {cell.full}, {CORNER} {temp} C, {vdd} V", f'.lib "{kit_models()}" {CORNER}',
+    L = [f"* equalizer switching point of {cell.full}, {CORNER} {temp} C, {vdd} V", tools.models_include(CORNER, netlist, Path(netlist).parent),
          f'.include "{Path(netlist).resolve()}"', f".temp {temp}", ".option method=gear",
          f".option gmin={sim.GMIN_SEQ:g} abstol=1e-16 reltol={sim.RELTOL_SEQ:g} rshunt=1e15"]
     L.append(f"Vdd vdd 0 {vdd}")

@@ -19,7 +19,7 @@ from pathlib import Path
 from . import ROOT, GosliceError
 from . import cellspec
 from .cellspec import evaluate
-from .tools import kit_models, ngspice
+from .tools import models_include, ngspice
 
 SWING = 0.9                     # stated output swing, fraction of VDD
 LEAK_MAX = 1e-9                 # A, rail-to-rail DC current allowed in a cell with no logic
@@ -61,7 +61,7 @@ def truth_deck(cell, netlist, corner, temp, vlo, vhi, load_ff=2.0):
     vecs = list(itertools.product((0, 1), repeat=len(ins)))
     T = STEP[corner]
     tr = T / 1000
-    lines = [f"* truth table of {cell.full}, {corner} {temp} C", f'.lib "{kit_models()}" {corner}',
+    lines = [f"* truth table of {cell.full}, {corner} {temp} C", models_include(corner, netlist, Path(netlist).parent),
              f'.include "{Path(netlist).resolve()}"', f".temp {temp}", ".option method=gear"]
     meas = []
     for sfx, v in (("lo", vlo), ("hi", vhi)):
@@ -97,7 +97,7 @@ def sequence_deck(cell, netlist, corner, temp, vlo, vhi, sequence=None, load_ff=
     T = period or CYCLE[corner]
     tr = T / 2000
     n = len(exp)
-    lines = [f"* clocked sequence test of {cell.full}, {corner} {temp} C", f'.lib "{kit_models()}" {corner}',
+    lines = [f"* clocked sequence test of {cell.full}, {corner} {temp} C", models_include(corner, netlist, Path(netlist).parent),
              f'.include "{Path(netlist).resolve()}"', f".temp {temp}", ".option method=gear",
              f".option gmin={GMIN_SEQ:g} abstol=1e-16 reltol={RELTOL_SEQ:g}"]
     meas = []
@@ -151,7 +151,7 @@ def check_sequence(cell, netlist, workdir, vsupplies=None, sequence=None, corner
 
 def dc_deck(cell, netlist, corner, temp, vlo, vhi):
     ports = subckt_ports(netlist, cell.full)
-    lines = [f"* DC test of {cell.full}", f'.lib "{kit_models()}" {corner}',
+    lines = [f"* DC test of {cell.full}", models_include(corner, netlist, Path(netlist).parent),
              f'.include "{Path(netlist).resolve()}"', f".temp {temp}"]
     for sfx, v in (("lo", vlo), ("hi", vhi)):
         lines += [f"Vdd_{sfx} vdd_{sfx} 0 {v}", _inst(cell, sfx, f"vdd_{sfx}", ports)]

@@ -170,5 +170,51 @@ def kit_models():
     return kit_path("libs.tech/combined/sky130.lib.spice")
 
 
+def trimmed_models(process, netlist):
+    """The kit's `.lib sky130.lib.spice <process>` with only the FET subcircuits the netlist instantiates
+    (copied verbatim from continuous/models_fet.spice; same parameters and global options). Loading the
+    full library costs ~2.5 s per ngspice run, nearly all of it parsing FETs we do not use."""
+    base = Path(kit_models()).parent
+    lib = Path(kit_models()).read_text()
+    sec = re.search(rf"^\.lib {process}\s*$(.*?)^\.endl", lib, re.M | re.S).group(1)
+    devs = sorted(set(re.findall(r"\b(sky130_fd_pr__(?:special_)?[np]fet_\w+)", netlist)))
+    fet = (base / "continuous" / "models_fet.spice").read_text()
+    L = [f"* trimmed from {Path(kit_models()).name} '{process}' for: {' '.join(devs)}"]
+    for line in sec.splitlines():
+        if line.startswith(".param"):
+            L.append(line)
+        m = re.match(r"\.include (continuous/(parameters_\w+|models_global)\.spice)", line)
+        if m:
+            L.append((base / m.group(1)).read_text())
+    for d in devs:
+        m = re.search(rf"^\.subckt\s+{d}\s.*?^\.ends {d}\s*$", fet, re.M | re.S)
+        if m:
+            L.append(m.group(0))
+            continue
+        # legacy discrete models (the kit's own cells use sky130_fd_pr__special_*): the files that the
+        # library's corners/<process>.spice includes for this device, in its order
+        corner = base / "corners" / f"{process}.spice"
+        incs = [x for x in re.findall(r'^\.include "([^"]+)"', corner.read_text(), re.M) if f"/{d}__" in x]
+        if not incs:
+            raise GosliceError(f"model {d} not in models_fet.spice nor in {corner.name}")
+        L += [(corner.parent / x).resolve().read_text() for x in incs]
+    return "\n".join(L) + "\n"
+
+
+def models_include(process, netlist, wd):
+    """`.include` line of the trimmed models (trimmed_models) for the netlist file, written into wd once per
+    content. Same parameters as `.lib sky130.lib.spice <process>`, without parsing every FET of the kit (~2.5 s
+    per ngspice run)."""
+    import hashlib
+    text = trimmed_models(process, Path(netlist).read_text())
+    f = Path(wd).resolve() / f"models_{process}_{hashlib.sha1(text.encode()).hexdigest()[:10]}.spice"
+    if not f.exists():
+        f.parent.mkdir(parents=True, exist_ok=True)
+        tmp = f.with_suffix(".tmp")
+        tmp.write_text(text)
+        tmp.replace(f)
+    return f'.include "{f}"'
+
+
 def kit_hd(rel=""):
     return kit_path("libs.ref/sky130_fd_sc_hd/" + rel)
