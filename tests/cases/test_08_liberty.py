@@ -151,19 +151,26 @@ def test_resimulation_off_grid(corner, resims):
     assert worst <= charz_check.RESIM_TOL, {k: v for k, v in bad.items() if v}
 
 
-def test_halved_delay_fails(tmp_path, nets):
+def _halved_copy(tmp_path, name, anchor):
+    """A copy of the tt 25 C 1.8 V file with the first cell_rise table of `name` (after `anchor`) halved."""
     corner = next(c for c in CORNERS if c.temp == 25 and c.vdd == max(x.vdd for x in CORNERS))
     src = liberty.lib_path(corner, VIEWS)
     text = src.read_text()
-    cell = f"{LIB}__inv_1"
-    i = text.index(f'cell ("{cell}")')
-    j = text.index("cell_rise (", i)
-    k = text.index("values (", j)
+    cell = f"{LIB}__{name}"
+    j = text.index(f'cell ("{cell}")')
+    if anchor:
+        j = text.index(anchor, j)
+    k = text.index("values (", text.index("cell_rise (", j))
     e = text.index(");", k)
     vals = re.sub(r"-?\d+(\.\d+)?(e-?\d+)?", lambda m: liberty.num(float(m.group(0)) / 2), text[k + 8:e])
     bad = tmp_path / src.name
     bad.write_text(text[:k + 8] + vals + text[e:])
     assert bad.read_text() != text
+    return corner, src, bad, cell
+
+
+def test_halved_delay_fails(tmp_path, nets):
+    corner, src, bad, cell = _halved_copy(tmp_path, "inv_1", None)
     res = charz_check.resim(bad, corner, nets, JOBS)
     assert res[cell]["q"]["cell_rise"][2] > charz_check.RESIM_TOL
     assert charz_check.worst(res) > charz_check.RESIM_TOL
@@ -171,19 +178,7 @@ def test_halved_delay_fails(tmp_path, nets):
 
 def test_halved_clock_to_q_fails(tmp_path, nets):
     """The same check on a flop: dff_1's clock-to-Q (cell_rise) halved in a copy must fail the re-simulation."""
-    corner = next(c for c in CORNERS if c.temp == 25 and c.vdd == max(x.vdd for x in CORNERS))
-    src = liberty.lib_path(corner, VIEWS)
-    text = src.read_text()
-    cell = f"{LIB}__dff_1"
-    i = text.index(f'cell ("{cell}")')
-    j = text.index("timing_type : rising_edge;", i)
-    j = text.index("cell_rise (", j)
-    k = text.index("values (", j)
-    e = text.index(");", k)
-    vals = re.sub(r"-?\d+(\.\d+)?(e-?\d+)?", lambda m: liberty.num(float(m.group(0)) / 2), text[k + 8:e])
-    bad = tmp_path / src.name
-    bad.write_text(text[:k + 8] + vals + text[e:])
-    assert bad.read_text() != text
+    corner, src, bad, cell = _halved_copy(tmp_path, "dff_1", "timing_type : rising_edge;")
     good = charz_check.resim(src, corner, nets, JOBS)
     assert good[cell]["q"]["cell_rise"][2] <= charz_check.RESIM_TOL
     res = charz_check.resim(bad, corner, nets, JOBS)
