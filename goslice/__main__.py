@@ -28,6 +28,9 @@ def main(argv=None):
     sl.add_argument("--jobs", type=int, default=2)
     bl = sub.add_parser("block", help="test block with every row cell: ORFS place/route, DRC, LVS, STA -> build/block/")
     bl.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    so = sub.add_parser("slice-orfs", help="rtl/slice8.v through Yosys + ORFS onto the kit cells plus our scan flops, "
+                        "DRC/LVS, STA -> build/slice_orfs/")
+    so.add_argument("--jobs", type=int, default=2)
     sub.add_parser("check-tools", help="stop with one line if a tool or PDK_ROOT is missing")
     a = ap.parse_args(argv)
     try:
@@ -50,6 +53,9 @@ def main(argv=None):
         elif a.cmd == "slice":
             from .slice.flow import command
             return command(core=a.core, style=a.style, report=a.report, jobs=a.jobs)
+        elif a.cmd == "slice-orfs":
+            from .slice.orfs import command
+            return command(jobs=a.jobs)
         elif a.cmd == "block":
             from .block import command
             return command(jobs=a.jobs)

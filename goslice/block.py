@@ -16,32 +16,23 @@ OpenROAD and OpenSTA time with it); a missing one stops the run before ORFS with
 build/block/: goslice_sc_lv.{gds,lef} (one generator run), cells.mk, platform/sky130hd (copy of the ORFS platform with the
 kit GDS in place of the flow's own, TOOLS.md section 6), work/ (ORFS WORK_HOME), signoff/, sta/.
 """
-import collections
 import json
 import os
 import re
-import shutil
 import subprocess
 import time
 from pathlib import Path
 
 from . import LIB, ROOT, GosliceError
-from . import tools
+from . import orfs, tools
 from .cellspec import all_cells
-from .tech import kit_path
+from .orfs import FILLS, FLOW_LIB, KIT_LIB, ROW_CELLS, cell_counts, flow_home, platform_copy, lib_views  # noqa: F401
 
 OUT = ROOT / "build" / "block"
 CFG = ROOT / "flow" / "block" / "config.mk"
 TOP = "goslice_block"
-KIT_GDS = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
-KIT_LIB = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 SRC = ROOT / "flow" / "block" / "block.v"
-ROW_CELLS = tuple(n for n, c in all_cells().items() if c.fets)
-FILLS = tuple(n for n, c in all_cells().items() if not c.fets and not c.outputs)
 FLOPS = tuple(n for n, c in all_cells().items() if c.sequential)
-KIT_FILLS = ("sky130_fd_sc_hd__fill_4", "sky130_fd_sc_hd__fill_8")    # wider gaps than our fill_1/fill_2
-FLOW_LIB = ROOT / "views" / f"{LIB}__tt_025C_1v80.lib"                # ADDITIONAL_LIBS in config.mk
-KIT_VERILOG = "libs.ref/sky130_fd_sc_hd/verilog"
 TB = """`timescale 1ns/1ps
 // Every cycle checks the registered sum, the zero flag and the scan output against a reference model that loads
 // each operand register by its flop type (block.v): sedff (qa[0..2]): se ? chain : de ? D : hold; sdff (qa[3],
@@ -120,83 +111,7 @@ def missing_liberty(lib=FLOW_LIB):
 
 
 def cells_mk(out):
-    """Make fragment included by flow/block/config.mk: our cells DONT_USE (only where instantiated), fill cells."""
-    ours = " ".join(f"{LIB}__{c}" for c in ROW_CELLS + FILLS)
-    fills = " ".join([f"{LIB}__{c}" for c in FILLS] + list(KIT_FILLS))
-    path = out / "cells.mk"
-    path.write_text(f"# written by goslice/block.py from the cell registry\nexport DONT_USE_CELLS += {ours}\n"
-                    f"export FILL_CELLS = {fills}\n")
-    return path
-
-
-def flow_home():
-    fh = os.environ.get("FLOW_HOME")
-    if not fh or not (Path(fh) / "Makefile").exists():
-        raise GosliceError("FLOW_HOME is not set to OpenROAD-flow-scripts/flow")
-    return Path(fh)
-
-
-def platform_copy(out):
-    """cp -rL of the sky130hd platform (resolves the rcx_patterns.rules symlink) with the kit GDS."""
-    dst = out / "platform" / "sky130hd"
-    gds = dst / "gds" / "sky130_fd_sc_hd.gds"
-    if not (gds.exists() and (dst / "rcx_patterns.rules").is_file()):
-        if dst.exists():
-            shutil.rmtree(dst)
-        dst.parent.mkdir(parents=True, exist_ok=True)
-        subprocess.run(["cp", "-rL", str(flow_home() / "platforms" / "sky130hd"), str(dst)], check=True)
-        shutil.copyfile(kit_path(KIT_GDS), gds)
-    return dst
-
-
-def lib_views(out):
-    from .slice.flow import _lib_views
-    gds, lef, _ = _lib_views(out)
-    views_lef = ROOT / "views" / f"{LIB}.lef"
-    same = views_lef.exists() and views_lef.read_text() == lef.read_text()
-    return gds, lef, same
-
-
-def run_orfs(out, jobs, log=print):
-    work = out / "work"
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
-    cmd = ["make", "-C", str(flow_home()), f"DESIGN_CONFIG={CFG}", f"WORK_HOME={work}", f"NUM_CORES={jobs}",
-           f"BLOCK_WORK={out}"]
-    t = time.time()
-    with open(out / "orfs.log", "w") as f:
-        rc = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                            timeout=1800).returncode
-    res = work / "results" / "sky130hd" / TOP / "base"
-    if rc or not (res / "6_final.gds").exists():
-        raise GosliceError(f"ORFS failed (rc {rc}); see {out / 'orfs.log'} and {work / 'logs'}")
-    log(f"[block] ORFS done in {time.time() - t:.0f} s")
-    return work, res, round(time.time() - t, 1)
-
-
-def drt_violations(work):
-    logs = sorted((work / "logs" / "sky130hd" / TOP / "base").glob("5_2_route.log"))
-    txt = logs[0].read_text(errors="replace") if logs else ""
-    m = re.findall(r"Number of violations = (\d+)", txt)
-    return int(m[-1]) if m else None
-
-
-def powered_netlist(res, out):
-    pwr = out / f"{TOP}_pwr.v"
-    tcl = out / "write_pwr.tcl"
-    tcl.write_text(f"read_db {res / '6_final.odb'}\nwrite_verilog -include_pwr_gnd {pwr}\n")
-    tools.run(["openroad", "-exit", "-no_init", "-no_splash", str(tcl)], out, "write_pwr.log")
-    if not pwr.exists():
-        raise GosliceError(f"no powered netlist; see {out / 'write_pwr.log'}")
-    return pwr
-
-
-def cell_counts(pwr_v):
-    """{master: count} of the instances in the (powered) final netlist."""
-    c = collections.Counter(re.findall(r"^\s*(\w+)\s+[\\\w\[\]\.$]+\s*\(", pwr_v.read_text(), re.M))
-    c.pop("module", None)
-    return dict(c)
+    return orfs.cells_mk(out, "goslice/block.py")
 
 
 def sta(res, out):
@@ -210,33 +125,9 @@ def sta(res, out):
         _, o = tools.run(["sta", "-no_init", "-exit", "read.tcl"], wd, f"read_{lib.stem}.log")
         m = re.search(r"CELLS=(\d+)", o)
         r["libs_read"][lib.name] = int(m.group(1)) if m and "Error" not in o else 0
-    tcl = f"""read_liberty {kit_path(KIT_LIB)}
-read_liberty {ROOT / 'views' / f'{LIB}__tt_025C_1v80.lib'}
-read_verilog {res / '6_final.v'}
-link_design {TOP}
-read_sdc {res / '6_final.sdc'}
-read_spef {res / '6_final.spef'}
-report_checks -path_delay max -digits 3 -fields {{input_pin}}
-report_checks -path_delay min -digits 3
-puts "WNS=[sta::worst_slack_cmd max]"
-puts "HOLD_WNS=[sta::worst_slack_cmd min]"
-report_tns
-report_check_types -max_slew -max_capacitance -violators
-puts STA_DONE
-"""
-    (wd / "sta.tcl").write_text(tcl)
-    _, o = tools.run(["sta", "-no_init", "-exit", "sta.tcl"], wd, "sta.log")
-    if "STA_DONE" not in o:
-        raise GosliceError(f"OpenSTA failed; see {wd / 'sta.log'}")
-    f = lambda k: float(re.search(rf"^{k}=(\S+)", o, re.M).group(1)) * 1e9   # seconds -> ns
-    r["wns_ns"] = round(f("WNS"), 3)
-    r["hold_wns_ns"] = round(f("HOLD_WNS"), 3)
-    m = re.search(r"tns\s+(?:max\s+)?(\S+)", o)
-    r["tns"] = m.group(1) if m else None
-    # cells of ours on the critical path
-    path = o[:o.find("Startpoint", o.find("Startpoint") + 1)]         # the first (max) path
-    r["path_cells"] = sorted(set(re.findall(r"\((goslice_sc_lv__\w+|sky130_fd_sc_hd__\w+)\)", path)))
-    r["unconstrained_or_warnings"] = len(re.findall(r"^Warning", o, re.M))
+    s = orfs.sta(res, wd, TOP, [orfs.kit_path(KIT_LIB), FLOW_LIB])
+    s.pop("text")
+    r.update(s)
     return r
 
 
@@ -244,19 +135,10 @@ def simulate(final_v, out):
     """Icarus: a netlist of the block (block.v itself or the routed 6_final.v) with views/goslice_sc_lv.v and the
     kit Verilog models against the testbench TB: all 256 operand pairs, then random scan/enable/data cycles and a
     pure scan shift. Returns {vectors, fails, normal, hold, shift} (checked cycles, mismatches, cycles per mode)."""
-    wd = out
-    wd.mkdir(parents=True, exist_ok=True)
-    (wd / "tb.v").write_text(TB)
-    k = kit_path(KIT_VERILOG)
-    rc, o = tools.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", "tb.vvp", "tb.v", str(final_v),
-                       str(ROOT / "views" / f"{LIB}.v"), str(k / "primitives.v"), str(k / "sky130_fd_sc_hd.v")],
-                      wd, "iverilog.log")
-    if rc:
-        raise GosliceError(f"iverilog failed; see {wd / 'iverilog.log'}")
-    _, o = tools.run(["vvp", "-n", "tb.vvp"], wd, "vvp.log")
+    o = orfs.icarus(TB, [final_v], out)
     m = re.search(r"VECTORS=(\d+) FAILS=(\d+) NORMAL=(\d+) HOLD=(\d+) SHIFT=(\d+)", o)
     if not m:
-        raise GosliceError(f"simulation did not finish; see {wd / 'vvp.log'}")
+        raise GosliceError(f"simulation did not finish; see {out / 'tb_vvp.log'}")
     return dict(zip(("vectors", "fails", "normal", "hold", "shift"), map(int, m.groups())))
 
 
@@ -264,24 +146,6 @@ def sim_ok(sim):
     """Every mode exercised (the 256 pairs, enable holds, scan shifts) and every cycle checked."""
     return (sim["fails"] == 0 and sim["normal"] >= 256 and sim["hold"] > 0 and sim["shift"] > 0
             and sim["vectors"] == sim["normal"] + sim["hold"] + sim["shift"])
-
-
-def sign_off(gds, pwr, out, threads):
-    from .slice.flow import lvs_verilog
-    from .slice import netlist as netmod
-    from .cellspec import all_cells
-    wd = (out / "signoff").resolve()
-    wd.mkdir(parents=True, exist_ok=True)
-    r = {}
-    t = time.time()
-    r["magic"] = tools.magic_drc(gds, TOP, wd)
-    r["klayout"] = tools.klayout_drc(gds, TOP, wd, threads=threads)
-    net = tools.extract(gds, TOP, wd, rc=False)
-    cells_ref = wd / "cells_ref.spice"
-    cells_ref.write_text(netmod.spice_cells(sorted(all_cells())))
-    r["lvs_ok"], r["lvs"] = lvs_verilog(net, TOP, pwr.resolve(), cells_ref, wd)
-    r["signoff_s"] = round(time.time() - t, 1)
-    return r
 
 
 def build(jobs=None, log=print):
@@ -298,15 +162,13 @@ def build(jobs=None, log=print):
                            f"design`), and OpenROAD (CTS clock sinks, timing repair) and OpenSTA need their pins and "
                            f"timing (ff groups, clock pins, setup/hold and clock-to-Q arcs); the sequential "
                            f"characterization must add them first")
-    cells_mk(out)
-    gds, lef, lef_same = lib_views(out)
-    platform_copy(out)
+    gds, lef, lef_same = orfs.prepare(out, "goslice/block.py")
     log(f"[block] library views in {out} (LEF {'equal to' if lef_same else 'DIFFERS from'} views/{LIB}.lef); "
         f"ORFS with NUM_CORES={jobs} ...")
-    work, res, orfs_s = run_orfs(out, jobs, log)
+    work, res, orfs_s = orfs.run_orfs(out, CFG, TOP, jobs, tag="block", log=log)
     r = {"top": TOP, "jobs": jobs, "orfs_s": orfs_s, "lef_equals_views": lef_same, "expected": expected,
-         "drt_violations": drt_violations(work)}
-    pwr = powered_netlist(res, out)
+         "drt_violations": orfs.drt_violations(work, TOP)}
+    pwr = orfs.powered_netlist(res, out, TOP)
     counts = cell_counts(pwr)
     r["cells"] = counts
     r["ours"] = {c: counts.get(f"{LIB}__{c}", 0) for c in ROW_CELLS + FILLS}
@@ -319,7 +181,7 @@ def build(jobs=None, log=print):
     log(f"[block] Icarus on 6_final.v: {r['sim']}")
     final_gds = res / "6_final.gds"
     r["gds"] = str(final_gds)
-    r.update(sign_off(final_gds, pwr, out, min(jobs, 8)))
+    r.update(orfs.sign_off(final_gds, TOP, pwr, out / "signoff", min(jobs, 8)))
     log(f"[block] Magic drc(full) {r['magic'] or 'clean'}; KLayout {r['klayout'] or 'clean'}; LVS {r['lvs']}")
     r["sta"] = sta(res, out)
     log(f"[block] OpenSTA: libs read {r['sta']['libs_read']}; WNS {r['sta']['wns_ns']} ns, hold WNS "

@@ -240,33 +240,48 @@ def run_scan(netlist, top, workdir, pairs=None, vsup=None, corner="tt", temp=27,
     first_fail=True (for a copy expected to fail): the same session is first run on the low supply's circuit only,
     cut after the first capture (L + 2 edges); if that part already fails, test 1 has failed and the rest is not
     simulated; otherwise the whole test runs."""
-    pairs = pairs or SCAN_PAIRS
     vlo, vhi = vsup or supplies()
     wd = Path(workdir).resolve()
     wd.mkdir(parents=True, exist_ok=True)
-    (wd / ".spiceinit").write_text(SPICEINIT)
-    cycles, exp, kinds, _ = scan_test(pairs)
     name = name or f"{top}_scan"
     netlist, _ = reduce_rc(netlist, wd / f"{name}_net.spice")
     Lc = len(Slice8().chain())
     if first_fail:
-        n = Lc + 2
-        fails, stream, dt = _scan_session(netlist, top, wd, f"{name}_first", cycles[:n], exp[:n], kinds[:n],
-                                          [("lo", vlo)], corner, temp)
+        fails, stream, dt = scan_session([ScanRun(netlist, top, "lo", vlo)], wd, f"{name}_first", pairs, corner, temp,
+                                         cycles=Lc + 2)
         if fails:
-            return fails, stream, dt
-    return _scan_session(netlist, top, wd, name, cycles, exp, kinds, [("lo", vlo), ("hi", vhi)], corner, temp)
+            return fails, {vlo: stream["lo"]}, dt
+    fails, stream, dt = scan_session([ScanRun(netlist, top, "lo", vlo), ScanRun(netlist, top, "hi", vhi)], wd, name,
+                                     pairs, corner, temp)
+    return fails, {vlo: stream["lo"], vhi: stream["hi"]}, dt
 
 
-def _scan_session(netlist, top, wd, name, cycles, exp, kinds, sups, corner, temp):
+class ScanRun:
+    """One circuit of a scan session: an extracted netlist (reduced) and its top, a unique tag (node and
+    measurement suffix), the supply, and (shift, capture) periods (default TIMING['lo'|'hi'] by the supply)."""
+
+    def __init__(self, netlist, top, sfx, v, timing=None):
+        self.netlist, self.top, self.sfx, self.v = netlist, top, sfx, v
+        self.timing = timing or TIMING["hi" if v >= 1.0 else "lo"]
+
+
+def scan_session(runs, wd, name, pairs=None, corner="tt", temp=27, cycles=None):
+    """The scan test (model.scan_test of pairs, cut after `cycles` edges if given) on every ScanRun, one after the
+    other in ONE ngspice session. Returns (failures, {sfx: SO bit string}, seconds)."""
+    wd = Path(wd).resolve()
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / ".spiceinit").write_text(SPICEINIT)
+    cyc, exp, kinds, _ = scan_test(pairs or SCAN_PAIRS)
+    if cycles:
+        cyc, exp, kinds = cyc[:cycles], exp[:cycles], kinds[:cycles]
     files = []
-    for sfx, v in sups:
-        text, _, _ = scan_circuit(netlist, top, cycles, kinds, sfx, v, corner, temp)
-        f = wd / f"{name}_{sfx}.cir"
+    for r in runs:
+        text, _, _ = scan_circuit(r.netlist, r.top, cyc, kinds, r.sfx, r.v, corner, temp, timing=r.timing)
+        f = wd / f"{name}_{r.sfx}.cir"
         f.write_text(text)
         files.append(f)
     deck = wd / f"{name}.sp"
-    deck.write_text(session(files, f"{top} scan test"))
+    deck.write_text(session(files, f"{name}: scan test"))
     t0 = time.time()
     out = ngspice(deck, wd, f"{name}.log", timeout=3600)
     dt = time.time() - t0
@@ -276,7 +291,9 @@ def _scan_session(netlist, top, wd, name, cycles, exp, kinds, sups, corner, temp
     def level(x, v):
         return None if x is None else (1 if x >= SWING * v else 0 if x <= (1 - SWING) * v else None)
 
-    for sfx, v in sups:
+    for r in runs:
+        sfx, v = r.sfx, r.v
+        tag = f"{v} V" if len(runs) <= 2 else f"{sfx} {v} V"
         bits = []
         for k, (so, s, co) in enumerate(exp):
             b = level(_num(out, f"{_node('SO', sfx)}_{k}"), v)
@@ -287,16 +304,17 @@ def _scan_session(netlist, top, wd, name, cycles, exp, kinds, sups, corner, temp
             for o, w in want.items():
                 x = _num(out, f"{_node(o, sfx)}_{k}")
                 if level(x, v) != w:
-                    fails.append(f"{v} V cycle {k}: {o}={x} expected {w}")
-        stream[v] = "".join(bits)
+                    fails.append(f"{tag} cycle {k}: {o}={x} expected {w}")
+        stream[sfx] = "".join(bits)
         if not any(_num(out, f"{_node('SO', sfx)}_{k}") is not None for k in range(len(exp))):
-            fails.insert(0, f"{v} V: ngspice gave no measurements (see {wd / (name + '.log')})")
+            fails.insert(0, f"{tag}: ngspice gave no measurements (see {wd / (name + '.log')})")
     return fails, stream, dt
 
 
-def icarus_scan(struct_v, top, workdir, pairs=None):
-    """Full structural netlist + views/goslice_sc_lv.v, the same sequence as run_scan: returns (failures,
-    SO bit string after every edge)."""
+def icarus_scan(struct_v, top, workdir, pairs=None, kit=False):
+    """Full structural netlist + views/goslice_sc_lv.v (kit=True: also the kit's functional Verilog models, for a
+    netlist holding sky130_fd_sc_hd cells), the same sequence as run_scan: returns (failures, SO bit string after
+    every edge). Outputs are sampled 40 ns after the edge (the kit models' UNIT_DELAY is 1 ns per cell)."""
     pairs = pairs or SCAN_PAIRS
     cycles, exp, _, _ = scan_test(pairs)
     wd = Path(workdir).resolve()
@@ -306,12 +324,17 @@ def icarus_scan(struct_v, top, workdir, pairs=None):
            f"{top} dut(.CLK(CLK), .SE(SE), .SI(SI), .A(A), .B(B), .CI(CI), .S(S), .CO(CO), .SO(SO));",
            "initial begin"]
     for se, si, a, b, ci in cycles:
-        Ltb.append(f"  SE={se}; SI={si}; A=8'h{a:02x}; B=8'h{b:02x}; CI={ci}; #5 CLK=1; #4 "
-                   f"$display(\"R %b %b %b\", SO, S, CO); #1 CLK=0;")
+        Ltb.append(f"  SE={se}; SI={si}; A=8'h{a:02x}; B=8'h{b:02x}; CI={ci}; #50 CLK=1; #40 "
+                   f"$display(\"R %b %b %b\", SO, S, CO); #10 CLK=0;")
     Ltb += ["  $finish; end", "endmodule"]
     (wd / "tb_scan.v").write_text("\n".join(Ltb) + "\n")
-    subprocess.run(["iverilog", "-g2012", "-o", str(wd / "scan.vvp"), str(wd / "tb_scan.v"), str(struct_v),
-                    str(ROOT / "views" / "goslice_sc_lv.v")], check=True, capture_output=True, text=True)
+    models = [str(ROOT / "views" / "goslice_sc_lv.v")]
+    if kit:
+        from ..tools import kit_hd
+        models = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"] + models + [str(kit_hd("verilog/primitives.v")),
+                                                                  str(kit_hd("verilog/sky130_fd_sc_hd.v"))]
+    subprocess.run(["iverilog", "-g2012", "-o", str(wd / "scan.vvp"), str(wd / "tb_scan.v"), str(struct_v), *models],
+                   check=True, capture_output=True, text=True)
     out = subprocess.run(["vvp", "-n", str(wd / "scan.vvp")], capture_output=True, text=True, check=True).stdout
     rows = [l.split() for l in out.splitlines() if l.startswith("R ")]
     if len(rows) != len(exp):

@@ -1,0 +1,189 @@
+"""Shared OpenROAD-flow-scripts machinery (platform sky130hd from $FLOW_HOME) for designs on goslice_sc_lv plus
+sky130_fd_sc_hd: the test block (goslice/block.py, flow/block/) and the slice through Yosys + ORFS
+(goslice/slice/orfs.py, flow/slice_orfs/).
+
+A design's config.mk reads GOSLICE_WORK (its build folder, set by run_orfs), which holds: goslice_sc_lv.{gds,lef}
+(one generator run, lib_views), cells.mk (cells_mk: our cells DONT_USE, fill cells) and platform/sky130hd (a copy of
+the ORFS platform with the kit GDS in place of the flow's own, TOOLS.md section 6). After the flow: the powered
+netlist (write_verilog -include_pwr_gnd), sign-off of the merged 6_final.gds (Magic drc(full), the kit KLayout deck,
+Magic extraction + netgen LVS against the powered netlist with the kit SPICE and our CIRCUITs) and OpenSTA.
+"""
+import collections
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+from . import LIB, ROOT, GosliceError
+from . import tools
+from .cellspec import all_cells
+from .tech import kit_path
+
+KIT_GDS = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+KIT_LIB = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+KIT_VERILOG = "libs.ref/sky130_fd_sc_hd/verilog"
+ROW_CELLS = tuple(n for n, c in all_cells().items() if c.fets)
+FILLS = tuple(n for n, c in all_cells().items() if not c.fets and not c.outputs)
+KIT_FILLS = ("sky130_fd_sc_hd__fill_4", "sky130_fd_sc_hd__fill_8")    # wider gaps than our fill_1/fill_2
+FLOW_LIB = ROOT / "views" / f"{LIB}__tt_025C_1v80.lib"                # ADDITIONAL_LIBS in the config.mk files
+
+
+def cells_mk(out, note="goslice/orfs.py"):
+    """Make fragment included by a design's config.mk: our cells DONT_USE (only where instantiated), fill cells."""
+    ours = " ".join(f"{LIB}__{c}" for c in ROW_CELLS + FILLS)
+    fills = " ".join([f"{LIB}__{c}" for c in FILLS] + list(KIT_FILLS))
+    path = Path(out) / "cells.mk"
+    path.write_text(f"# written by {note} from the cell registry\nexport DONT_USE_CELLS += {ours}\n"
+                    f"export FILL_CELLS = {fills}\n")
+    return path
+
+
+def flow_home():
+    fh = os.environ.get("FLOW_HOME")
+    if not fh or not (Path(fh) / "Makefile").exists():
+        raise GosliceError("FLOW_HOME is not set to OpenROAD-flow-scripts/flow")
+    return Path(fh)
+
+
+def platform_copy(out):
+    """cp -rL of the sky130hd platform (resolves the rcx_patterns.rules symlink) with the kit GDS."""
+    dst = Path(out) / "platform" / "sky130hd"
+    gds = dst / "gds" / "sky130_fd_sc_hd.gds"
+    if not (gds.exists() and (dst / "rcx_patterns.rules").is_file()):
+        if dst.exists():
+            shutil.rmtree(dst)
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        subprocess.run(["cp", "-rL", str(flow_home() / "platforms" / "sky130hd"), str(dst)], check=True)
+        shutil.copyfile(kit_path(KIT_GDS), gds)
+    return dst
+
+
+def lib_views(out):
+    """Our GDS + LEF from one generator run into out; also whether that LEF equals views/goslice_sc_lv.lef."""
+    from .slice.flow import _lib_views
+    gds, lef, _ = _lib_views(out)
+    views_lef = ROOT / "views" / f"{LIB}.lef"
+    same = views_lef.exists() and views_lef.read_text() == lef.read_text()
+    return gds, lef, same
+
+
+def prepare(out, note):
+    """Everything a design's config.mk reads from GOSLICE_WORK: library views, cells.mk, platform copy."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    cells_mk(out, note)
+    gds, lef, same = lib_views(out)
+    platform_copy(out)
+    return gds, lef, same
+
+
+def run_orfs(out, cfg, top, jobs, tag="orfs", log=print, extra=()):
+    """make -C $FLOW_HOME with DESIGN_CONFIG=cfg, WORK_HOME=out/work, GOSLICE_WORK=out. Returns (work, results
+    folder, seconds)."""
+    work = Path(out) / "work"
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    cmd = ["make", "-C", str(flow_home()), f"DESIGN_CONFIG={cfg}", f"WORK_HOME={work}", f"NUM_CORES={jobs}",
+           f"GOSLICE_WORK={out}", *extra]
+    t = time.time()
+    with open(Path(out) / "orfs.log", "w") as f:
+        rc = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                            timeout=1800).returncode
+    res = work / "results" / "sky130hd" / top / "base"
+    if rc or not (res / "6_final.gds").exists():
+        raise GosliceError(f"ORFS failed (rc {rc}); see {Path(out) / 'orfs.log'} and {work / 'logs'}")
+    log(f"[{tag}] ORFS done in {time.time() - t:.0f} s")
+    return work, res, round(time.time() - t, 1)
+
+
+def drt_violations(work, top):
+    logs = sorted((Path(work) / "logs" / "sky130hd" / top / "base").glob("5_2_route.log"))
+    txt = logs[0].read_text(errors="replace") if logs else ""
+    m = re.findall(r"Number of violations = (\d+)", txt)
+    return int(m[-1]) if m else None
+
+
+def powered_netlist(res, out, top):
+    pwr = Path(out) / f"{top}_pwr.v"
+    tcl = Path(out) / "write_pwr.tcl"
+    tcl.write_text(f"read_db {Path(res) / '6_final.odb'}\nwrite_verilog -include_pwr_gnd {pwr}\n")
+    tools.run(["openroad", "-exit", "-no_init", "-no_splash", str(tcl)], out, "write_pwr.log")
+    if not pwr.exists():
+        raise GosliceError(f"no powered netlist; see {Path(out) / 'write_pwr.log'}")
+    return pwr
+
+
+def cell_counts(pwr_v):
+    """{master: count} of the instances in the (powered) final netlist."""
+    c = collections.Counter(re.findall(r"^\s*(\w+)\s+[\\\w\[\]\.$]+\s*\(", Path(pwr_v).read_text(), re.M))
+    c.pop("module", None)
+    return dict(c)
+
+
+def sign_off(gds, top, pwr, wd, threads):
+    """Magic drc(full), kit KLayout deck, Magic extraction + netgen LVS against the powered netlist."""
+    from .slice.flow import lvs_verilog
+    from .slice import netlist as netmod
+    wd = Path(wd).resolve()
+    wd.mkdir(parents=True, exist_ok=True)
+    r = {}
+    t = time.time()
+    r["magic"] = tools.magic_drc(gds, top, wd)
+    r["klayout"] = tools.klayout_drc(gds, top, wd, threads=threads)
+    net = tools.extract(gds, top, wd, rc=False)
+    cells_ref = wd / "cells_ref.spice"
+    cells_ref.write_text(netmod.spice_cells(sorted(all_cells())))
+    r["lvs_ok"], r["lvs"] = lvs_verilog(net, top, Path(pwr).resolve(), cells_ref, wd)
+    r["signoff_s"] = round(time.time() - t, 1)
+    return r
+
+
+def sta(res, wd, top, libs, sdc=None, spef=True, name="sta"):
+    """OpenSTA on 6_final.v (+ SPEF) with the given Liberty files: worst setup/hold slack (ns), TNS, the cells on
+    the worst setup path, the text of the reports."""
+    wd = Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    res = Path(res)
+    tcl = "".join(f"read_liberty {l}\n" for l in libs) + f"""read_verilog {res / '6_final.v'}
+link_design {top}
+read_sdc {sdc or res / '6_final.sdc'}
+{f"read_spef {res / '6_final.spef'}" if spef else ""}
+report_checks -path_delay max -digits 3 -fields {{input_pin}}
+report_checks -path_delay min -digits 3
+puts "WNS=[sta::worst_slack_cmd max]"
+puts "HOLD_WNS=[sta::worst_slack_cmd min]"
+report_tns
+report_check_types -max_slew -max_capacitance -violators
+puts STA_DONE
+"""
+    (wd / f"{name}.tcl").write_text(tcl)
+    _, o = tools.run(["sta", "-no_init", "-exit", f"{name}.tcl"], wd, f"{name}.log")
+    if "STA_DONE" not in o:
+        raise GosliceError(f"OpenSTA failed; see {wd / (name + '.log')}")
+    f = lambda k: float(re.search(rf"^{k}=(\S+)", o, re.M).group(1)) * 1e9   # seconds -> ns
+    r = {"wns_ns": round(f("WNS"), 3), "hold_wns_ns": round(f("HOLD_WNS"), 3)}
+    m = re.search(r"tns\s+(?:max\s+)?(\S+)", o)
+    r["tns"] = m.group(1) if m else None
+    path = o[:o.find("Startpoint", o.find("Startpoint") + 1)]         # the first (max) path
+    r["path_cells"] = sorted(set(re.findall(r"\((goslice_sc_lv__\w+|sky130_fd_sc_hd__\w+)\)", path)))
+    r["unconstrained_or_warnings"] = len(re.findall(r"^Warning", o, re.M))
+    r["text"] = o
+    return r
+
+
+def icarus(tb_text, netlists, wd, name="tb"):
+    """Icarus with views/goslice_sc_lv.v and the kit's functional Verilog models; returns vvp's stdout."""
+    wd = Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / f"{name}.v").write_text(tb_text)
+    k = kit_path(KIT_VERILOG)
+    rc, _ = tools.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", f"{name}.vvp", f"{name}.v",
+                       *map(str, netlists), str(ROOT / "views" / f"{LIB}.v"), str(k / "primitives.v"),
+                       str(k / "sky130_fd_sc_hd.v")], wd, f"{name}_iverilog.log")
+    if rc:
+        raise GosliceError(f"iverilog failed; see {wd / (name + '_iverilog.log')}")
+    _, o = tools.run(["vvp", "-n", f"{name}.vvp"], wd, f"{name}_vvp.log")
+    return o
