@@ -31,6 +31,16 @@ def main(argv=None):
     so = sub.add_parser("slice-orfs", help="rtl/slice8.v through Yosys + ORFS onto the kit cells plus our scan flops, "
                         "DRC/LVS, STA -> build/slice_orfs/")
     so.add_argument("--jobs", type=int, default=2)
+    sc = sub.add_parser("slice-compare", help="custom slice vs ORFS slice: one ngspice session, kit Liberty at the low "
+                        "supplies, STA, measurements -> reports/slice_compare.md")
+    sc.add_argument("--jobs", type=int, default=3)
+    sc.add_argument("--vmin-search", action="store_true", help="search the ORFS slice's lowest working supply "
+                    "(10 mV) and write flow/slice_orfs/vmin.toml")
+    sc.add_argument("--no-measure", action="store_true")
+    kl = sub.add_parser("kit-liberty", help="charz on the kit cells of the ORFS slice at one supply")
+    kl.add_argument("--vdd", type=float, required=True)
+    kl.add_argument("--temp", type=float, default=25)
+    kl.add_argument("--jobs", type=int, default=3)
     sub.add_parser("check-tools", help="stop with one line if a tool or PDK_ROOT is missing")
     a = ap.parse_args(argv)
     try:
@@ -56,6 +66,14 @@ def main(argv=None):
         elif a.cmd == "slice-orfs":
             from .slice.orfs import command
             return command(jobs=a.jobs)
+        elif a.cmd == "slice-compare":
+            from .slice.compare import command
+            return command(jobs=a.jobs, vmin_search=a.vmin_search, do_measure=not a.no_measure)
+        elif a.cmd == "kit-liberty":
+            import json
+            from .slice import kitlib, orfs
+            counts = json.loads((orfs.OUT / "result.json").read_text())["cells"]
+            kitlib.characterize(kitlib.kit_cells(counts), a.vdd, temp=a.temp, jobs=min(a.jobs, 3))
         elif a.cmd == "block":
             from .block import command
             return command(jobs=a.jobs)

@@ -50,6 +50,16 @@ def subckt_ports(netlist, name):
     raise ValueError(f"{netlist}: no subckt {name}")
 
 
+SUPPLY_PORTS = {"VPWR": "vdd", "VDD": "vdd", "VGND": "0", "VSS": "0"}   # our cells' names; OpenROAD's PDN nets
+
+
+def port_nodes(ports, sfx, vdd):
+    """Nodes for a subckt's ports: the supply ports (VPWR/VDD) on vdd, ground ports (VGND/VSS) on 0, the rest
+    on their own nodes."""
+    g = {"vdd": vdd, "0": "0"}
+    return [g[SUPPLY_PORTS[p.upper()]] if p.upper() in SUPPLY_PORTS else _node(p, sfx) for p in ports]
+
+
 def _node(port, sfx):
     return re.sub(r"\[(\d+)\]", r"\1", port).lower() + "_" + sfx
 
@@ -70,7 +80,7 @@ def core_deck(netlist, top, vecs, vlo, vhi, corner="tt", temp=27, T=None):
         bits.setdefault("CIQ", []).append(ci)
     for sfx, v in (("lo", vlo), ("hi", vhi)):
         L.append(f"Vdd_{sfx} vdd_{sfx} 0 {v}")
-        conn = ["vdd_" + sfx if p.upper() == "VPWR" else "0" if p.upper() == "VGND" else _node(p, sfx) for p in ports]
+        conn = port_nodes(ports, sfx, "vdd_" + sfx)
         L.append(f"X{sfx} {' '.join(conn)} {top}")
         for p, seq in bits.items():
             pts = [f"0 {v * seq[0]}"]
@@ -187,7 +197,8 @@ def _pwl(times_levels):
     return "PWL(" + " ".join(pts) + ")"
 
 
-def scan_circuit(netlist, top, cycles, kinds, sfx, v, corner="tt", temp=27, timing=None, extra=(), meas=True):
+def scan_circuit(netlist, top, cycles, kinds, sfx, v, corner="tt", temp=27, timing=None, extra=(), meas=True,
+                 reltol=RELTOL):
     """One supply's circuit of the scan test. Cycle k's inputs (SE, SI, A, B, CI) change at the falling clock
     edge after edge k-1 (t=0 for k=0); edge k captures them; SO, S, CO are sampled just before edge k+1 (after
     the last edge: one shift period later). Returns (text, edges, sample times)."""
@@ -200,9 +211,9 @@ def scan_circuit(netlist, top, cycles, kinds, sfx, v, corner="tt", temp=27, timi
     tr = min(shift_t / 1000, 1e-9)
     L = [f"* {top}: scan in / capture / scan out at {v} V, {corner} {temp} C",
          f'.lib "{kit_models()}" {corner}', f'.include "{Path(netlist).resolve()}"', f".temp {temp}",
-         ".option method=gear klu", f".option gmin={GMIN:g} abstol=1e-16 reltol={RELTOL:g}",
+         ".option method=gear klu", f".option gmin={GMIN:g} abstol=1e-16 reltol={reltol:g}",
          f"Vdd_{sfx} vdd_{sfx} 0 {v}"]
-    conn = ["vdd_" + sfx if p.upper() == "VPWR" else "0" if p.upper() == "VGND" else _node(p, sfx) for p in ports]
+    conn = port_nodes(ports, sfx, "vdd_" + sfx)
     L.append(f"X{sfx} {' '.join(conn)} {top}")
     src = {"SE": lambda c: c[0], "SI": lambda c: c[1], "CI": lambda c: c[4]}
     for i in range(N):
@@ -265,7 +276,7 @@ class ScanRun:
         self.timing = timing or TIMING["hi" if v >= 1.0 else "lo"]
 
 
-def scan_session(runs, wd, name, pairs=None, corner="tt", temp=27, cycles=None):
+def scan_session(runs, wd, name, pairs=None, corner="tt", temp=27, cycles=None, reltol=RELTOL):
     """The scan test (model.scan_test of pairs, cut after `cycles` edges if given) on every ScanRun, one after the
     other in ONE ngspice session. Returns (failures, {sfx: SO bit string}, seconds)."""
     wd = Path(wd).resolve()
@@ -276,7 +287,8 @@ def scan_session(runs, wd, name, pairs=None, corner="tt", temp=27, cycles=None):
         cyc, exp, kinds = cyc[:cycles], exp[:cycles], kinds[:cycles]
     files = []
     for r in runs:
-        text, _, _ = scan_circuit(r.netlist, r.top, cyc, kinds, r.sfx, r.v, corner, temp, timing=r.timing)
+        text, _, _ = scan_circuit(r.netlist, r.top, cyc, kinds, r.sfx, r.v, corner, temp, timing=r.timing,
+                                  reltol=reltol)
         f = wd / f"{name}_{r.sfx}.cir"
         f.write_text(text)
         files.append(f)

@@ -25,7 +25,7 @@ from pathlib import Path
 
 from ..sim import SWING, _num
 from ..tools import kit_models, ngspice
-from .bench import LOAD_FF, SPICEINIT, _node, subckt_ports
+from .bench import LOAD_FF, SPICEINIT, _node, port_nodes, subckt_ports
 from .model import N
 
 TRANSITIONS = [
@@ -58,7 +58,7 @@ def _sum(vec):
 
 def _header(netlist, top, sfx, v, temp, title):
     ports = subckt_ports(netlist, top)
-    conn = ["vdd" if p.upper() == "VPWR" else "0" if p.upper() == "VGND" else _node(p, sfx) for p in ports]
+    conn = port_nodes(ports, sfx, "vdd")
     L = [f"* {top}: {title}, {v} V, tt {temp} C", f'.lib "{kit_models()}" tt',
          f'.include "{Path(netlist).resolve()}"', f".temp {temp}", ".option method=gear klu",
          f".option gmin={GMIN:g} abstol=1e-16 reltol={RELTOL:g}", f"Vdd vdd 0 {v}", f"X1 {' '.join(conn)} {top}",
