@@ -1,0 +1,125 @@
+"""The slice RTL through Yosys + OpenROAD-flow-scripts onto kit cells plus our scan flops (goslice/slice/orfs.py,
+flow/slice_orfs/), against the custom slice (goslice/slice/flow.py):
+  - ORFS slice routed, Magic drc(full) = 0, kit KLayout deck = 0, netgen LVS against the powered netlist, Icarus scan
+    test on 6_final.v (kit models), OpenSTA positive slack at its 3.0 ns clock;
+  - ONE ngspice session on both Magic-extracted (R+C) netlists with the scan sequence of goslice.slice.model: the
+    custom slice at the low supply and 1.8 V, the ORFS slice at its minimum supply (flow/slice_orfs/vmin.toml) and
+    1.8 V (goslice.slice.compare.one_session);
+  - a damaged copy (scan hops into a_2 and a_5 swapped in the mapped netlist, placed and routed the same way) that the
+    Icarus scan test and LVS against the intact netlist must catch.
+Nothing is skipped: a missing tool or FLOW_HOME fails."""
+import os
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from goslice import LIB, tools
+from goslice.slice import bench, compare, flow, orfs
+from goslice.slice.flow import lvs_verilog
+from goslice.tech import R
+
+SWAP = ("a_q[2]", "a_q[5]")
+
+
+def _jobs():
+    return 2 if int(os.environ.get("GOSLICE_JOBS", os.cpu_count() or 1)) >= 2 else 1
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """The custom slice and the ORFS slice, side by side on two cores when there are two."""
+    a, b = tmp_path_factory.mktemp("custom"), tmp_path_factory.mktemp("slice_orfs")
+    with ThreadPoolExecutor(_jobs()) as ex:
+        c = ex.submit(flow.build, full=True, outdir=a, threads=1, log=lambda *_: None)
+        o = ex.submit(orfs.build, out=b, jobs=1, log=lambda *_: None)
+        return (a, c.result()), (b, o.result())
+
+
+@pytest.fixture(scope="module")
+def session_and_damaged(built, tmp_path_factory):
+    """The one-session ngspice test (one core) and the damaged ORFS copy's build (the other core)."""
+    (_, custom), (_, good) = built
+    wd = tmp_path_factory.mktemp("both")
+    bad_dir = tmp_path_factory.mktemp("slice_orfs_damaged")
+    cnet, onet = compare.extracted(custom, good, wd)
+    with ThreadPoolExecutor(_jobs()) as ex:
+        bad = ex.submit(orfs.build, out=bad_dir, jobs=1, swap_si=SWAP, signoff=False, log=lambda *_: None)
+        per, stream, dt = compare.one_session(cnet, onet, wd, orfs_at_low=False)
+        return (per, stream, dt), (bad_dir, bad.result())
+
+
+def test_scan_mapping_puts_every_register_on_our_scan_flops(tmp_path):
+    n = orfs.scan_netlist(tmp_path)
+    assert n[orfs.FLOP] == 18 and n[orfs.FLOP_EQ] == 8
+    assert not any(k.startswith("$") and ("DFF" in k.upper() or "MUX" in k.upper()) for k in n)
+    fails, _ = bench.icarus_scan(tmp_path / "slice8_scan.v", orfs.TOP, tmp_path / "sim", kit=True)
+    assert not fails, fails[:3]
+
+
+def test_config_uses_the_projects_tap_pitch():
+    import re
+    cfg = orfs.CFG.read_text()
+    tcl = re.search(r"TAPCELL_TCL\s*=\s*\$\(ROOTDIR\)/(\S+)", cfg).group(1)
+    t = (orfs.ROOT / tcl).read_text()
+    assert float(re.search(r"-distance\s+(\S+)", t).group(1)) == R("tap.pitch")
+
+
+def test_orfs_slice_routed_and_clean(built):
+    _, (_, r) = built
+    assert r["drt_violations"] == 0
+    assert r["magic"] == {}, r["magic"]
+    assert r["klayout"] == {}, r["klayout"]
+    assert r["lvs_ok"], r["lvs"]
+    assert r["taps"] > 0
+
+
+def test_orfs_slice_flops_are_ours_logic_is_the_kits(built):
+    _, (_, r) = built
+    assert orfs.flops_of(r["ours"]) == {orfs.FLOP: 18, orfs.FLOP_EQ: 8}
+    assert not [c for c in r["ours"] if c not in (orfs.FLOP, orfs.FLOP_EQ) and "fill" not in c]
+    assert r["kit_logic"] and not r["area"]["unknown"]
+
+
+def test_orfs_slice_icarus_and_sta(built):
+    _, (_, r) = built
+    assert not r["icarus_fails"], r["icarus_fails"][:3]
+    assert r["sta"]["wns_ns"] >= 0 and r["sta"]["hold_wns_ns"] >= 0, r["sta"]
+
+
+def test_custom_slice_clean(built):
+    (_, c), _ = built
+    assert c["drt_violations"] == 0 and c["magic"] == {} and c["klayout"] == {} and c["lvs_ok"]
+
+
+def test_one_session_custom_at_both_supplies(session_and_damaged):
+    (per, _, _), _ = session_and_damaged
+    for sfx in ("clo", "chi"):
+        v, fails = per[sfx]
+        assert not fails, (sfx, v, fails[:3])
+
+
+def test_one_session_orfs_at_vmin_and_high(session_and_damaged):
+    (per, _, _), _ = session_and_damaged
+    assert per["omin"][0] == compare.vmin() and per["ohi"][0] == 1.8
+    for sfx in ("omin", "ohi"):
+        v, fails = per[sfx]
+        assert not fails, (sfx, v, fails[:3])
+
+
+def test_damaged_copy_is_caught(built, session_and_damaged):
+    """Scan hops swapped before place and route: routed clean, but the Icarus scan test fails and its layout does
+    not match the intact slice's powered netlist."""
+    _, (gdir, good) = built
+    _, (bdir, bad) = session_and_damaged
+    assert bad["drt_violations"] == 0
+    assert bad["icarus_fails"], "the damaged ORFS slice passed the Icarus scan test"
+    wd = bdir / "lvs_vs_good"
+    wd.mkdir()
+    net = tools.extract(bad["gds"], orfs.TOP, wd, rc=False)
+    ref = wd / "cells_ref.spice"
+    from goslice.cellspec import all_cells
+    from goslice.slice import netlist as netmod
+    ref.write_text(netmod.spice_cells(sorted(all_cells())))
+    ok, _ = lvs_verilog(net, orfs.TOP, gdir / f"{orfs.TOP}_pwr.v", ref, wd)
+    assert not ok, "LVS did not catch the swapped scan hops"
+    assert LIB
