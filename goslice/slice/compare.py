@@ -72,8 +72,12 @@ def extracted(custom, orfs_res, wd):
     for name, r in (("custom", custom), ("orfs", orfs_res)):
         d = Path(wd) / name
         d.mkdir(parents=True, exist_ok=True)
-        rc = tools.extract(Path(r["gds"]).resolve(), TOP, d, rc=True)
-        out[name] = bench.reduce_rc(rc, d / f"{TOP}_net.spice")[0]
+        net, gds = d / f"{TOP}_net.spice", Path(r["gds"]).resolve()
+        if net.exists() and net.stat().st_mtime > gds.stat().st_mtime:     # keeps measure.py's deck cache valid
+            out[name] = net
+            continue
+        rc = tools.extract(gds, TOP, d, rc=True)
+        out[name] = bench.reduce_rc(rc, net)[0]
     return out["custom"], out["orfs"]
 
 
@@ -164,10 +168,12 @@ def _condition(args):
         return args, None, str(e)[:300]
 
 
-def measure_both(custom_net, orfs_net, vmin_v, jobs, log=print):
+def measure_both(custom_net, orfs_net, vmin_v, jobs, log=print, names=("custom", "orfs")):
     vlo, vhi = supplies()
     conds = []
     for name, net, low in (("custom", custom_net, vlo), ("orfs", orfs_net, vmin_v)):
+        if name not in names:
+            continue
         d = OUT / "measure" / name
         d.mkdir(parents=True, exist_ok=True)
         for sfx, v in (("lo", low), ("hi", vhi)):
@@ -295,11 +301,12 @@ def command(jobs=3, vmin_search=False, do_measure=True, log=print):
     cnet, onet = extracted(r["custom"], r["orfs"], wd)
     if vmin_search:
         t1 = time.time()
-        ok, f, _ = orfs.passes(onet, wd / "vmin", supplies()[0])
+        ok, f, _ = orfs.passes(onet, wd / "vmin", supplies()[0], reltol=SESSION_RELTOL)
         if ok:
             v, hist = supplies()[0], [(supplies()[0], True, [], 0)]
         else:
-            v, hist = orfs.vmin_search(onet, wd / "vmin", supplies()[0], 1.0, jobs=min(jobs, 2), log=log)
+            v, hist = orfs.vmin_search(onet, wd / "vmin", supplies()[0], 1.0, jobs=jobs, log=log,
+                                       reltol=SESSION_RELTOL)
             hist.append((supplies()[0], False, f, 0))
         write_vmin(v, hist, time.time() - t1)
         r["vmin_searched"] = True

@@ -164,20 +164,20 @@ def command(jobs=2, log=print):
 
 # ---- lowest supply at which the scan test passes ---------------------------------------------------
 
-def passes(netlist, wd, v, name=None):
+def passes(netlist, wd, v, name=None, reltol=bench.RELTOL):
     """The scan test (bench.scan_session, the low-supply periods bench.TIMING['lo'] below 1 V) on the reduced
     extracted netlist at supply v alone: first cut after the first capture (fails fast), then the whole sequence."""
     name = name or f"vmin_{int(round(v * 1000))}mV"
     Lc = len(bench.Slice8().chain())
     run = [bench.ScanRun(netlist, TOP, "v", v)]
-    fails, _, dt = bench.scan_session(run, wd, name + "_first", cycles=Lc + 2)
+    fails, _, dt = bench.scan_session(run, wd, name + "_first", cycles=Lc + 2, reltol=reltol)
     if fails:
         return False, fails[:3], dt
-    fails, _, dt2 = bench.scan_session(run, wd, name)
+    fails, _, dt2 = bench.scan_session(run, wd, name, reltol=reltol)
     return not fails, fails[:3], dt + dt2
 
 
-def vmin_search(netlist, wd, lo, hi, resolution=0.01, jobs=2, log=print):
+def vmin_search(netlist, wd, lo, hi, resolution=0.01, jobs=2, log=print, reltol=bench.RELTOL):
     """Lowest supply (multiple of `resolution`) at which `passes`, given lo failing and hi passing: each round
     probes `jobs` supplies splitting [lo, hi] evenly (in parallel). Returns (vmin, history [(v, ok, fails, s)])."""
     from concurrent.futures import ThreadPoolExecutor
@@ -188,7 +188,7 @@ def vmin_search(netlist, wd, lo, hi, resolution=0.01, jobs=2, log=print):
         n = round((hi - lo) / resolution)
         pts = sorted({q(lo + resolution * max(1, round(n * k / (jobs + 1)))) for k in range(1, jobs + 1)} - {hi})
         with ThreadPoolExecutor(len(pts)) as ex:
-            res = list(ex.map(lambda v: (v, *passes(netlist, wd, v)), pts))
+            res = list(ex.map(lambda v: (v, *passes(netlist, wd, v, reltol=reltol)), pts))
         for v, ok_, f, dt in res:
             hist.append((v, ok_, f, round(dt, 1)))
             log(f"[vmin] {v:.3f} V: {'pass' if ok_ else 'FAIL ' + (f[0] if f else '')} ({dt:.0f} s)")
