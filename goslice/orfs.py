@@ -146,8 +146,9 @@ def sta(res, wd, top, libs, sdc=None, spef=True, name="sta"):
     the worst setup path, the text of the reports."""
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
-    res = Path(res)
-    tcl = "".join(f"read_liberty {l}\n" for l in libs) + f"""read_verilog {res / '6_final.v'}
+    res = Path(res).resolve()
+    sdc = Path(sdc).resolve() if sdc else None
+    tcl = "".join(f"read_liberty {Path(l).resolve()}\n" for l in libs) + f"""read_verilog {res / '6_final.v'}
 link_design {top}
 read_sdc {sdc or res / '6_final.sdc'}
 {f"read_spef {res / '6_final.spef'}" if spef else ""}

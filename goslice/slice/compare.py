@@ -42,7 +42,8 @@ def vmin():
 def write_vmin(v, hist, seconds):
     VMIN_FILE.write_text(
         "# Lowest supply (10 mV steps) at which the ORFS slice (goslice/slice/orfs.py) passes the scan test\n"
-        "# (goslice.slice.bench.scan_session, low-supply periods bench.TIMING['lo'], tt 27 C, extracted R+C netlist),\n"
+        "# (goslice.slice.bench.scan_session, low-supply periods bench.TIMING['lo'], tt 27 C, extracted R+C netlist,\n"
+        f"# reltol {SESSION_RELTOL:g}),\n"
         "# found by `python -m goslice slice-compare --vmin-search` (orfs.vmin_search)\n"
         f"vmin = {v:.2f}\n"
         f"# probes (V, pass): {', '.join(f'{x:.2f} {int(ok)}' for x, ok, *_ in sorted(hist))}; {seconds:.0f} s\n")
@@ -168,7 +169,7 @@ def _condition(args):
         return args, None, str(e)[:300]
 
 
-def measure_both(custom_net, orfs_net, vmin_v, jobs, log=print, names=("custom", "orfs")):
+def measure_both(custom_net, orfs_net, vmin_v, jobs, log=print, names=("custom", "orfs"), temps=measure.TEMPS):
     vlo, vhi = supplies()
     conds = []
     for name, net, low in (("custom", custom_net, vlo), ("orfs", orfs_net, vmin_v)):
@@ -177,9 +178,10 @@ def measure_both(custom_net, orfs_net, vmin_v, jobs, log=print, names=("custom",
         d = OUT / "measure" / name
         d.mkdir(parents=True, exist_ok=True)
         for sfx, v in (("lo", low), ("hi", vhi)):
-            for t in measure.TEMPS:
+            for t in temps:
                 seed = measure.GUESS[sfx] * measure.TEMP_FACTOR[sfx][t]
                 conds.append((name, (str(net), TOP, str(d), sfx, v, t, seed)))
+    conds.sort(key=lambda c: (c[1][5] != 27, c[1][3] == "lo"))     # 27 C first, then 1.8 V, then the slow ones
     out = {}
     t0 = time.time()
     with ProcessPoolExecutor(jobs) as ex:
