@@ -37,6 +37,9 @@ def main(argv=None):
     sc.add_argument("--vmin-search", action="store_true", help="search the ORFS slice's lowest working supply "
                     "(10 mV) and write flow/slice_orfs/vmin.toml")
     sc.add_argument("--no-measure", action="store_true")
+    sc.add_argument("--temps", default="-40,27,125", help="measurement temperatures (C), comma separated")
+    sc.add_argument("--no-flop-liberty", action="store_true", help="no characterization of our flops at the "
+                    "ORFS slice's minimum supply (no STA there)")
     kl = sub.add_parser("kit-liberty", help="charz on the kit cells of the ORFS slice at one supply")
     kl.add_argument("--vdd", type=float, required=True)
     kl.add_argument("--temp", type=float, default=25)
@@ -68,7 +71,8 @@ def main(argv=None):
             return command(jobs=a.jobs)
         elif a.cmd == "slice-compare":
             from .slice.compare import command
-            return command(jobs=a.jobs, vmin_search=a.vmin_search, do_measure=not a.no_measure)
+            return command(jobs=a.jobs, vmin_search=a.vmin_search, do_measure=not a.no_measure,
+                           temps=tuple(int(t) for t in a.temps.split(",")), flop_liberty=not a.no_flop_liberty)
         elif a.cmd == "kit-liberty":
             import json
             from .slice import kitlib, orfs

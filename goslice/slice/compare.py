@@ -128,7 +128,7 @@ def sta_min_period(res, libs, wd, period_ns, name):
     return s
 
 
-def liberty_and_sta(r, jobs, log=print):
+def liberty_and_sta(r, jobs, log=print, flop_liberty=True):
     """Kit cells of the ORFS slice at the low supply and at vmin (kitlib), our flops at vmin, then OpenSTA."""
     from . import kitlib
     from ..tech import kit_path
@@ -148,6 +148,10 @@ def liberty_and_sta(r, jobs, log=print):
             continue
         ours = ROOT / "views" / f"{LIB}__tt_025C_{int(round(v * 100)) // 100}v{int(round(v * 100)) % 100:02d}.lib"
         if not ours.exists():
+            if not flop_liberty:
+                r["missing"].append(f"OpenSTA at {v:.2f} V: our flops have no Liberty there (views/ holds 0.40 and "
+                                    f"1.8 V; run without --no-flop-liberty to characterize sdff_1/sdff_eq_1 there)")
+                continue
             ours = our_flops_liberty(v, jobs, log)
         libs[f"{v:.2f} V"] = ([path, ours], f"{path.name} + {ours.name}")
     for k, (ls, desc) in libs.items():
@@ -248,10 +252,11 @@ def write_report(r, path=REPORT):
           f"({r.get('vmin_note', '')}).", ""]
     if r.get("sta"):
         L += ["## OpenSTA on the ORFS slice (OpenRCX SPEF, reg-to-reg, tt 25 C)", "",
-              "| supply | Liberty | min period (period - WNS) | cells on the worst path |", "|---|---|---:|---|"]
+              "| supply | Liberty | min period (period - WNS) | worst hold slack | cells on the worst path |",
+              "|---|---|---:|---:|---|"]
         for k, st in r["sta"].items():
             L.append(f"| {k} | {st['libs']} | {_eng(st['min_period_ns'] * 1e-9, 's')} | "
-                     f"{', '.join(x.split('__')[1] for x in st['path_cells'])} |")
+                     f"{_eng(st['hold_wns_ns'] * 1e-9, 's')} | {', '.join(x.split('__')[1] for x in st['path_cells'])} |")
         L.append("")
         if r.get("kitlib"):
             for k, kl in r["kitlib"].items():
@@ -290,7 +295,7 @@ def write_report(r, path=REPORT):
     return path
 
 
-def command(jobs=3, vmin_search=False, do_measure=True, log=print):
+def command(jobs=3, vmin_search=False, do_measure=True, temps=measure.TEMPS, flop_liberty=True, log=print):
     t0 = time.time()
     jobs = min(jobs, 3)
     r = {"jobs": jobs, "missing": []}
@@ -314,17 +319,19 @@ def command(jobs=3, vmin_search=False, do_measure=True, log=print):
         r["vmin_searched"] = True
     r["vmin"] = vmin()
     r["vmin_note"] = VMIN_FILE.read_text().splitlines()[-1].lstrip("# ")
-    per, stream, dt = one_session(cnet, onet, wd, r["vmin"])
+    per, stream, dt = one_session(cnet, onet, wd, r["vmin"], orfs_at_low=False)   # 0.40 V: the vmin probes
     r["session"] = {"per": per, "so": stream, "seconds": round(dt, 1)}
     log(f"[compare] one session {dt:.0f} s: " + "; ".join(f"{k} {v} V {'pass' if not f else 'FAIL'}"
                                                           for k, (v, f) in per.items()))
     (wd / "session.json").write_text(json.dumps(r["session"], indent=1))
     r["seconds"] = round(time.time() - t0, 1)
     write_report(r)
-    liberty_and_sta(r, jobs, log)
+    liberty_and_sta(r, jobs, log, flop_liberty)
     write_report(r)
     if do_measure:
-        r["measure"] = measure_both(cnet, onet, r["vmin"], jobs, log)
+        r["measure"] = measure_both(cnet, onet, r["vmin"], jobs, log, temps=temps)
+        r["missing"] += [f"critical path / energy at {t} C (both versions, both supplies): not run (--temps)"
+                         for t in measure.TEMPS if t not in temps]
     r["seconds"] = round(time.time() - t0, 1)
     path = write_report(r)
     log(f"[compare] report -> {path.relative_to(ROOT)} ({r['seconds']:.0f} s)")
