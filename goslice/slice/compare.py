@@ -319,8 +319,18 @@ def command(jobs=3, vmin_search=False, do_measure=True, temps=measure.TEMPS, flo
         r["vmin_searched"] = True
     r["vmin"] = vmin()
     r["vmin_note"] = VMIN_FILE.read_text().splitlines()[-1].lstrip("# ")
-    per, stream, dt = one_session(cnet, onet, wd, r["vmin"], orfs_at_low=False)   # 0.40 V: the vmin probes
-    r["session"] = {"per": per, "so": stream, "seconds": round(dt, 1)}
+    import hashlib
+    key = hashlib.sha256(b"".join(Path(x).read_bytes() for x in (cnet, onet)) + repr(
+        (r["vmin"], SESSION_RELTOL, bench.SCAN_PAIRS, bench.TIMING)).encode()).hexdigest()
+    cached = json.loads((wd / "session.json").read_text()) if (wd / "session.json").exists() else {}
+    if cached.get("key") == key:          # the same netlists, supplies and settings: the stored session
+        r["session"] = cached
+        r["session"]["per"] = {k: tuple(v) for k, v in cached["per"].items()}
+    else:
+        per, stream, dt = one_session(cnet, onet, wd, r["vmin"], orfs_at_low=False)   # 0.40 V: the vmin probes
+        r["session"] = {"per": per, "so": stream, "seconds": round(dt, 1), "key": key}
+    per = r["session"]["per"]
+    dt = r["session"]["seconds"]
     log(f"[compare] one session {dt:.0f} s: " + "; ".join(f"{k} {v} V {'pass' if not f else 'FAIL'}"
                                                           for k, (v, f) in per.items()))
     (wd / "session.json").write_text(json.dumps(r["session"], indent=1))
