@@ -199,6 +199,17 @@ def measure_both(custom_net, orfs_net, vmin_v, jobs, log=print, names=("custom",
     return out
 
 
+def stored_measurements():
+    """Results of earlier measure_both runs (measure.condition writes result_<sfx>_<temp>.json; its decks are cached
+    by content, so a new run returns the same numbers)."""
+    out = {}
+    for name in ("custom", "orfs"):
+        for f in sorted((OUT / "measure" / name).glob("result_*_*.json")):
+            r = json.loads(f.read_text())
+            out[(name, r["sfx"], r["temp"])] = r
+    return out
+
+
 # ---- report -------------------------------------------------------------------------------------------------
 
 def _eng(x, unit):
@@ -267,6 +278,8 @@ def write_report(r, path=REPORT):
     m = r.get("measure")
     if m:
         L += ["## Critical path and energy (measure.py on the extracted netlists, tt)", "",
+              *(["Stored results of earlier `measure_both` runs of this module (`--no-measure` reads "
+                 "build/slice_compare/measure/*/result_*.json).", ""] if r.get("measure_stored") else []),
               "Critical path: shortest clock period at which the worst carry transitions capture (period search, "
               f"resolution {measure.RESOLUTION}x); energy per add: {measure.ADDS} random adds at that period; leakage "
               "energy per add = VDD x I_leak x T; EDP = energy per add x T.", "",
@@ -340,8 +353,15 @@ def command(jobs=3, vmin_search=False, do_measure=True, temps=measure.TEMPS, flo
     write_report(r)
     if do_measure:
         r["measure"] = measure_both(cnet, onet, r["vmin"], jobs, log, temps=temps)
-        r["missing"] += [f"critical path / energy at {t} C (both versions, both supplies): not run (--temps)"
-                         for t in measure.TEMPS if t not in temps]
+    else:
+        r["measure"] = stored_measurements()
+        r["measure_stored"] = True
+    vlo, vhi = supplies()
+    for n, low in (("custom", vlo), ("orfs", r["vmin"])):
+        for sfx, v in (("lo", low), ("hi", vhi)):
+            for t in measure.TEMPS:
+                if (n, sfx, t) not in r["measure"]:
+                    r["missing"].append(f"{n} at {v:.2f} V, {t} C: critical path / energy not measured (time)")
     r["seconds"] = round(time.time() - t0, 1)
     path = write_report(r)
     log(f"[compare] report -> {path.relative_to(ROOT)} ({r['seconds']:.0f} s)")
