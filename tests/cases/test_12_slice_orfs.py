@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from goslice import LIB, tools
+from goslice import tools
 from goslice.slice import bench, compare, flow, orfs
 from goslice.slice.flow import lvs_verilog
 from goslice.tech import R
@@ -122,4 +122,3 @@ def test_damaged_copy_is_caught(built, session_and_damaged):
     ref.write_text(netmod.spice_cells(sorted(all_cells())))
     ok, _ = lvs_verilog(net, orfs.TOP, gdir / f"{orfs.TOP}_pwr.v", ref, wd)
     assert not ok, "LVS did not catch the swapped scan hops"
-    assert LIB
