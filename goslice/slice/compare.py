@@ -220,8 +220,18 @@ def paper_lines():
     return [f"- {flow.PAPER}."]
 
 
+def _gain(m, a, b):
+    x, y = (m or {}).get(a), (m or {}).get(b)
+    if not x or not y or "error" in x or "error" in y:
+        return "not measured."
+    f = lambda k: f"{(x[k] / y[k] - 1) * 100:+.1f} %"
+    return (f"critical path {f('period')}, energy/add {f('e_add')}, leakage energy/add {f('e_leak')}, "
+            f"EDP {f('edp')} (custom relative to ORFS).")
+
+
 def write_report(r, path=REPORT):
     vlo, vhi = supplies()
+    w = r["custom"]["widths"]
     c, o = r["custom"], r["orfs"]
     L = ["# Custom slice vs the same RTL through Yosys + OpenROAD-flow-scripts", "",
          f"Command: `python -m goslice slice-compare --jobs {r['jobs']}` ({r['seconds']:.0f} s wall; "
@@ -300,8 +310,13 @@ def write_report(r, path=REPORT):
           f"core {flow.BASELINE['core']} um2; OpenSTA tt reg-to-reg min period 1.49 ns; leakage 0.56 nW (kit Liberty). "
           "These are the baseline's STA numbers, not ngspice on an extraction.", "",
           "## The paper (130 nm) beside ours", ""] + paper_lines() + [
-          "- ours: see the tables above (equalized vs plain flops is reports/slice.md's comparison; here custom vs ORFS).",
-          ""]
+          f"- ours, area: sdff_eq_1 (equalized) {w['sdff_eq_1']:.2f} um wide vs sdff_1 {w['sdff_1']:.2f} um: "
+          f"{(w['sdff_eq_1'] / w['sdff_1'] - 1) * 100:+.1f} % flop area (paper: about +27 %).",
+          "- ours, custom vs ORFS at 1.8 V 27 C (tables above): " + _gain(m, ("custom", "hi", 27), ("orfs", "hi", 27)),
+          "- ours, custom at the low supply vs ORFS at its minimum supply, 27 C: " + _gain(m, ("custom", "lo", 27),
+                                                                                            ("orfs", "lo", 27)),
+          "- the paper compares equalized vs plain output flops in one design; custom vs ORFS differs in every cell, "
+          "so the rows above are set beside the paper's numbers, not against them.", ""]
     if miss:
         L += ["## Not measured", ""] + [f"- {x}" for x in miss] + [""]
     path.write_text("\n".join(L))
