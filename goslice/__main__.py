@@ -28,6 +28,22 @@ def main(argv=None):
     sl.add_argument("--jobs", type=int, default=2)
     bl = sub.add_parser("block", help="test block with every row cell: ORFS place/route, DRC, LVS, STA -> build/block/")
     bl.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    so = sub.add_parser("slice-orfs", help="rtl/slice8.v through Yosys + ORFS onto the kit cells plus our scan flops, "
+                        "DRC/LVS, STA -> build/slice_orfs/")
+    so.add_argument("--jobs", type=int, default=2)
+    sc = sub.add_parser("slice-compare", help="custom slice vs ORFS slice: one ngspice session, kit Liberty at the low "
+                        "supplies, STA, measurements -> reports/slice_compare.md")
+    sc.add_argument("--jobs", type=int, default=3)
+    sc.add_argument("--vmin-search", action="store_true", help="search the ORFS slice's lowest working supply "
+                    "(10 mV) and write flow/slice_orfs/vmin.toml")
+    sc.add_argument("--no-measure", action="store_true")
+    sc.add_argument("--temps", default="-40,27,125", help="measurement temperatures (C), comma separated")
+    sc.add_argument("--no-flop-liberty", action="store_true", help="no characterization of our flops at the "
+                    "ORFS slice's minimum supply (no STA there)")
+    kl = sub.add_parser("kit-liberty", help="charz on the kit cells of the ORFS slice at one supply")
+    kl.add_argument("--vdd", type=float, required=True)
+    kl.add_argument("--temp", type=float, default=25)
+    kl.add_argument("--jobs", type=int, default=3)
     sub.add_parser("check-tools", help="stop with one line if a tool or PDK_ROOT is missing")
     a = ap.parse_args(argv)
     try:
@@ -50,6 +66,18 @@ def main(argv=None):
         elif a.cmd == "slice":
             from .slice.flow import command
             return command(core=a.core, style=a.style, report=a.report, jobs=a.jobs)
+        elif a.cmd == "slice-orfs":
+            from .slice.orfs import command
+            return command(jobs=a.jobs)
+        elif a.cmd == "slice-compare":
+            from .slice.compare import command
+            return command(jobs=a.jobs, vmin_search=a.vmin_search, do_measure=not a.no_measure,
+                           temps=tuple(int(t) for t in a.temps.split(",")), flop_liberty=not a.no_flop_liberty)
+        elif a.cmd == "kit-liberty":
+            import json
+            from .slice import kitlib, orfs
+            counts = json.loads((orfs.OUT / "result.json").read_text())["cells"]
+            kitlib.characterize(kitlib.kit_cells(counts), a.vdd, temp=a.temp, jobs=min(a.jobs, 3))
         elif a.cmd == "block":
             from .block import command
             return command(jobs=a.jobs)
