@@ -1,12 +1,13 @@
 # goslice: two commands on a fresh machine
-#   make build   set up the Python environment, build the library (GDS, LEF, Verilog, pictures) and the slice
+#   make build   set up the Python environment, build the library (GDS, LEF, Verilog, pictures), the custom slice,
+#                the same slice RTL through ORFS onto our flops + sky130_fd_sc_hd, and the test block
 #   make test    set up, then run the whole test ladder (rules -> cells -> sign-off -> views)
 PY      ?= python3
 VENV    := .venv
 VPY     := $(VENV)/bin/python
 JOBS    ?= $(shell nproc)
 
-.PHONY: setup build slice test signoff liberty lowsupply clean
+.PHONY: setup build slice compare test signoff liberty lowsupply clean
 
 $(VENV)/.done: pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -20,9 +21,14 @@ setup: $(VENV)/.done
 build: setup
 	$(VPY) -m goslice build
 	$(VPY) -m goslice slice
+	$(VPY) -m goslice slice-orfs --jobs $(JOBS)
+	$(VPY) -m goslice block --jobs $(JOBS)
 
 slice: setup
 	$(VPY) -m goslice slice --report
+
+compare: setup
+	$(VPY) -m goslice slice-compare --jobs $(JOBS)
 
 test: setup
 	GOSLICE_JOBS=$(JOBS) $(VPY) -m pytest -q -ra --durations=10 tests/cases

@@ -30,9 +30,9 @@ OUT = BUILD / "slice_compare"
 REPORT = ROOT / "reports" / "slice_compare.md"
 VMIN_FILE = ROOT / "flow" / "slice_orfs" / "vmin.toml"
 TOP = orfs.TOP
-# The one-session test runs at reltol 1e-3 (the custom slice's own test: bench.RELTOL = 1e-4): 2.3x faster; on the
-# ORFS slice at 1.8 V (first 10 cycles, 100 sampled outputs) the sampled levels moved by at most 3.3 mV.
-SESSION_RELTOL = 1e-3
+# The one-session test runs at the project's reltol (bench.RELTOL = 1e-4): at 1e-3 (2.3x faster) the ORFS slice at
+# 0.60 V changed from pass to fail, so the looser setting is not used.
+SESSION_RELTOL = bench.RELTOL
 
 
 def vmin():
@@ -82,19 +82,22 @@ def extracted(custom, orfs_res, wd):
     return out["custom"], out["orfs"]
 
 
-def session_runs(custom_net, orfs_net, vmin_v, orfs_at_low=True):
+def session_runs(custom_net, orfs_net, vmin_v, orfs_at_low=True, orfs_min=True):
     vlo, vhi = supplies()
     runs = [bench.ScanRun(custom_net, TOP, "clo", vlo), bench.ScanRun(custom_net, TOP, "chi", vhi)]
     if orfs_at_low:
         runs.append(bench.ScanRun(orfs_net, TOP, "olo", vlo))
-    runs += [bench.ScanRun(orfs_net, TOP, "omin", vmin_v), bench.ScanRun(orfs_net, TOP, "ohi", vhi)]
+    if orfs_min:
+        runs.append(bench.ScanRun(orfs_net, TOP, "omin", vmin_v))
+    runs.append(bench.ScanRun(orfs_net, TOP, "ohi", vhi))
     return runs
 
 
-def one_session(custom_net, orfs_net, wd, vmin_v=None, orfs_at_low=True, reltol=SESSION_RELTOL):
+def one_session(custom_net, orfs_net, wd, vmin_v=None, orfs_at_low=True, reltol=SESSION_RELTOL, orfs_min=True):
     """The scan test on both versions in ONE ngspice session. Returns ({sfx: (supply, [failures])}, {sfx: SO bits},
-    seconds)."""
-    runs = session_runs(custom_net, orfs_net, vmin_v or vmin(), orfs_at_low)
+    seconds). orfs_min=False leaves out the ORFS slice at its minimum supply (the CI session: custom slice at the
+    low supply and 1.8 V, ORFS slice at 1.8 V)."""
+    runs = session_runs(custom_net, orfs_net, vmin_v or vmin(), orfs_at_low, orfs_min)
     fails, stream, dt = bench.scan_session(runs, wd, "both", reltol=reltol)
     per = {r.sfx: (r.v, [f for f in fails if f.startswith(f"{r.sfx} ")]) for r in runs}
     return per, stream, dt

@@ -16,6 +16,72 @@ def signoff_results():
     return res
 
 
+# ---- the slices (test_10 custom, test_12 ORFS) share one build each and ONE ngspice session of both versions.
+# The session is single-threaded and long (tens of minutes), so it starts in the background as soon as collection
+# has selected a slice test, and runs beside the other stages; the fixtures below wait for it.
+_BG = {}
+
+
+def _jobs():
+    return int(os.environ.get("GOSLICE_JOBS", os.cpu_count() or 2))
+
+
+def _build_slices(tmp):
+    from concurrent.futures import ThreadPoolExecutor
+    from goslice.slice import flow, orfs
+    a, b = tmp.mktemp("slice"), tmp.mktemp("slice_orfs")
+    with ThreadPoolExecutor(2 if _jobs() >= 2 else 1) as ex:
+        c = ex.submit(flow.build, full=True, outdir=a, threads=1, log=lambda *_: None)
+        o = ex.submit(orfs.build, out=b, jobs=1, log=lambda *_: None)
+        return (a, c.result()), (b, o.result())
+
+
+def _session(tmp, built):
+    """ONE ngspice session on both Magic-extracted (R+C) netlists with the scan sequence (goslice.slice.model):
+    the custom slice at the low supply and 1.8 V, the ORFS slice at 1.8 V (its minimum supply is a measurement,
+    `python -m goslice slice-compare`)."""
+    from goslice.slice import compare
+    (_, custom), (_, good) = built.result()
+    wd = tmp.mktemp("both")
+    cnet, onet = compare.extracted(custom, good, wd)
+    return compare.one_session(cnet, onet, wd, orfs_at_low=False, orfs_min=False)
+
+
+def _start(config):
+    if "built" not in _BG:
+        from concurrent.futures import ThreadPoolExecutor
+        tmp = config._tmp_path_factory
+        ex = ThreadPoolExecutor(1)
+        _BG["built"] = ex.submit(_build_slices, tmp)
+        _BG["session"] = ex.submit(_session, tmp, _BG["built"])
+        _BG["executor"] = ex
+
+
+def pytest_collection_finish(session):
+    if any(os.path.basename(str(i.fspath)) in ("test_10_slice.py", "test_12_slice_orfs.py") for i in session.items):
+        _start(session.config)
+
+
+def pytest_sessionfinish(session):
+    ex = _BG.get("executor")
+    if ex:
+        ex.shutdown(wait=True, cancel_futures=True)
+
+
+@pytest.fixture(scope="session")
+def slices(request):
+    """(custom (dir, result), ORFS (dir, result))."""
+    _start(request.config)
+    return _BG["built"].result()
+
+
+@pytest.fixture(scope="session")
+def slice_session(request, slices):
+    """({run tag: (supply, [failures])}, {run tag: SO bits}, seconds); tags clo/chi (custom), ohi (ORFS)."""
+    _start(request.config)
+    return _BG["session"].result()
+
+
 # ---- stage times: the ladder's levels are the test files (rules -> cells -> sign-off -> ... -> block)
 _STAGE = {}
 

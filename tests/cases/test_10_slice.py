@@ -16,10 +16,9 @@ from goslice.tech import R
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("slice")
-    res = flow.build(full=True, outdir=out, log=lambda *_: None)
-    return out, res
+def built(slices):
+    """The custom slice (conftest: built once, beside the ORFS slice of test_12)."""
+    return slices[0]
 
 
 def test_rows_have_the_same_cell_sequence():
@@ -104,25 +103,33 @@ def _damaged_sim(out, res):
 
 @pytest.fixture(scope="module")
 def sims(built, damaged):
-    """Test 1 (and Icarus) on the slice and test 1 on the damaged copy, side by side on two cores when there are
-    two (each is one single-threaded ngspice session)."""
+    """Icarus on the structural netlist, and test 1 on the damaged copy (its own first-fail ngspice session), side
+    by side on two cores when there are two; test 1 on the slice itself is the shared session (conftest)."""
     out, res = built
     jobs = 2 if int(os.environ.get("GOSLICE_JOBS", os.cpu_count() or 1)) >= 2 else 1
     with ThreadPoolExecutor(max_workers=jobs) as ex:
-        good = ex.submit(flow.verify, res, outdir=out, log=lambda *_: None)
+        ica = ex.submit(bench.icarus_scan, out / f"{res['top']}_struct.v", res["top"], out / "icarus")
         bad = ex.submit(_damaged_sim, *damaged)
-        return good.result(), bad.result()
+        return ica.result(), bad.result()
 
 
-def test_extracted_ngspice_matches_model(sims):
-    verified, _ = sims
-    assert verified["kind"] == "scan"
-    assert not verified["spice_fails"], verified["spice_fails"][:5]
+def test_extracted_ngspice_matches_model(slice_session):
+    """Test 1: the scan sequence on the Magic-extracted (R+C) slice in the one ngspice session, low supply and 1.8 V."""
+    per, _, _ = slice_session
+    for tag in ("clo", "chi"):
+        v, fails = per[tag]
+        assert not fails, (tag, v, fails[:5])
 
 
-def test_icarus_matches_model(sims):
-    verified, _ = sims
-    assert not verified["icarus_fails"], verified["icarus_fails"][:5]
+def test_icarus_matches_model(sims, slice_session):
+    """Test 2: Icarus (structural netlist + our Verilog models) agrees with the model, and bit for bit with the SO
+    stream of both ngspice runs once the chain is known."""
+    (ifails, istream), _ = sims
+    assert not ifails, ifails[:5]
+    _, stream, _ = slice_session
+    Lc = len(bench.Slice8().chain())
+    for tag in ("clo", "chi"):
+        assert stream[tag][Lc - 1:] == istream[Lc - 1:], tag
 
 
 def test_damaged_copy_fails_ngspice(damaged, sims):

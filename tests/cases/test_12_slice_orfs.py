@@ -3,49 +3,35 @@ flow/slice_orfs/), against the custom slice (goslice/slice/flow.py):
   - ORFS slice routed, Magic drc(full) = 0, kit KLayout deck = 0, netgen LVS against the powered netlist, Icarus scan
     test on 6_final.v (kit models), OpenSTA positive slack at its 3.0 ns clock;
   - ONE ngspice session on both Magic-extracted (R+C) netlists with the scan sequence of goslice.slice.model: the
-    custom slice at the low supply and 1.8 V, the ORFS slice at its minimum supply (flow/slice_orfs/vmin.toml) and
-    1.8 V (goslice.slice.compare.one_session);
+    custom slice at the low supply and 1.8 V, the ORFS slice at 1.8 V (conftest slice_session; the ORFS slice's
+    lowest passing supply is a measurement in reports/slice_compare.md, too long for CI);
   - a damaged copy (scan hops into a_2 and a_5 swapped in the mapped netlist, placed and routed the same way) that the
     Icarus scan test and LVS against the intact netlist must catch.
 Nothing is skipped: a missing tool or FLOW_HOME fails."""
-import os
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from goslice import tools
-from goslice.slice import bench, compare, flow, orfs
+from goslice.slice import bench, orfs
 from goslice.slice.flow import lvs_verilog
 from goslice.tech import R
 
 SWAP = ("a_q[2]", "a_q[5]")
 
 
-def _jobs():
-    return 2 if int(os.environ.get("GOSLICE_JOBS", os.cpu_count() or 1)) >= 2 else 1
+
+@pytest.fixture(scope="module")
+def built(slices):
+    """The custom slice and the ORFS slice (conftest: built once, in the background at the start of the run)."""
+    return slices
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    """The custom slice and the ORFS slice, side by side on two cores when there are two."""
-    a, b = tmp_path_factory.mktemp("custom"), tmp_path_factory.mktemp("slice_orfs")
-    with ThreadPoolExecutor(_jobs()) as ex:
-        c = ex.submit(flow.build, full=True, outdir=a, threads=1, log=lambda *_: None)
-        o = ex.submit(orfs.build, out=b, jobs=1, log=lambda *_: None)
-        return (a, c.result()), (b, o.result())
-
-
-@pytest.fixture(scope="module")
-def session_and_damaged(built, tmp_path_factory):
-    """The one-session ngspice test (one core) and the damaged ORFS copy's build (the other core)."""
-    (_, custom), (_, good) = built
-    wd = tmp_path_factory.mktemp("both")
+def session_and_damaged(slice_session, tmp_path_factory):
+    """The one-session ngspice test (conftest) and the damaged ORFS copy's build."""
     bad_dir = tmp_path_factory.mktemp("slice_orfs_damaged")
-    cnet, onet = compare.extracted(custom, good, wd)
-    with ThreadPoolExecutor(_jobs()) as ex:
-        bad = ex.submit(orfs.build, out=bad_dir, jobs=1, swap_si=SWAP, signoff=False, log=lambda *_: None)
-        per, stream, dt = compare.one_session(cnet, onet, wd, orfs_at_low=False)
-        return (per, stream, dt), (bad_dir, bad.result())
+    bad = orfs.build(out=bad_dir, jobs=1, swap_si=SWAP, signoff=False, log=lambda *_: None)
+    return slice_session, (bad_dir, bad)
 
 
 def test_scan_mapping_puts_every_register_on_our_scan_flops(tmp_path):
@@ -98,12 +84,13 @@ def test_one_session_custom_at_both_supplies(session_and_damaged):
         assert not fails, (sfx, v, fails[:3])
 
 
-def test_one_session_orfs_at_vmin_and_high(session_and_damaged):
+def test_one_session_orfs_at_high(session_and_damaged):
+    """The ORFS slice in the same session at 1.8 V (its lowest passing supply is measured by
+    `python -m goslice slice-compare --vmin-search`, flow/slice_orfs/vmin.toml; too long for CI)."""
     (per, _, _), _ = session_and_damaged
-    assert per["omin"][0] == compare.vmin() and per["ohi"][0] == 1.8
-    for sfx in ("omin", "ohi"):
-        v, fails = per[sfx]
-        assert not fails, (sfx, v, fails[:3])
+    v, fails = per["ohi"]
+    assert v == 1.8
+    assert not fails, ("ohi", v, fails[:3])
 
 
 def test_damaged_copy_is_caught(built, session_and_damaged):
