@@ -10,7 +10,9 @@ iverilog) and `PDK_ROOT` pointing at the folder holding `sky130A`:
 
 ```sh
 make build     # sets up .venv, builds build/goslice_sc_lv.gds, views/goslice_sc_lv.{lef,v}, build/png/*.png,
-               # and the 8-bit scan slice build/slice/ (placed, routed by OpenROAD, DRC/LVS-checked)
+               # the 8-bit scan slice build/slice/ (placed by us, routed by OpenROAD, DRC/LVS-checked), the same
+               # slice RTL through Yosys + ORFS onto our scan flops + sky130_fd_sc_hd (build/slice_orfs/), and the
+               # test block using every row cell (build/block/), both DRC/LVS-checked
 make test      # sets up .venv, runs the test ladder in tests/cases (rules, cells, full sign-off, views)
 ```
 
