@@ -81,10 +81,11 @@ def _vals(tab, scale):
     return rows
 
 
-def _table(L, ind, name, tmpl, slews, loads, tab, scale):
+def _table(L, ind, name, tmpl, slews, loads, tab, scale, unit2=CAP):
+    """A 2-D table: index_1 in time units, index_2 in unit2 (loads in capacitance units by default)."""
     L.append(f"{ind}{name} (\"{tmpl}\") {{")
     L.append(f"{ind}    index_1 (\"{', '.join(num(s / TIME) for s in slews)}\");")
-    L.append(f"{ind}    index_2 (\"{', '.join(num(c / CAP) for c in loads)}\");")
+    L.append(f"{ind}    index_2 (\"{', '.join(num(c / unit2) for c in loads)}\");")
     rows = [f'"{r}"' for r in _vals(tab, scale)]
     L.append(f"{ind}    values (" + (", \\\n" + ind + "            ").join(rows) + ");")
     L.append(f"{ind}}}")
@@ -286,12 +287,8 @@ def _table1(L, ind, name, tmpl, idx, vals, scale):
 
 
 def _table2(L, ind, name, tmpl, idx1, idx2, tab, scale):
-    L.append(f"{ind}{name} (\"{tmpl}\") {{")
-    L.append(f"{ind}    index_1 (\"{', '.join(num(s / TIME) for s in idx1)}\");")
-    L.append(f"{ind}    index_2 (\"{', '.join(num(s / TIME) for s in idx2)}\");")
-    rows = [f'"{r}"' for r in _vals(tab, scale)]
-    L.append(f"{ind}    values (" + (", \\\n" + ind + "            ").join(rows) + ");")
-    L.append(f"{ind}}}")
+    """A constraint table: both indices are transitions (time units)."""
+    _table(L, ind, name, tmpl, idx1, idx2, tab, scale, unit2=TIME)
 
 
 def seq_cell_lines(d, n, m):
