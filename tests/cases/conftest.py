@@ -57,7 +57,14 @@ def _start(config):
         _BG["executor"] = ex
 
 
+def pytest_collection_modifyitems(session, config, items):
+    """Tests that read the background session run last, so every other stage runs while it simulates."""
+    items.sort(key=lambda i: "slice_session" in getattr(i, "fixturenames", ()))
+
+
 def pytest_collection_finish(session):
+    if session.config.option.collectonly:
+        return
     if any(os.path.basename(str(i.fspath)) in ("test_10_slice.py", "test_12_slice_orfs.py") for i in session.items):
         _start(session.config)
 

@@ -27,11 +27,10 @@ def built(slices):
 
 
 @pytest.fixture(scope="module")
-def session_and_damaged(slice_session, tmp_path_factory):
-    """The one-session ngspice test (conftest) and the damaged ORFS copy's build."""
+def damaged(tmp_path_factory):
+    """The damaged ORFS copy's build (runs while the shared ngspice session simulates)."""
     bad_dir = tmp_path_factory.mktemp("slice_orfs_damaged")
-    bad = orfs.build(out=bad_dir, jobs=1, swap_si=SWAP, signoff=False, log=lambda *_: None)
-    return slice_session, (bad_dir, bad)
+    return bad_dir, orfs.build(out=bad_dir, jobs=1, swap_si=SWAP, signoff=False, log=lambda *_: None)
 
 
 def test_scan_mapping_puts_every_register_on_our_scan_flops(tmp_path):
@@ -77,27 +76,27 @@ def test_custom_slice_clean(built):
     assert c["drt_violations"] == 0 and c["magic"] == {} and c["klayout"] == {} and c["lvs_ok"]
 
 
-def test_one_session_custom_at_both_supplies(session_and_damaged):
-    (per, _, _), _ = session_and_damaged
+def test_one_session_custom_at_both_supplies(slice_session):
+    per, _, _ = slice_session
     for sfx in ("clo", "chi"):
         v, fails = per[sfx]
         assert not fails, (sfx, v, fails[:3])
 
 
-def test_one_session_orfs_at_high(session_and_damaged):
+def test_one_session_orfs_at_high(slice_session):
     """The ORFS slice in the same session at 1.8 V (its lowest passing supply is measured by
     `python -m goslice slice-compare --vmin-search`, flow/slice_orfs/vmin.toml; too long for CI)."""
-    (per, _, _), _ = session_and_damaged
+    per, _, _ = slice_session
     v, fails = per["ohi"]
     assert v == 1.8
     assert not fails, ("ohi", v, fails[:3])
 
 
-def test_damaged_copy_is_caught(built, session_and_damaged):
+def test_damaged_copy_is_caught(built, damaged):
     """Scan hops swapped before place and route: routed clean, but the Icarus scan test fails and its layout does
     not match the intact slice's powered netlist."""
     _, (gdir, good) = built
-    _, (bdir, bad) = session_and_damaged
+    bdir, bad = damaged
     assert bad["drt_violations"] == 0
     assert bad["icarus_fails"], "the damaged ORFS slice passed the Icarus scan test"
     wd = bdir / "lvs_vs_good"
