@@ -47,14 +47,15 @@ def _session(tmp, built):
     return compare.one_session(cnet, onet, wd, orfs_at_low=False, orfs_min=False)
 
 
-def _start(config):
+def _start(config, session):
+    """Start the slice builds (and, if `session`, the ngspice session after them) in one background thread."""
+    from concurrent.futures import ThreadPoolExecutor
+    tmp = config._tmp_path_factory
     if "built" not in _BG:
-        from concurrent.futures import ThreadPoolExecutor
-        tmp = config._tmp_path_factory
-        ex = ThreadPoolExecutor(1)
-        _BG["built"] = ex.submit(_build_slices, tmp)
-        _BG["session"] = ex.submit(_session, tmp, _BG["built"])
-        _BG["executor"] = ex
+        _BG["executor"] = ThreadPoolExecutor(1)
+        _BG["built"] = _BG["executor"].submit(_build_slices, tmp)
+    if session and "session" not in _BG:
+        _BG["session"] = _BG["executor"].submit(_session, tmp, _BG["built"])
 
 
 def pytest_collection_modifyitems(session, config, items):
@@ -65,8 +66,9 @@ def pytest_collection_modifyitems(session, config, items):
 def pytest_collection_finish(session):
     if session.config.option.collectonly:
         return
-    if any(os.path.basename(str(i.fspath)) in ("test_10_slice.py", "test_12_slice_orfs.py") for i in session.items):
-        _start(session.config)
+    names = [set(getattr(i, "fixturenames", ())) for i in session.items]
+    if any("slices" in n for n in names):
+        _start(session.config, any("slice_session" in n for n in names))
 
 
 def pytest_sessionfinish(session):
@@ -78,14 +80,14 @@ def pytest_sessionfinish(session):
 @pytest.fixture(scope="session")
 def slices(request):
     """(custom (dir, result), ORFS (dir, result))."""
-    _start(request.config)
+    _start(request.config, False)
     return _BG["built"].result()
 
 
 @pytest.fixture(scope="session")
 def slice_session(request, slices):
     """({run tag: (supply, [failures])}, {run tag: SO bits}, seconds); tags clo/chi (custom), ohi (ORFS)."""
-    _start(request.config)
+    _start(request.config, True)
     return _BG["session"].result()
 
 
