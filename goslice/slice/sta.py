@@ -8,7 +8,7 @@ the clock period minus OpenSTA's worst setup slack in functional mode (SE = 0 by
 register: the operand flops through the adder into the sum and carry flops, setup included; ports with zero
 external delay).
 
-    sta(res, corner) -> {"period": s, "path": text} ; None when the corner's Liberty lacks a cell of the slice
+    sta(res, corner, wd) -> {"period": s, "log": path of the OpenSTA log} ; None when the corner's Liberty lacks a cell of the slice
 """
 import re
 import subprocess

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 def signoff_results():
     """The full per-cell sign-off, run once per test session (parallel over cells)."""
     from goslice import signoff
-    ok, res = signoff.run(jobs=int(os.environ.get("GOSLICE_JOBS", os.cpu_count() or 2)), log=lambda *_: None)
+    ok, res = signoff.run(jobs=_jobs(), log=lambda *_: None)
     return res
 
 
