@@ -17,32 +17,25 @@ expected instance counts are block.v's own (Yosys `stat`); the Icarus testbench 
 each operand register by its flop type and checks sum, zero and scan-out every cycle: 256 operand pairs, 192 random
 se/de/si/data cycles, 12 pure shift cycles (462 checked cycles on block.v itself: 359 load, 49 hold, 54 shift).
 
-**Status: the block with our flops does not run through ORFS yet.** The flops have no Liberty: views/*.lib hold only
-the 11 combinational cells, and ORFS's Yosys stops at once (`Module \goslice_sc_lv__dff_1 ... is not part of the
-design`); `python -m goslice block` now says so before ORFS. The results below are from the previous version of the
-block (kit `sky130_fd_sc_hd__dfxtp_1` flops around our combinational cells).
-
 Flow (`flow/block/config.mk`): platform sky130hd from a copy `build/block/platform/sky130hd` (`cp -rL`, kit GDS in
 place of ORFS's own); our LEF + GDS written by one generator run into build/block (LEF identical to
 views/goslice_sc_lv.lef, checked each run), `views/goslice_sc_lv__tt_025C_1v80.lib` as ADDITIONAL_LIBS; all our
 cells in DONT_USE_CELLS and FILL_CELLS written from the registry into build/block/cells.mk; FILL_CELLS = our fill_1/fill_2 + kit fill_4/fill_8; TAPCELL_TCL `flow/block/tapcell.tcl`
 (-distance 14 = R('tap.pitch')); clock 10 ns; GPL_TIMING_DRIVEN=0 (its remove_buffers would drop our buf_2).
 
-## Results of the previous block (kit dfxtp_1 flops; run with --jobs 2)
+## Results (`python -m goslice block --jobs 2`, 2026-12-16, 113 s wall: ORFS 85 s, sign-off 25 s)
 | check | result |
 |---|---|
-| our cells in the final netlist | inv_1 4, inv_2 4, inv_4 4, buf_2 4, nand2_1 5, nor2_1 2, aoi21_1 2, oai21_1 2, xor2_1 5, xnor2_1 5, conb_1 1 - exactly as instantiated; fill_1 39, fill_2 34 (ours) |
-| kit cells | 14 dfxtp_1, 3 clkbuf_4 (CTS), 14 clkdlybuf4s50_1 (hold repair), 25 tapvpwrvgnd_1, fill_4 28, fill_8 61 |
-| die | 45.03 x 45.03 um |
-| detailed route | 0 violations; no cell failed to route (every pin of every row cell reached) |
+| our cells in the final netlist | inv_1 4, inv_2 4, inv_4 4, buf_2 4, nand2_1 5, nor2_1 2, aoi21_1 2, oai21_1 2, xor2_1 5, xnor2_1 5, conb_1 1, dff_1 6, sdff_1 1, sdff_eq_1 1, edff_1 2, edff_eq_1 1, sedff_1 1, sedff_2 1, sedff_eq_1 1 - exactly as block.v instantiates them (Yosys `stat`); fill_1 31, fill_2 37 (ours) |
+| kit cells | 3 clkbuf_4 + 1 clkbuf_1 (CTS), 18 clkdlybuf4s50_1 (hold repair), 31 tapvpwrvgnd_1, fill_4 41, fill_8 116 |
+| die | 56.47 x 56.47 um, design area 1284 um2 (46 % utilization, ORFS 6_report) |
+| detailed route | 0 violations; every pin of every row cell reached |
 | Magic drc(full) on merged 6_final.gds | 0 |
 | kit KLayout deck (feol, beol, offgrid) | 0 |
-| netgen LVS, Magic extraction vs `write_verilog -include_pwr_gnd` + kit SPICE + our CIRCUITs | Circuits match uniquely (69 instances), no property errors |
-| Icarus, routed 6_final.v + views/goslice_sc_lv.v + kit models | 256/256 operand pairs match a+b and zero |
-| OpenSTA reads views/*.lib | all 6 read (11 cells each) |
-| OpenSTA, kit tt + our tt_025C_1v80, SPEF from ORFS | setup WNS +7.209 ns (arrival 2.995 ns, critical path flop -> inv_2 -> inv_4 -> nand2 -> inv_1 -> aoi21 -> oai21 -> aoi21 -> xnor2 -> nor2 -> nand2 -> inv_1 -> flop), hold WNS +0.759 ns, TNS 0 |
+| netgen LVS, Magic extraction vs `write_verilog -include_pwr_gnd` + kit SPICE + our CIRCUITs | match |
+| Icarus, routed 6_final.v + views/goslice_sc_lv.v + kit models | 462 checked cycles (359 load, 49 hold, 54 shift), 0 mismatches |
+| OpenSTA reads views/*.lib | all 6 read, 19 cells each |
+| OpenSTA, kit tt + our tt_025C_1v80, SPEF from ORFS, 10 ns clock | setup WNS +3.705 ns, hold WNS +0.481 ns, TNS 0; worst path from sedff_eq_1 through a clkdlybuf4s50_1 hold buffer |
 
-Runtime: 50 s end to end with `--jobs 2` (ORFS 37 s, sign-off 12 s); 84 s with 8 cores (ORFS 70 s, machine shared).
-The test file (10 tests) ran in 84 s.
-
-The block is timed at 1.8 V only: the kit has no 0.4 V Liberty (issue 7 part 3).
+The block is timed at 1.8 V: the kit cells it uses (clock tree, hold buffers) have no Liberty at the low supply in the
+kit; the slice comparison (reports/slice_compare.md) characterizes the kit cells it needs there with goslice.charz.
