@@ -328,7 +328,6 @@ def write_report(r, path=REPORT):
 
 def command(jobs=3, vmin_search=False, do_measure=True, temps=measure.TEMPS, flop_liberty=True, log=print):
     t0 = time.time()
-    jobs = min(jobs, 3)
     r = {"jobs": jobs, "missing": []}
     r["custom"] = custom_slice(threads=min(jobs, 2), log=log)
     w = r["custom"]["widths"]        # the custom slice holds the same 26 flops: 18 sdff_1, 8 sdff_eq_1
@@ -343,7 +342,9 @@ def command(jobs=3, vmin_search=False, do_measure=True, temps=measure.TEMPS, flo
         if ok:
             v, hist = supplies()[0], [(supplies()[0], True, [], 0)]
         else:
-            v, hist = orfs.vmin_search(onet, wd / "vmin", supplies()[0], 1.0, jobs=jobs, log=log,
+            # upper end: the recorded minimum (it passed at this reltol) when there is one, else 1.0 V
+            hi = vmin() if VMIN_FILE.exists() else 1.0
+            v, hist = orfs.vmin_search(onet, wd / "vmin", supplies()[0], hi, jobs=jobs, log=log,
                                        reltol=SESSION_RELTOL)
             hist.append((supplies()[0], False, f, 0))
         write_vmin(v, hist, time.time() - t1)
@@ -351,29 +352,36 @@ def command(jobs=3, vmin_search=False, do_measure=True, temps=measure.TEMPS, flo
     r["vmin"] = vmin()
     r["vmin_note"] = VMIN_FILE.read_text().splitlines()[-1].lstrip("# ")
     import hashlib
+    from concurrent.futures import ThreadPoolExecutor
     key = hashlib.sha256(b"".join(Path(x).read_bytes() for x in (cnet, onet)) + repr(
         (r["vmin"], SESSION_RELTOL, bench.SCAN_PAIRS, bench.TIMING)).encode()).hexdigest()
     cached = json.loads((wd / "session.json").read_text()) if (wd / "session.json").exists() else {}
+    # The session is one single-threaded ngspice run of about an hour: it runs in a thread beside the Liberty, STA
+    # and measurement pool (jobs - 1 processes), not before them.
+    ex = ThreadPoolExecutor(1)
+    sess = None
     if cached.get("key") == key:          # the same netlists, supplies and settings: the stored session
         r["session"] = cached
         r["session"]["per"] = {k: tuple(v) for k, v in cached["per"].items()}
     else:
-        per, stream, dt = one_session(cnet, onet, wd, r["vmin"], orfs_at_low=False)   # 0.40 V: the vmin probes
+        log("[compare] one ngspice session on both versions started in the background")
+        sess = ex.submit(one_session, cnet, onet, wd, r["vmin"], orfs_at_low=False)   # 0.40 V: the vmin probes
+    pool = max(1, jobs - (sess is not None))
+    liberty_and_sta(r, pool, log, flop_liberty)
+    if do_measure:
+        r["measure"] = measure_both(cnet, onet, r["vmin"], pool, log, temps=temps)
+    else:
+        r["measure"] = stored_measurements()
+        r["measure_stored"] = True
+    if sess is not None:
+        per, stream, dt = sess.result()
         r["session"] = {"per": per, "so": stream, "seconds": round(dt, 1), "key": key}
+    ex.shutdown()
     per = r["session"]["per"]
     dt = r["session"]["seconds"]
     log(f"[compare] one session {dt:.0f} s: " + "; ".join(f"{k} {v} V {'pass' if not f else 'FAIL'}"
                                                           for k, (v, f) in per.items()))
     (wd / "session.json").write_text(json.dumps(r["session"], indent=1))
-    r["seconds"] = round(time.time() - t0, 1)
-    write_report(r)
-    liberty_and_sta(r, jobs, log, flop_liberty)
-    write_report(r)
-    if do_measure:
-        r["measure"] = measure_both(cnet, onet, r["vmin"], jobs, log, temps=temps)
-    else:
-        r["measure"] = stored_measurements()
-        r["measure_stored"] = True
     vlo, vhi = supplies()
     for n, low in (("custom", vlo), ("orfs", r["vmin"])):
         for sfx, v in (("lo", low), ("hi", vhi)):
