@@ -21,6 +21,8 @@ def main(argv=None):
                     "reports/liberty.md")
     lb.add_argument("--bench", action="store_true", help="empty the cache first and record the wall time in "
                     "reports/liberty_runtime.txt")
+    lb.add_argument("--flop-plot", action="store_true", help="only the flops' clock-to-Q and leakage against supply "
+                    "and temperature -> reports/liberty_flops.png, liberty_flops_eq.png (no characterization)")
     sl = sub.add_parser("slice", help="8-bit adder slice: place, route (OpenROAD), merge GDS, DRC + LVS -> build/slice/")
     sl.add_argument("--core", action="store_true", help="the combinational core even when the flops exist")
     sl.add_argument("--style", default="auto", choices=("auto", "cells", "nand"))
@@ -62,7 +64,7 @@ def main(argv=None):
             return 0 if ok else 1
         elif a.cmd == "liberty":
             from .charz_check import liberty_command
-            return liberty_command(jobs=a.jobs, report=a.report, bench=a.bench)
+            return liberty_command(jobs=a.jobs, report=a.report, bench=a.bench, flop_plot=a.flop_plot)
         elif a.cmd == "slice":
             from .slice.flow import command
             return command(core=a.core, style=a.style, report=a.report, jobs=a.jobs)

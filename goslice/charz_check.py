@@ -5,6 +5,7 @@ resim()        one arc per cell re-simulated by a plain ngspice transient (trig/
 kit_compare()  the same characterizer on the kit's sky130_fd_sc_hd__inv_1 / __nand2_1 SPICE netlists at the
                kit's own index points, tt 25 C 1.8 V, against sky130_fd_sc_hd__tt_025C_1v80.lib
 sweep()        delay and leakage against supply and temperature per cell family (reports/liberty_<family>.png)
+sweep_flops()  clock-to-Q and leakage of the flops against supply and temperature (reports/liberty_flops*.png)
 liberty_command()  `python -m goslice liberty [--report]`
 """
 import json
@@ -37,6 +38,10 @@ QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 KIT_CELLS = {"sky130_fd_sc_hd__inv_1": {"Y": "~A"}, "sky130_fd_sc_hd__nand2_1": {"Y": "~(A & B)"}}
 SWEEP_V = (0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 1.8)
 SWEEP_LOAD = 2e-15
+# flops: fewer supply points (a flop point runs the Liberty bench's timing part: clock-to-Q, and one .op per
+# leakage state, up to 64 for the scan enable flops: about 30 s per point for those, so 10 supplies
+# x 3 temperatures x 8 flops would take about 35 min with 2 jobs)
+FLOP_SWEEP_V = (0.3, 0.4, 0.5, 0.6, 0.8, 1.2, 1.8)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -459,48 +464,183 @@ def sweep(jobs, log=lambda *_: None):
     return res
 
 
-def plot_families(data, outdir=ROOT / "reports"):
+def _flop_cal_job(net, area, corner):
+    inv = charz.target_from_cell(cellspec.get("inv_1"), net, area)
+    return corner, charz.calibrate(inv, corner, charz.WORK / "sweep_flops" / "_calibration" / corner.name)
+
+
+def _flop_sweep_job(name, net, area, corner, cal):
+    """One flop at one temperature and supply: the Liberty bench's timing part (charz_seq.run_part "timing":
+    probe, clock-to-Q test, leakage_test + leakage_op per state, levels) on a 1 x 1 index: the corner's fastest
+    clock transition (the first point of the flops' Liberty index) and SWEEP_LOAD x drive. A point where the flop
+    does not capture or does not hold LEVEL_MIN of the swing has works False (delay and leak None)."""
+    from . import charz_seq
+    row = {"vdd": corner.vdd, "delay": None, "rise": None, "fall": None, "leak": None, "works": False,
+           "slew": None}
+    if not charz.cal_ok(cal):
+        row["why"] = f"the reference inv_1 does not reach {charz.LEVEL_MIN:.0%} of the swing"
+        return name, corner, row
+    t = charz.target_from_cell(cellspec.get(name), net, area)
+    slew = charz_seq.flop_slews(charz.slew_index(cal))[0]
+    row["slew"] = slew
+    try:
+        d = charz_seq.run_part(t, corner, cal, charz.WORK / "sweep_flops" / name / corner.name, "timing",
+                               [slew], [SWEEP_LOAD * t.drive])
+    except GosliceError as e:          # no capture in the probe or the clock-to-Q test
+        row["why"] = str(e).split(";")[0]
+        return name, corner, row
+    if "nonfunctional" in d:
+        p = min(d["nonfunctional"], key=lambda x: x["fraction"])
+        row["why"] = f"{p['out']} at {p['fraction']:.0%} of the swing in {p['state']}"
+        return name, corner, row
+    rise, fall = d["tcq"]["cell_rise"][0][0], d["tcq"]["cell_fall"][0][0]
+    row.update(rise=rise, fall=fall, delay=(rise + fall) / 2, works=True,
+               leak=sum(d["leakage"].values()) / len(d["leakage"]))
+    return name, corner, row
+
+
+def sweep_flops(jobs, names=(), temps=charz.TEMPS, volts=FLOP_SWEEP_V, log=lambda *_: None):
+    """{flop: {temp: rows}} (rows ordered by supply: vdd, delay = mean of clock-to-Q rise and fall (s), rise, fall,
+    leak = mean over the leakage states (W), works, slew = the clock transition (s)). Cached by content in
+    build/charz/cache (the same run_tests / leakage_op / simulate caches as the Liberty run)."""
+    flops = [c for c in charz.lib_cells(names) if getattr(c, "sequential", False)]
+    nets = charz.extract_all(flops + [cellspec.get("inv_1")], jobs)
+    cl = [charz.Corner(charz.PROCESS, T, v) for T in temps for v in volts]
+    with ProcessPoolExecutor(jobs) as ex:
+        net, area = nets["inv_1"]
+        cals = dict(ex.map(_flop_cal_job, [net] * len(cl), [area] * len(cl), cl))
+    from . import charz_seq
+    # slow jobs first: more data pins (leakage states), lower supply
+    tasks = sorted(((c.name, corner) for c in flops for corner in cl),
+                   key=lambda x: (-len(charz_seq.data_pins(charz.target_from_cell(cellspec.get(x[0]),
+                                                                                  *nets[x[0]]))), x[1].vdd))
+    res = {}
+    with ProcessPoolExecutor(jobs) as ex:
+        futs = [ex.submit(_flop_sweep_job, n, *nets[n], corner, cals[corner]) for n, corner in tasks]
+        for k, f in enumerate(as_completed(futs)):
+            name, corner, row = f.result()
+            res.setdefault(name, {}).setdefault(corner.temp, []).append(row)
+            log(f"[sweep-flops {k + 1}/{len(futs)}] {name} {corner.name}: " + (
+                f"clock-to-Q {row['delay']:.3g} s, leakage {row['leak']:.3g} W" if row["works"] else
+                f"left out ({row.get('why')})"))
+    for temps_ in res.values():
+        for rows in temps_.values():
+            rows.sort(key=lambda r: r["vdd"])
+    return res
+
+
+COLORS = {-40: "tab:blue", 25: "tab:green", 125: "tab:red"}
+STYLES = ["-", "--", ":", "-.", (0, (5, 1, 1, 1, 1, 1))]
+
+
+def _plot(members, path, title, delay_label, leak_works_only=False):
+    """Left: delay (ns, log) against VDD, right: leakage (nW, log); one line style per cell, one colour per
+    temperature."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(1, 2, figsize=(7.0, 2.6), dpi=80)
+    for mi, (name, temps) in enumerate(sorted(members.items())):
+        for T, rows in sorted(temps.items()):
+            v = [r["vdd"] for r in rows if r["delay"] and r["delay"] > 0 and r["works"]]
+            d = [r["delay"] * 1e9 for r in rows if r["delay"] and r["delay"] > 0 and r["works"]]
+            ax[0].semilogy(v, d, linestyle=STYLES[mi % len(STYLES)], color=COLORS[T], label=f"{name} {T} C")
+            lk = [r for r in rows if r["leak"] is not None and (r["works"] or not leak_works_only)]
+            ax[1].semilogy([r["vdd"] for r in lk], [r["leak"] * 1e9 for r in lk],
+                           linestyle=STYLES[mi % len(STYLES)], color=COLORS[T])
+    ax[0].set_xlabel("VDD (V)")
+    ax[0].set_ylabel(delay_label)
+    ax[1].set_xlabel("VDD (V)")
+    ax[1].set_ylabel("leakage (nW), mean of states")
+    ax[0].legend(fontsize=5, ncol=1)
+    for a in ax:
+        a.grid(True, which="both", lw=0.3)
+        a.tick_params(labelsize=6)
+        a.xaxis.label.set_size(7)
+        a.yaxis.label.set_size(7)
+    fig.suptitle(title, fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+    return Path(path)
+
+
+def plot_families(data, outdir=ROOT / "reports"):
+    return [_plot(members, Path(outdir) / f"liberty_{fam}.png",
+                  f"goslice {fam}: tt, extracted R+C, step input, mean of rise/fall delay",
+                  f"delay (ns), {SWEEP_LOAD * 1e15:g} fF/drive")
+            for fam, members in sorted(data.items())]
+
+
+FLOP_GROUPS = (("flops", "plain flops", lambda n: "_eq_" not in n),
+               ("flops_eq", "equalized flops", lambda n: "_eq_" in n))
+
+
+def plot_flops(data, outdir=ROOT / "reports"):
+    """reports/liberty_flops.png (plain flops) and liberty_flops_eq.png (the equalized ones): clock-to-Q and
+    leakage against supply; points where the flop does not work are left out (both panels)."""
     paths = []
-    colors = {-40: "tab:blue", 25: "tab:green", 125: "tab:red"}
-    styles = ["-", "--", ":", "-."]
-    for fam, members in sorted(data.items()):
-        fig, ax = plt.subplots(1, 2, figsize=(7.0, 2.6), dpi=80)
-        for mi, (name, temps) in enumerate(sorted(members.items())):
-            for T, rows in sorted(temps.items()):
-                v = [r["vdd"] for r in rows if r["delay"] and r["delay"] > 0 and r["works"]]
-                d = [r["delay"] * 1e9 for r in rows if r["delay"] and r["delay"] > 0 and r["works"]]
-                ax[0].semilogy(v, d, styles[mi % 4], color=colors[T], label=f"{name} {T} C")
-                ax[1].semilogy([r["vdd"] for r in rows], [r["leak"] * 1e9 for r in rows], styles[mi % 4],
-                               color=colors[T])
-        ax[0].set_xlabel("VDD (V)")
-        ax[0].set_ylabel(f"delay (ns), {SWEEP_LOAD * 1e15:g} fF/drive")
-        ax[1].set_xlabel("VDD (V)")
-        ax[1].set_ylabel("leakage (nW), mean of states")
-        ax[0].legend(fontsize=5, ncol=1)
-        for a in ax:
-            a.grid(True, which="both", lw=0.3)
-            a.tick_params(labelsize=6)
-            a.xaxis.label.set_size(7)
-            a.yaxis.label.set_size(7)
-        fig.suptitle(f"goslice {fam}: tt, extracted R+C, step input, mean of rise/fall delay", fontsize=8)
-        fig.tight_layout()
-        p = Path(outdir) / f"liberty_{fam}.png"
-        fig.savefig(p)
-        plt.close(fig)
-        paths.append(p)
+    for stem, what, pick in FLOP_GROUPS:
+        members = {n: v for n, v in data.items() if pick(n)}
+        if members:
+            paths.append(_plot(members, Path(outdir) / f"liberty_{stem}.png",
+                               f"goslice {what}: tt, extracted R+C, fastest clock transition, mean of Q rise/fall",
+                               f"clock-to-Q (ns), {SWEEP_LOAD * 1e15:g} fF/drive", leak_works_only=True))
     return paths
+
+
+def flop_sweep_lines(fl):
+    """The flops' part of the report section 'Delay and leakage against supply and temperature'."""
+    vs = sorted({r["vdd"] for temps in fl.values() for rows in temps.values() for r in rows})
+    L = [f"`reports/liberty_flops.png`, `reports/liberty_flops_eq.png` (`python -m goslice liberty --flop-plot`): "
+         "the flops' Liberty bench (goslice.charz_seq, timing part) at one index point per temperature and supply "
+         f"({', '.join(f'{v:g}' for v in vs)} V): CLK at the corner's fastest transition (the first point of the "
+         f"flops' clock-to-Q index), Q load {SWEEP_LOAD * 1e15:g} fF x drive; clock-to-Q = mean of Q rise and "
+         "fall; leakage = mean over the `when` states (inputs x stored Q, one `.op` each). Points where the flop "
+         f"does not capture or does not hold {charz.LEVEL_MIN:.0%} of the swing are left out.", ""]
+    for T in sorted({T for temps in fl.values() for T in temps}):
+        lows = []
+        for name, temps in fl.items():
+            ok = [r["vdd"] for r in temps.get(T, []) if r["works"]]
+            lows.append((min(ok) if ok else math.inf, name))
+        v, who = max(lows)
+        L.append(f"- {T} C: every flop captures and holds {charz.LEVEL_MIN:.0%} of the swing from {v:g} V up "
+                 f"(the last to work: {who}).")
+    d = fl.get("dff_1", {}).get(25, [])
+    pick = [r for r in d if r["works"] and r["vdd"] in (min(x["vdd"] for x in d if x["works"]), 0.4, 1.8)]
+    if pick:
+        L.append("- dff_1 at 25 C: " + "; ".join(
+            f"{r['vdd']:g} V clock-to-Q {_t(r['delay'])} (rise {_t(r['rise'])}, fall {_t(r['fall'])}), "
+            f"leakage {r['leak'] * 1e9:.3g} nW" for r in pick) + ".")
+    L += ["", "![flops](liberty_flops.png)", "![flops_eq](liberty_flops_eq.png)", ""]
+    return L
+
+
+def _t(s):
+    return f"{s * 1e6:.3g} us" if s >= 1e-6 else f"{s * 1e9:.3g} ns" if s >= 1e-9 else f"{s * 1e12:.3g} ps"
+
+
+def flop_plot_command(jobs, log=print):
+    """Only the flops' sweep and its two PNGs (the rest of reports/liberty.md needs the whole --report run)."""
+    t0 = time.time()
+    fl = sweep_flops(jobs, log=log)
+    pngs = plot_flops(fl)
+    log(f"[liberty] plots: {', '.join(p.name for p in pngs)} ({time.time() - t0:.0f} s)")
+    for line in flop_sweep_lines(fl):
+        log(line)
+    return fl
 
 
 # ------------------------------------------------------------------------------------------------
 # command and report
 
-def liberty_command(jobs, report=False, bench=False, log=print):
+def liberty_command(jobs, report=False, bench=False, log=print, flop_plot=False):
     import os
     import shutil
     from .verilog import verilog_text, lib_delays, lib_constraints
+    if flop_plot:
+        flop_plot_command(jobs, log)
+        return 0
     if bench:
         shutil.rmtree(charz.WORK, ignore_errors=True)
     t0 = time.time()
@@ -529,9 +669,10 @@ def liberty_command(jobs, report=False, bench=False, log=print):
     kit = kit_compare(jobs, log)
     kit_seq = kit_compare_seq(jobs, log)
     sw = sweep(jobs, log)
-    pngs = plot_families(sw)
+    fl = sweep_flops(jobs, log=log)
+    pngs = plot_families(sw) + plot_flops(fl)
     log(f"[liberty] plots: {', '.join(p.name for p in pngs)}")
-    write_report(res, rs, kit, sw, t_char, jobs, kit_seq=kit_seq)
+    write_report(res, rs, kit, sw, t_char, jobs, kit_seq=kit_seq, flops=fl)
     log(f"[liberty] reports/liberty.md written ({time.time() - t0:.0f} s in all)")
     return 0 if all(worst(r) <= RESIM_TOL for r in rs.values()) else 1
 
@@ -540,7 +681,7 @@ def _pct(x):
     return f"{x:+.0%}"
 
 
-def write_report(res, rs, kit, sw, t_char, jobs, path=ROOT / "reports" / "liberty.md", kit_seq=None):
+def write_report(res, rs, kit, sw, t_char, jobs, path=ROOT / "reports" / "liberty.md", kit_seq=None, flops=None):
     cl = charz.corners()
     L = ["# Liberty from our own ngspice characterization", "",
          "Generated by `python -m goslice liberty --report` (`make liberty`). Files: "
@@ -655,6 +796,8 @@ def write_report(res, rs, kit, sw, t_char, jobs, path=ROOT / "reports" / "libert
     for fam in sorted(sw):
         L.append(f"![{fam}](liberty_{fam}.png)")
     L.append("")
+    if flops:
+        L += flop_sweep_lines(flops)
     liberty.atomic_write(path, "\n".join(L))
     return path
 
