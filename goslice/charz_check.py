@@ -533,7 +533,7 @@ COLORS = {-40: "tab:blue", 25: "tab:green", 125: "tab:red"}
 STYLES = ["-", "--", ":", "-.", (0, (5, 1, 1, 1, 1, 1))]
 
 
-def _plot(members, path, title, delay_label, leak_works_only=False):
+def _plot(members, path, title, delay_label, leak_works_only=False, compact_legend=False):
     """Left: delay (ns, log) against VDD, right: leakage (nW, log); one line style per cell, one colour per
     temperature."""
     import matplotlib
@@ -548,11 +548,18 @@ def _plot(members, path, title, delay_label, leak_works_only=False):
             lk = [r for r in rows if r["leak"] is not None and (r["works"] or not leak_works_only)]
             ax[1].semilogy([r["vdd"] for r in lk], [r["leak"] * 1e9 for r in lk],
                            linestyle=STYLES[mi % len(STYLES)], color=COLORS[T])
+    if compact_legend:       # many cells: one entry per line style (cell) and per colour (temperature)
+        from matplotlib.lines import Line2D
+        h = [Line2D([], [], color="k", linestyle=STYLES[mi % len(STYLES)], label=n)
+             for mi, n in enumerate(sorted(members))]
+        h += [Line2D([], [], color=COLORS[T], label=f"{T} C") for T in sorted(COLORS)]
+        ax[0].legend(handles=h, fontsize=5, ncol=2)
+    else:
+        ax[0].legend(fontsize=5, ncol=1)
     ax[0].set_xlabel("VDD (V)")
     ax[0].set_ylabel(delay_label)
     ax[1].set_xlabel("VDD (V)")
     ax[1].set_ylabel("leakage (nW), mean of states")
-    ax[0].legend(fontsize=5, ncol=1)
     for a in ax:
         a.grid(True, which="both", lw=0.3)
         a.tick_params(labelsize=6)
@@ -585,7 +592,8 @@ def plot_flops(data, outdir=ROOT / "reports"):
         if members:
             paths.append(_plot(members, Path(outdir) / f"liberty_{stem}.png",
                                f"goslice {what}: tt, extracted R+C, fastest clock transition, mean of Q rise/fall",
-                               f"clock-to-Q (ns), {SWEEP_LOAD * 1e15:g} fF/drive", leak_works_only=True))
+                               f"clock-to-Q (ns), {SWEEP_LOAD * 1e15:g} fF/drive", leak_works_only=True,
+                               compact_legend=True))
     return paths
 
 
@@ -603,9 +611,10 @@ def flop_sweep_lines(fl):
         for name, temps in fl.items():
             ok = [r["vdd"] for r in temps.get(T, []) if r["works"]]
             lows.append((min(ok) if ok else math.inf, name))
-        v, who = max(lows)
-        L.append(f"- {T} C: every flop captures and holds {charz.LEVEL_MIN:.0%} of the swing from {v:g} V up "
-                 f"(the last to work: {who}).")
+        v = max(lows)[0]
+        late = sorted(n for x, n in lows if x == v)
+        L.append(f"- {T} C: every flop captures and holds {charz.LEVEL_MIN:.0%} of the swing from {v:g} V up"
+                 + (f" (not at {max(x for x in vs if x < v):g} V: {', '.join(late)})." if v > vs[0] else "."))
     d = fl.get("dff_1", {}).get(25, [])
     pick = [r for r in d if r["works"] and r["vdd"] in (min(x["vdd"] for x in d if x["works"]), 0.4, 1.8)]
     if pick:
