@@ -230,3 +230,18 @@ def test_verilog_specify_from_liberty():
     assert m and float(m.group(1)) == pytest.approx(d[f"{LIB}__dff_1"][("CLK", "Q")][0], abs=1e-3)
     m = re.search(r"\$setup\(D, posedge CLK, ([\d.]+)\);", body)
     assert m and float(m.group(1)) == pytest.approx(max(0.0, cons[f"{LIB}__dff_1"]["D"][0]), abs=1e-3)
+
+
+def test_flop_sweep_dff_1():
+    """The flops' supply sweep (reports/liberty_flops.png) on dff_1 at 25 C and three supplies: one working row
+    per supply, clock-to-Q falls as the supply rises (by orders of magnitude from 0.4 to 1.8 V), leakage > 0."""
+    volts = (0.4, 0.8, 1.8)
+    res = charz_check.sweep_flops(JOBS, names=["dff_1"], temps=(25,), volts=volts)
+    rows = res["dff_1"][25]
+    assert [r["vdd"] for r in rows] == list(volts)
+    assert all(r["works"] for r in rows), [r.get("why") for r in rows]
+    d = [r["delay"] for r in rows]
+    assert all(a > b > 0 for a, b in zip(d, d[1:])), d
+    assert d[0] / d[-1] > 100, d
+    for r in rows:
+        assert r["leak"] > 0 and 0.5 < r["rise"] / r["fall"] < 2, r
