@@ -221,3 +221,13 @@ Reading the flop comparison:
 ![oai21](liberty_oai21.png)
 ![xnor2](liberty_xnor2.png)
 ![xor2](liberty_xor2.png)
+
+`reports/liberty_flops.png`, `reports/liberty_flops_eq.png` (`python -m goslice liberty --flop-plot --jobs 2`: 2432 s wall on a shared machine, 168 points, the first 9 of them cached by an aborted run): the flops' Liberty bench (goslice.charz_seq, timing part) at one index point per temperature and supply (0.3, 0.4, 0.5, 0.6, 0.8, 1.2, 1.8 V): CLK at the corner's fastest transition (the first point of the flops' clock-to-Q index), Q load 2 fF x drive; clock-to-Q = mean of Q rise and fall; leakage = mean over the `when` states (inputs x stored Q, one `.op` each). Points where the flop does not capture or does not hold 85% of the swing are left out.
+
+- -40 C: every flop captures and holds 85% of the swing from 0.3 V up.
+- 25 C: every flop captures and holds 85% of the swing from 0.3 V up.
+- 125 C: every flop captures and holds 85% of the swing from 0.4 V up (not at 0.3 V: edff_1, sedff_1, sedff_2, sedff_eq_1).
+- dff_1 at 25 C: 0.3 V clock-to-Q 5.84 us (rise 5.89 us, fall 5.79 us), leakage 0.0297 nW; 0.4 V clock-to-Q 815 ns (rise 897 ns, fall 733 ns), leakage 0.0447 nW; 1.8 V clock-to-Q 386 ps (rise 403 ps, fall 368 ps), leakage 0.5 nW.
+
+![flops](liberty_flops.png)
+![flops_eq](liberty_flops_eq.png)
