@@ -189,7 +189,7 @@ def trimmed_models(process, netlist):
     for d in devs:
         m = re.search(rf"^\.subckt\s+{d}\s.*?^\.ends {d}\s*$", fet, re.M | re.S)
         if m:
-            L.append(m.group(0))
+            L.append(bins_used(m.group(0), fet_sizes(netlist, d)))
             continue
         # legacy discrete models (the kit's own cells use sky130_fd_pr__special_*): the files that the
         # library's corners/<process>.spice includes for this device, in its order
@@ -199,6 +199,54 @@ def trimmed_models(process, netlist):
             raise GosliceError(f"model {d} not in models_fet.spice nor in {corner.name}")
         L += [(corner.parent / x).resolve().read_text() for x in incs]
     return "\n".join(L) + "\n"
+
+
+_UNIT = {"": 1.0, "u": 1.0, "n": 1e-3}
+
+
+def fet_sizes(netlist, dev):
+    """{(l, w/nf candidates)} in um of every instance of `dev` in the netlist; None when some instance's size is not
+    a plain number (then no bin may be dropped)."""
+    sizes = set()
+    for line in netlist.splitlines():
+        toks = line.split()
+        if not toks or toks[0][0] not in "xXmM" or dev not in toks:
+            continue
+        kv = dict(t.lower().split("=", 1) for t in toks if "=" in t)
+        vals = {}
+        for k in ("l", "w", "nf"):
+            m = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(u|n)?", kv.get(k, "1" if k == "nf" else ""))
+            if not m:
+                return None
+            vals[k] = float(m.group(1)) * _UNIT[m.group(2) or ""]
+        l, w, nf = vals["l"], vals["w"], vals["nf"]
+        if l < 1e-3:                 # given in metres
+            l, w = l * 1e6, w * 1e6
+        sizes |= {(l, w), (l, w / max(nf, 1.0))}
+    return sizes
+
+
+def bins_used(subckt, sizes, margin=1e-3):
+    """The FET subcircuit with only the `.model name.N` bins whose [lmin, lmax] x [wmin, wmax] holds one of `sizes`
+    (um; widened by `margin` on both sides so a size on a bin edge keeps both neighbours). ngspice picks a bin by
+    these ranges alone, so the kept bin is the one it would pick from the full set: the same parameters and the same
+    results (checked in tests/cases/test_02_cells.py), ~1 s less set-up per ngspice run (each instance of the kit's
+    FET subcircuit expands every bin). No sizes known (None): the subcircuit unchanged."""
+    if sizes is None:
+        return subckt
+    parts = re.split(r"(?m)^(?=\.model\s)", subckt)
+    out = [parts[0]]
+    for b in parts[1:]:
+        lim = {k: float(v) * 1e6 for k, v in re.findall(r"\b([lw]m(?:in|ax))\s*=\s*([-+\d.eE]+)", b)}
+        end = re.search(r"(?m)^\.ends\b.*", b)
+        if len(lim) < 4 or any(lim["lmin"] * (1 - margin) <= l <= lim["lmax"] * (1 + margin) and
+                               lim["wmin"] * (1 - margin) <= w <= lim["wmax"] * (1 + margin) for l, w in sizes):
+            out.append(b)
+        elif end:
+            out.append(b[end.start():])
+    if not any(re.match(r"\.model\s", b) for b in out):
+        raise GosliceError(f"no model bin of {subckt.split()[1]} covers the sizes {sorted(sizes)}")
+    return "".join(out)
 
 
 def models_include(process, netlist, wd):

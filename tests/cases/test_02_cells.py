@@ -1,5 +1,6 @@
 """Level 2: the generator on every registered cell: row template, determinism, committed views, bad input."""
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -107,3 +108,42 @@ def test_malformed_rule_table_stops_build(tmp_path, monkeypatch):
     bad.write_text(tech.RULES_FILE.read_text().replace('"poly.2"       = { value = 0.21,', '"poly.2"       = { value = "x",'))
     with pytest.raises(GosliceError, match="poly.2"):
         tech.load_table(bad)
+
+
+def test_trimmed_model_bins_give_the_kits_results(tmp_path):
+    """tools.trimmed_models keeps only the model bins the netlist's FET sizes fall in: a DC sweep and a transient of
+    nand2_1 (two series nFETs, both FET kinds) at 0.4 V / -40 C give the same printed numbers as with the kit's whole
+    `.lib sky130.lib.spice tt`; a copy whose only kept bin is the wrong one gives other numbers; a size outside every
+    bin is one clear error."""
+    from goslice import tools
+    cell = cellspec.get("nand2_1")
+    bench = (".temp -40\nvdd vpwr 0 0.4\nva a 0 pwl(0 0 1u 0.4)\nvb b 0 0.4\n"
+             f"x1 a b 0 0 vpwr vpwr y {cell.full}\ncl y 0 2f\n"
+             ".control\ntran 0.2u 100u\nmeas tran tf when v(y)=0.2 fall=1\nprint v(y)[20] v(y)[300]\n"
+             "dc va 0 0.4 0.01\nprint v(y)[15] v(y)[25] i(vdd)[30]\n.endc\n.end\n")
+    net = tmp_path / "cell.spice"
+    net.write_text(cell.circuit)
+    full = f'.lib "{tools.kit_models()}" tt\n'
+    trim = tools.models_include("tt", net, tmp_path)
+
+    def run(models, name):
+        deck = tmp_path / f"{name}.sp"
+        deck.write_text(f"* {name}\n{models}\n.include {net}\n{bench}")
+        out = tools.ngspice(deck, tmp_path, f"{name}.log")
+        return re.findall(r"^(?:tf|v\(y\)\[\d+\]|i\(vdd\)\[\d+\])\s*=\s*(\S+)", out, re.M)
+
+    a, b = run(full, "full"), run(trim, "trim")
+    assert len(a) == 6 and a == b
+    text = tools.trimmed_models("tt", cell.circuit)
+    assert text.count(".model") < 10          # a few bins, not the kit's ~80
+    # damaged copy: the nFET subcircuit with only the bin of another size (W 1.0 L 1.0) in place of the right one
+    pat = r"^\.subckt\s+sky130_fd_pr__nfet_01v8_lvt\s.*?^\.ends sky130_fd_pr__nfet_01v8_lvt\s*$"
+    sub = re.search(pat, text, re.M | re.S).group(0)
+    kit = (tools.kit_models().parent / "continuous" / "models_fet.spice").read_text()
+    wrong = tools.bins_used(re.search(pat, kit, re.M | re.S).group(0), {(1.0, 1.0)})
+    assert wrong != sub
+    (tmp_path / "wrong.spice").write_text(text.replace(sub, wrong))
+    c = run(f'.include "{tmp_path / "wrong.spice"}"', "wrong")
+    assert c != a
+    with pytest.raises(GosliceError, match="no model bin"):
+        tools.bins_used(sub, {(1000.0, 1000.0)})
