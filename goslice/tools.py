@@ -201,12 +201,13 @@ def trimmed_models(process, netlist):
     return "\n".join(L) + "\n"
 
 
-_UNIT = {"": 1.0, "u": 1.0, "n": 1e-3}
+_UNIT = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}      # SPICE scale suffixes
 
 
 def fet_sizes(netlist, dev):
-    """{(l, w/nf candidates)} in um of every instance of `dev` in the netlist; None when some instance's size is not
-    a plain number (then no bin may be dropped)."""
+    """{(l, w/nf candidates)} in um of every instance of `dev` in the netlist (a number with an optional SPICE suffix,
+    scaled by the models' `.option scale=1e-6`: `w=0.42` and the kit netlists' `w=420000u` are both 0.42 um); None when
+    some instance's size is not a plain number (then no bin may be dropped)."""
     sizes = set()
     for line in netlist.splitlines():
         toks = line.split()
@@ -215,13 +216,11 @@ def fet_sizes(netlist, dev):
         kv = dict(t.lower().split("=", 1) for t in toks if "=" in t)
         vals = {}
         for k in ("l", "w", "nf"):
-            m = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(u|n)?", kv.get(k, "1" if k == "nf" else ""))
+            m = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(m|u|n|p)?", kv.get(k, "1" if k == "nf" else ""))
             if not m:
                 return None
             vals[k] = float(m.group(1)) * _UNIT[m.group(2) or ""]
-        l, w, nf = vals["l"], vals["w"], vals["nf"]
-        if l < 1e-3:                 # given in metres
-            l, w = l * 1e6, w * 1e6
+        l, w, nf = vals["l"], vals["w"], vals["nf"]     # um: the kit's models set `.option scale=1e-6`
         sizes |= {(l, w), (l, w / max(nf, 1.0))}
     return sizes
 

@@ -295,7 +295,9 @@ def scan_session(runs, wd, name, pairs=None, corner="tt", temp=27, cycles=None, 
     deck = wd / f"{name}.sp"
     deck.write_text(session(files, f"{name}: scan test"))
     t0 = time.time()
-    out = ngspice(deck, wd, f"{name}.log", timeout=3600)
+    # a guard against a hung run, not a limit on the test: an hour per circuit (the 0.4 V custom run takes about
+    # 15 min alone on an idle core; on a shared 2-core machine two or three times that)
+    out = ngspice(deck, wd, f"{name}.log", timeout=3600 * len(runs))
     dt = time.time() - t0
     Lc = len(Slice8().chain())
     fails, stream = [], {}

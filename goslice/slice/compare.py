@@ -326,6 +326,31 @@ def write_report(r, path=REPORT):
     return path
 
 
+def session_key(cnet, onet, vmin_v):
+    import hashlib
+    return hashlib.sha256(b"".join(Path(x).read_bytes() for x in (cnet, onet)) + repr(
+        (vmin_v, SESSION_RELTOL, bench.SCAN_PAIRS, bench.TIMING)).encode()).hexdigest()
+
+
+def stored_session(wd, key):
+    """The session stored in wd/session.json when it ran on the same netlists and settings, else None."""
+    f = Path(wd) / "session.json"
+    cached = json.loads(f.read_text()) if f.exists() else {}
+    if cached.get("key") != key:
+        return None
+    cached["per"] = {k: tuple(v) for k, v in cached["per"].items()}
+    return cached
+
+
+def run_session(cnet, onet, wd, vmin_v):
+    """The comparison's session (custom at the low supply and 1.8 V, ORFS at its minimum supply and 1.8 V), stored
+    in wd/session.json under its key."""
+    per, stream, dt = one_session(cnet, onet, wd, vmin_v, orfs_at_low=False)   # 0.40 V: the vmin probes
+    s = {"per": per, "so": stream, "seconds": round(dt, 1), "key": session_key(cnet, onet, vmin_v)}
+    (Path(wd) / "session.json").write_text(json.dumps(s, indent=1))
+    return s
+
+
 def command(jobs=3, vmin_search=False, do_measure=True, temps=measure.TEMPS, flop_liberty=True, log=print):
     t0 = time.time()
     r = {"jobs": jobs, "missing": []}
@@ -351,21 +376,18 @@ def command(jobs=3, vmin_search=False, do_measure=True, temps=measure.TEMPS, flo
         r["vmin_searched"] = True
     r["vmin"] = vmin()
     r["vmin_note"] = VMIN_FILE.read_text().splitlines()[-1].lstrip("# ")
-    import hashlib
     from concurrent.futures import ThreadPoolExecutor
-    key = hashlib.sha256(b"".join(Path(x).read_bytes() for x in (cnet, onet)) + repr(
-        (r["vmin"], SESSION_RELTOL, bench.SCAN_PAIRS, bench.TIMING)).encode()).hexdigest()
-    cached = json.loads((wd / "session.json").read_text()) if (wd / "session.json").exists() else {}
+    key = session_key(cnet, onet, r["vmin"])
+    cached = stored_session(wd, key)
     # The session is one single-threaded ngspice run of about an hour: it runs in a thread beside the Liberty, STA
     # and measurement pool (jobs - 1 processes), not before them.
     ex = ThreadPoolExecutor(1)
     sess = None
-    if cached.get("key") == key:          # the same netlists, supplies and settings: the stored session
+    if cached:                            # the same netlists, supplies and settings: the stored session
         r["session"] = cached
-        r["session"]["per"] = {k: tuple(v) for k, v in cached["per"].items()}
     else:
         log("[compare] one ngspice session on both versions started in the background")
-        sess = ex.submit(one_session, cnet, onet, wd, r["vmin"], orfs_at_low=False)   # 0.40 V: the vmin probes
+        sess = ex.submit(run_session, cnet, onet, wd, r["vmin"])
     pool = max(1, jobs - (sess is not None))
     liberty_and_sta(r, pool, log, flop_liberty)
     if do_measure:
@@ -374,14 +396,12 @@ def command(jobs=3, vmin_search=False, do_measure=True, temps=measure.TEMPS, flo
         r["measure"] = stored_measurements()
         r["measure_stored"] = True
     if sess is not None:
-        per, stream, dt = sess.result()
-        r["session"] = {"per": per, "so": stream, "seconds": round(dt, 1), "key": key}
+        r["session"] = sess.result()
     ex.shutdown()
     per = r["session"]["per"]
     dt = r["session"]["seconds"]
     log(f"[compare] one session {dt:.0f} s: " + "; ".join(f"{k} {v} V {'pass' if not f else 'FAIL'}"
                                                           for k, (v, f) in per.items()))
-    (wd / "session.json").write_text(json.dumps(r["session"], indent=1))
     vlo, vhi = supplies()
     for n, low in (("custom", vlo), ("orfs", r["vmin"])):
         for sfx, v in (("lo", low), ("hi", vhi)):

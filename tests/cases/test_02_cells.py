@@ -145,5 +145,9 @@ def test_trimmed_model_bins_give_the_kits_results(tmp_path):
     (tmp_path / "wrong.spice").write_text(text.replace(sub, wrong))
     c = run(f'.include "{tmp_path / "wrong.spice"}"', "wrong")
     assert c != a
+    # sizes as the kit's netlists write them (scale suffix) and as ours do
+    kitline = "X0 a b c d sky130_fd_pr__nfet_01v8 w=420000u l=150000u\nX1 a b c d sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=2"
+    assert tools.fet_sizes(kitline, "sky130_fd_pr__nfet_01v8") == {(0.15, 0.42), (0.15, 0.65), (0.15, 0.325)}
+    assert tools.fet_sizes("X0 a b c d sky130_fd_pr__nfet_01v8 w={wp} l=0.15", "sky130_fd_pr__nfet_01v8") is None
     with pytest.raises(GosliceError, match="no model bin"):
         tools.bins_used(sub, {(1000.0, 1000.0)})
