@@ -23,7 +23,8 @@ flops, and the critical-path / energy / EDP measurements at both supplies and -4
 long: about an hour or more on 3 jobs),
 `make liberty` (ngspice characterization of every cell, flip-flops included (`goslice/charz.py`,
 `goslice/charz_seq.py`) -> views/goslice_sc_lv__tt_{n40C,025C,125C}_{low,1v80}.lib, checks and
-plots in reports/liberty.md),
+plots in reports/liberty.md; `python -m goslice liberty --flop-plot` redraws the flops' clock-to-Q and leakage
+against supply, reports/liberty_flops*.png),
 `python -m goslice block` (a block using every row cell through OpenROAD-flow-scripts, reports/block.md),
 `python -m goslice slice-orfs` (rtl/slice8.v through Yosys + OpenROAD-flow-scripts onto kit cells plus our scan
 flops, flow/slice_orfs/, signed off like the block -> build/slice_orfs/),
