@@ -106,9 +106,11 @@ def build(full=None, outdir=None, swap_rows=None, signoff=True, threads=2, style
     if os.environ.get("FLOW_HOME") and rcx.is_file():
         env["SLICE_RCX"] = str(rcx)         # OpenRCX rules for the SPEF (STA); no SPEF without them
     t1 = time.time()
+    # the timeout guards against a hung router only: the route takes about 2 CPU-minutes (1 thread), but on a shared
+    # 2-core machine its last detailed-route iteration was seen to take over 12 minutes of wall time
     with open(out / "route.log", "w") as f:
         rc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(ROUTE_TCL)], cwd=out, env=env,
-                            stdout=f, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=1200).returncode
+                            stdout=f, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=3600).returncode
     rlog = (out / "route.log").read_text(errors="replace")
     routed = out / f"{top}_routed.def"
     if rc or not routed.exists():
