@@ -39,6 +39,7 @@ def main(argv=None):
     sc.add_argument("--vmin-search", action="store_true", help="search the ORFS slice's lowest working supply "
                     "(10 mV) and write flow/slice_orfs/vmin.toml")
     sc.add_argument("--no-measure", action="store_true")
+    sc.add_argument("--no-session", action="store_true", help="report without the one-session run unless one of the same netlists and settings is stored")
     sc.add_argument("--temps", default="-40,27,125", help="measurement temperatures (C), comma separated")
     sc.add_argument("--no-flop-liberty", action="store_true", help="no characterization of our flops at the "
                     "ORFS slice's minimum supply (no STA there)")
@@ -74,7 +75,8 @@ def main(argv=None):
         elif a.cmd == "slice-compare":
             from .slice.compare import command
             return command(jobs=a.jobs, vmin_search=a.vmin_search, do_measure=not a.no_measure,
-                           temps=tuple(int(t) for t in a.temps.split(",")), flop_liberty=not a.no_flop_liberty)
+                           temps=tuple(int(t) for t in a.temps.split(",")), flop_liberty=not a.no_flop_liberty,
+                           do_session=not a.no_session)
         elif a.cmd == "kit-liberty":
             import json
             from .slice import kitlib, orfs

@@ -260,20 +260,25 @@ def write_report(r, path=REPORT):
           f"| detailed-route violations | {c['drt_violations']} | {o['drt_violations']} |", "",
           f"ORFS kit cell types: {', '.join(x.replace('sky130_fd_sc_hd__', '') for x in o['kit_logic'])}.", ""]
     s = r["session"]
-    L += ["## One ngspice session, both versions", "",
-          f"One ngspice session (`build/slice_compare/both.sp`, {s['seconds']:.0f} s, reltol {SESSION_RELTOL:g}), "
-          f"extracted R+C netlists, tt 27 C, the scan sequence of goslice.slice.model.scan_test (pairs "
-          f"{', '.join(f'{a:#04x}+{b:#04x}+{ci}' for a, b, ci in bench.SCAN_PAIRS)}: 26 shifts in, 4 captures, "
-          "26 shifts out), SO/S/CO compared with the model after every edge once the chain is known, full swing.", "",
-          "| version | supply | periods shift / capture | result |", "|---|---|---|---|"]
-    for sfx, (v, f) in s["per"].items():
-        ver = "custom" if sfx.startswith("c") else "ORFS"
-        tm = bench.TIMING["hi" if v >= 1.0 else "lo"]
-        L.append(f"| {ver} | {v:.2f} V | {_eng(tm[0], 's')} / {_eng(tm[1], 's')} | "
-                 f"{'pass' if not f else f'FAIL ({len(f)} mismatches, first: {f[0]})'} |")
+    L += ["## One ngspice session, both versions", ""]
+    if s is None:
+        L += ["Not run by this command (`--no-session`, and no stored session of these netlists and settings). The "
+              "same one-session test in its CI form (custom slice at the low supply and 1.8 V, ORFS slice at 1.8 V, "
+              "reltol 1e-4) runs in `make test` (tests/cases/test_12_slice_orfs.py).", ""]
+    else:
+        L += [f"One ngspice session (`build/slice_compare/both.sp`, {s['seconds']:.0f} s, reltol {SESSION_RELTOL:g}), "
+              f"extracted R+C netlists, tt 27 C, the scan sequence of goslice.slice.model.scan_test (pairs "
+              f"{', '.join(f'{a:#04x}+{b:#04x}+{ci}' for a, b, ci in bench.SCAN_PAIRS)}: 26 shifts in, 4 captures, "
+              "26 shifts out), SO/S/CO compared with the model after every edge once the chain is known, full swing.",
+              "", "| version | supply | periods shift / capture | result |", "|---|---|---|---|"]
+        for sfx, (v, f) in s["per"].items():
+            ver = "custom" if sfx.startswith("c") else "ORFS"
+            tm = bench.TIMING["hi" if v >= 1.0 else "lo"]
+            L.append(f"| {ver} | {v:.2f} V | {_eng(tm[0], 's')} / {_eng(tm[1], 's')} | "
+                     f"{'pass' if not f else f'FAIL ({len(f)} mismatches, first: {f[0]})'} |")
     vm = r["vmin"]
-    L += ["", f"Lowest supply at which the ORFS slice passes (10 mV bisection, same test and periods): **{vm:.2f} V** "
-          f"({r.get('vmin_note', '')}).", ""]
+    L += ["", f"Lowest supply at which the ORFS slice passed the whole scan test (flow/slice_orfs/vmin.toml, same test "
+          f"and periods): **{vm:.2f} V** ({r.get('vmin_note', '')}).", ""]
     if r.get("sta"):
         L += ["## OpenSTA on the ORFS slice (OpenRCX SPEF, reg-to-reg, tt 25 C)", "",
               "| supply | Liberty | min period (period - WNS) | worst hold slack | cells on the worst path |",
@@ -351,7 +356,8 @@ def run_session(cnet, onet, wd, vmin_v):
     return s
 
 
-def command(jobs=3, vmin_search=False, do_measure=True, temps=measure.TEMPS, flop_liberty=True, log=print):
+def command(jobs=3, vmin_search=False, do_measure=True, temps=measure.TEMPS, flop_liberty=True, log=print,
+            do_session=True):
     t0 = time.time()
     r = {"jobs": jobs, "missing": []}
     r["custom"] = custom_slice(threads=min(jobs, 2), log=log)
@@ -385,6 +391,9 @@ def command(jobs=3, vmin_search=False, do_measure=True, temps=measure.TEMPS, flo
     sess = None
     if cached:                            # the same netlists, supplies and settings: the stored session
         r["session"] = cached
+    elif not do_session:
+        r["session"] = None
+        r["missing"].append("the one ngspice session (--no-session, none stored for these netlists and settings)")
     else:
         log("[compare] one ngspice session on both versions started in the background")
         sess = ex.submit(run_session, cnet, onet, wd, r["vmin"])
@@ -398,10 +407,9 @@ def command(jobs=3, vmin_search=False, do_measure=True, temps=measure.TEMPS, flo
     if sess is not None:
         r["session"] = sess.result()
     ex.shutdown()
-    per = r["session"]["per"]
-    dt = r["session"]["seconds"]
-    log(f"[compare] one session {dt:.0f} s: " + "; ".join(f"{k} {v} V {'pass' if not f else 'FAIL'}"
-                                                          for k, (v, f) in per.items()))
+    if r["session"]:
+        log(f"[compare] one session {r['session']['seconds']:.0f} s: " + "; ".join(
+            f"{k} {v} V {'pass' if not f else 'FAIL'}" for k, (v, f) in r["session"]["per"].items()))
     vlo, vhi = supplies()
     for n, low in (("custom", vlo), ("orfs", r["vmin"])):
         for sfx, v in (("lo", low), ("hi", vhi)):
