@@ -104,7 +104,9 @@ def check_cell(name, work=WORK):
     ref = wd / "reference.spice"
     ref.write_text(cell.circuit.strip() + "\n")
     net, rc = tools.extract_both(gds, cell.full, wd)
-    ok, why = tools.lvs(net, cell.full, ref, cell.full, wd)
+    # a device-free cell (fill) by the project's rule for such cells (tools.lvs_no_devices); every other cell by netgen
+    lvs = tools.lvs if cell.fets else lambda n, t, rf, rt, _: tools.lvs_no_devices(n, t, rf, rt)
+    ok, why = lvs(net, cell.full, ref, cell.full, wd)
     r["lvs"], r["lvs_ok"] = why, ok
     r["sim"] = sim.check_function(cell, rc, wd / "sim")
     r["seconds"] = round(time.time() - t0, 1)

@@ -57,8 +57,11 @@ def require(*names):
 HANG_GUARD = 3600       # s: default hang guard of one tool run (the longest run of a default call takes minutes)
 
 
-def run(cmd, cwd, log, timeout=HANG_GUARD, stdin=subprocess.DEVNULL, env=None):
+def run(cmd, cwd, log, timeout=HANG_GUARD, stdin=subprocess.DEVNULL, env=None, check=True):
     """Run cmd in cwd with stdout and stderr into cwd/log; returns (exit code, log text).
+
+    check=True (the default): an exit code other than 0 raises GosliceError naming the program and the log; a caller
+    that reads a tool's own failure (and says more about it) passes check=False and must test the code itself.
 
     timeout is a hang guard, never a limit that decides a result: a run past it is killed with its whole process
     group (a make and the tools it started) and raises Hang. The run gets a process group of its own but stays in
@@ -81,7 +84,10 @@ def run(cmd, cwd, log, timeout=HANG_GUARD, stdin=subprocess.DEVNULL, env=None):
                 raise Hang(f"hang guard: {shlex.join(map(str, cmd))} ran longer than {timeout:g} s; "
                            f"see {cwd / log}") from None
             raise
-    return rc, (cwd / log).read_text(errors="replace")
+    text = (cwd / log).read_text(errors="replace")
+    if check and rc != 0:
+        raise GosliceError(f"{Path(str(cmd[0])).name} exited with code {rc}; see {cwd / log}")
+    return rc, text
 
 
 def magicrc():
@@ -119,38 +125,105 @@ def _drc_errors(out, tag=None):
     return dict(errs)
 
 
+BBOX_TOL = 0.0025       # um: half the kit's manufacturing grid (0.005 um); Magic and the GDS agree to the grid
+
+
+# prBoundary (235/4; Magic reads it as a cell's abutment box, FIXED_BBOX, not as paint) and the kit cells' outline
+# (236/0): not in the bounding box that Magic's `box values` gives for a selected cell
+BOUNDARY_LAYERS = ((235, 4), (236, 0))
+
+
+def gds_bboxes(gds, tops):
+    """{top: (x0, y0, x1, y1) in um} of the named top cells of a GDS, over every layer but BOUNDARY_LAYERS, read with
+    the klayout module: what the DRC and extraction runs must find. A missing or unreadable file, a top cell not in
+    it, or an empty top is an error."""
+    import klayout.db as db
+    gds = Path(gds)
+    if not gds.is_file():
+        raise GosliceError(f"GDS not found: {gds}")
+    ly = db.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise GosliceError(f"GDS {gds} could not be read: {str(e).splitlines()[0]}") from None
+    out = {}
+    for t in tops:
+        c = ly.cell(t)
+        if c is None:
+            raise GosliceError(f"top cell {t} not in {gds}")
+        b = db.DBox()
+        for li in ly.layer_indexes():
+            info = ly.get_info(li)
+            if (info.layer, info.datatype) not in BOUNDARY_LAYERS:
+                b += c.dbbox_per_layer(li)
+        if b.empty():
+            raise GosliceError(f"top cell {t} of {gds} is empty")
+        out[t] = (b.left, b.bottom, b.right, b.top)
+    return out
+
+
+def _magic_read_checks(tops):
+    """Magic Tcl that prints, for each top i, whether `gds read` created it (GOSLICE_NOTOP) before any `load` could
+    create an empty cell of that name; the bounding boxes follow each `load` (_magic_bbox_tcl)."""
+    return ["set goslice_cells [cellname list allcells]"] + [
+        f'if {{[lsearch -exact $goslice_cells {{{t}}}] < 0}} {{ puts "GOSLICE_NOTOP {i}" }}' for i, t in enumerate(tops)]
+
+
+def _magic_bbox_tcl(i):
+    """The selected top's bounding box in um; Magic's units back to `default` after it (the units also set how
+    `drc listall why` words its rule distances)."""
+    return f'units microns\nputs "GOSLICE_BBOX {i} [box values]"\nunits default'
+
+
+def _magic_read_verdict(out, gds, tops, want, log):
+    """The run judged what it was given: every top read from the GDS (not created empty by `load`), no cell that
+    Magic could not read, and each top's bounding box in Magic equal to the GDS's (want, from gds_bboxes)."""
+    bad = re.search(r"^Cell (\S+) couldn't be read", out, re.M)
+    if bad:
+        raise GosliceError(f"magic could not read cell {bad.group(1)} of {gds}; see {log}")
+    bad = re.search(r"^Error while reading cell (.*)$", out, re.M)
+    if bad:
+        raise GosliceError(f"magic: error while reading cell {bad.group(1)} of {gds}; see {log}")
+    for i, t in enumerate(tops):
+        if re.search(rf"^GOSLICE_NOTOP {i}$", out, re.M):
+            raise GosliceError(f"magic did not read top cell {t} from {gds}; see {log}")
+        m = re.search(rf"^GOSLICE_BBOX {i} (\S+) (\S+) (\S+) (\S+)$", out, re.M)
+        if not m:
+            raise GosliceError(f"magic printed no bounding box of {t} ({gds}); see {log}")
+        got = tuple(float(x) for x in m.groups())
+        if any(abs(a - b) > BBOX_TOL for a, b in zip(got, want[t])):
+            raise GosliceError(f"magic read {t} from {gds} with bounding box {got} um, the GDS has {want[t]}; see {log}")
+
+
 def magic_drc(gds, top, cwd):
-    """Magic drc(full) on a GDS top cell: {rule message: count of error boxes}."""
-    out = magic(f"""gds read {Path(gds).resolve()}
-load {top}
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-foreach {{why boxes}} [drc listall why] {{ puts "DRCERR [llength $boxes] $why" }}
-puts "DRC_DONE"
-""", cwd, "drc.log")
-    if "DRC_DONE" not in out:
-        raise GosliceError(f"magic DRC did not finish; see {Path(cwd) / 'drc.log'}")
-    return _drc_errors(out)
+    """Magic drc(full) on a GDS top cell: {rule message: count of error boxes}. The run must have read the top from
+    the GDS with the GDS's bounding box and finished (see magic_drc_many); anything else is an error."""
+    return magic_drc_many(gds, [top], cwd)[top]
 
 
 def magic_drc_many(gds, tops, cwd, log="drc.log"):
     """Magic drc(full) on the top cells `tops` of one GDS in ONE Magic process: {top: {rule message: count of error
-    boxes}}, for each top what magic_drc gives on a GDS of that top alone (tests/cases/test_03_signoff.py checks it on
-    tops with errors). The commands of magic_drc, each once: `drc check` marks every top (each whole, as magic_drc
-    does), ONE `drc catchup` checks them all (each cell once), then `drc listall why` names the errors of each top.
-    Magic's start-up (~0.5 s) and the shared cells (the kit tap cell) are checked once, not once per top."""
+    boxes}}, for each top what a run on a GDS of that top alone gives (tests/cases/test_03_signoff.py checks it on
+    tops with errors). `drc check` marks every top (each whole), ONE `drc catchup` checks them all (each cell once),
+    then `drc listall why` names the errors of each top. Magic's start-up (~0.5 s) and the shared cells (the kit tap
+    cell) are checked once, not once per top.
+
+    Fails closed: a missing or unreadable GDS, a top that is not in it (Magic's `load` would create an empty cell and
+    report no errors), a cell Magic could not read, a bounding box other than the GDS's, Magic's exit code and a run
+    that did not print every top's end marker are errors (GosliceError), never an empty (clean) result."""
     cwd = Path(cwd)
-    tcl = [f"gds read {Path(gds).resolve()}", "drc style drc(full)"]
-    for top in tops:
-        tcl += [f"load {top}", "select top cell", "drc check"]
+    tops = list(tops)
+    want = gds_bboxes(gds, tops)
+    tcl = [f"gds read {Path(gds).resolve()}"] + _magic_read_checks(tops) + ["drc style drc(full)"]
+    for i, top in enumerate(tops):
+        tcl += [f"load {top}", "select top cell", _magic_bbox_tcl(i), "drc check"]
     tcl.append("drc catchup")
     for i, top in enumerate(tops):
         tcl += [f"load {top}", "select top cell",
                 f'foreach {{why boxes}} [drc listall why] {{ puts "DRCERR {i} [llength $boxes] $why" }}',
                 f'puts "DRC_DONE {i}"']
     out = magic("\n".join(tcl) + "\n", cwd, log)
+    _magic_read_verdict(out, gds, tops, want, cwd / log)
     res = {}
     for i, top in enumerate(tops):
         if not re.search(rf"^DRC_DONE {i}$", out, re.M):
@@ -159,8 +232,30 @@ def magic_drc_many(gds, tops, cwd, log="drc.log"):
     return res
 
 
-def _lyrdb_counts(rep):
-    return dict(collections.Counter(it.findtext("category").strip("'") for it in ET.parse(rep).getroot().iter("item")))
+# categories the kit deck declares in every report with feol, beol and offgrid on, whatever the layout holds: the
+# first FEOL rule, BEOL rules from li1 to met5 and the deck's last offgrid check (sky130A_mr.drc)
+KLAYOUT_SENTINELS = ("dnwell.1", "poly.1a", "li.1", "m1.1", "m5.7", "areaid_re_OFFGRID")
+
+
+def _lyrdb_counts(rep, top):
+    """{rule: count of markers} of a kit-deck report. The report must parse as a whole, name `top` as its top cell
+    and declare the sentinel categories of the three switched sections (KLAYOUT_SENTINELS); otherwise the deck did
+    not judge that top and the result is an error, never an empty (clean) count."""
+    rep = Path(rep)
+    if not rep.is_file():
+        raise GosliceError(f"KLayout DRC report missing: {rep}")
+    try:
+        root = ET.parse(rep).getroot()
+    except ET.ParseError as e:
+        raise GosliceError(f"KLayout DRC report {rep} is not a whole report database ({e})") from None
+    got = root.findtext("top-cell")
+    if got != top:
+        raise GosliceError(f"KLayout DRC report {rep} is of top cell {got!r}, not {top}")
+    cats = {c.findtext("name") for c in root.iter("category")}
+    lost = [c for c in KLAYOUT_SENTINELS if c not in cats]
+    if lost:
+        raise GosliceError(f"KLayout DRC report {rep} lacks the deck's categories {', '.join(lost)}")
+    return dict(collections.Counter(it.findtext("category").strip("'") for it in root.iter("item")))
 
 
 def _kit_deck():
@@ -174,6 +269,7 @@ def klayout_drc(gds, top, cwd, threads=2):
     """Kit KLayout deck (feol, beol, offgrid on): {rule: count}."""
     require("klayout")
     cwd = Path(cwd)
+    gds_bboxes(gds, [top])              # the file is readable and holds the top (the deck would stop on either)
     rep = cwd / "klayout.lyrdb"
     if rep.exists():
         rep.unlink()
@@ -182,7 +278,7 @@ def klayout_drc(gds, top, cwd, threads=2):
          "-rd", f"report={rep}"] + switches, cwd, "klayout.log")
     if not rep.exists():
         raise GosliceError(f"KLayout DRC wrote no report; see {cwd / 'klayout.log'}")
-    return _lyrdb_counts(rep)
+    return _lyrdb_counts(rep, top)
 
 
 # The kit deck once per job in ONE KLayout process: each run is the deck file run as a macro (RBA::Macro#run, what
@@ -203,6 +299,8 @@ def klayout_drc_many(jobs, cwd, threads=1, log="klayout_batch.log"):
     require("klayout")
     cwd = Path(cwd)
     jobs = [(Path(g).resolve(), t, Path(r).resolve()) for g, t, r in jobs]
+    for g in {g for g, _, _ in jobs}:
+        gds_bboxes(g, [t for g2, t, _ in jobs if g2 == g])
     for _, _, r in jobs:
         if r.exists():
             r.unlink()
@@ -210,11 +308,12 @@ def klayout_drc_many(jobs, cwd, threads=1, log="klayout_batch.log"):
     (cwd / "klayout_batch.rb").write_text(_KLAYOUT_BATCH)
     switches = [a for s in KLAYOUT_SWITCHES + (f"thr={threads}", f"deck={_kit_deck()}", "jobs=klayout_jobs.txt")
                 for a in ("-rd", s)]
-    run(["klayout", "-b", "-r", "klayout_batch.rb"] + switches, cwd, log)
+    _, out = run(["klayout", "-b", "-r", "klayout_batch.rb"] + switches, cwd, log)
+    done = set(re.findall(r"^GOSLICE_DRC_DONE (.*)$", out, re.M))
     for _, _, r in jobs:
-        if not r.exists():
-            raise GosliceError(f"KLayout DRC wrote no report {r}; see {cwd / log}")
-    return [_lyrdb_counts(r) for _, _, r in jobs]
+        if not r.exists() or str(r) not in done:
+            raise GosliceError(f"KLayout DRC did not finish the report {r}; see {cwd / log}")
+    return [_lyrdb_counts(r, t) for _, t, r in jobs]
 
 
 def _extract_tcl(top, rc):
@@ -290,6 +389,7 @@ def extract_both(gds, top, cwd):
 
 def _extract(gds, top, cwd, kinds):
     cwd = Path(cwd)
+    gds_bboxes(gds, [top])       # Magic's `load` of a top not in the GDS would extract an empty new cell
     data = Path(gds).read_bytes()
     entries, todo = {}, []
     for rc in kinds:
@@ -327,6 +427,7 @@ def _extract_into(data, tcl, top, kinds, entries, cwd):
                 if (tmp / logname).exists():
                     shutil.copyfile(tmp / logname, cwd / log)
                 raise GosliceError(f"magic extraction wrote no netlist for {name}; see {cwd / log}")
+            subckt(tmp / name, top)      # the top's subckt, whole
             if rc:
                 (tmp / name).write_text(re.sub(r" \*\*FLOATING$", "", (tmp / name).read_text(), flags=re.M))
             entry = entries[rc]
@@ -343,25 +444,156 @@ def _extract_into(data, tcl, top, kinds, entries, cwd):
                 shutil.rmtree(stage, ignore_errors=True)
 
 
+def subckt(netlist, name):
+    """(ports, device lines) of `.subckt name` in a SPICE netlist file (continuation lines joined; names compared
+    without case, as SPICE does). A missing file, no such subckt or one without its `.ends` is an error."""
+    f = Path(netlist)
+    if not f.is_file():
+        raise GosliceError(f"netlist not found: {f}")
+    lines = []
+    for l in f.read_text(errors="replace").splitlines():
+        if l.startswith("+") and lines:
+            lines[-1] += " " + l[1:]
+        else:
+            lines.append(l)
+    ports, devs, inside = None, [], False
+    for l in lines:
+        t = l.split()
+        if not t:
+            continue
+        if t[0].lower() == ".subckt" and len(t) > 1 and t[1].lower() == name.lower():
+            ports, inside = [x for x in t[2:] if "=" not in x], True
+        elif inside and t[0].lower() == ".ends":
+            return ports, devs
+        elif inside and t[0][0].lower() in "xmrcdlqjkv":
+            devs.append(l)
+    if ports is None:
+        raise GosliceError(f"netlist {f} holds no subckt {name}")
+    raise GosliceError(f"netlist {f}: subckt {name} has no .ends (truncated)")
+
+
+_VERDICT = re.compile(r"^(?:Final result: )?(Netlists|Circuits) (match uniquely|match|do not match)(.*)$")
+
+
+def lvs_verdict(txt, rep="the netgen report"):
+    """(ok, why) of a netgen LVS report, read strictly. A match needs the final result `Circuits match uniquely.`
+    AND every compared cell of the hierarchy `Netlists match uniquely.` (or `... with N symmetries.`) with nothing
+    after it (no property or port errors), AND no pin, property or `no elements` message anywhere. why names what differs: the cell, the
+    property and both values, the nets or the pins. A report without a final result, or a compared cell without
+    its result line (a cut report), is an error, never "do not match"."""
+    if not txt.strip():
+        raise GosliceError(f"{rep} is empty")
+    lines = txt.splitlines()
+    finals = [k for k, l in enumerate(lines) if l.startswith("Final result:")]
+    if not finals:
+        raise GosliceError(f"{rep} has no final result (cut short?)")
+    # each "Subcircuit summary:" block (one per compared cell with devices) ends in its result line
+    cell, verdicts, pending = None, [], None
+    for k, l in enumerate(lines):
+        if l.startswith("Subcircuit summary:"):
+            if pending is not None:
+                raise GosliceError(f"{rep}: cell {pending} has no result line (cut short?)")
+            m = re.match(r"Circuit 1: (\S+)", lines[k + 1]) if k + 1 < len(lines) else None
+            cell = pending = m.group(1) if m else "?"
+        elif pending is not None and _VERDICT.match(l) and not l.startswith("Final result:"):
+            verdicts.append((cell, k, l.strip()))
+            pending = None
+    if pending is not None:
+        raise GosliceError(f"{rep}: cell {pending} has no result line (cut short?)")
+    final = lines[finals[-1]].removeprefix("Final result:").strip()
+    if not final and finals[-1] + 1 < len(lines):       # netgen's log splits the line
+        final = lines[finals[-1] + 1].strip()
+    why = []
+    for cell, k, l in verdicts:
+        # a match whose interchangeable devices netgen paired by property value, pin and net name (the kit's cells with
+        # parallel fingers) is a match; anything after the count (property or port errors) is not
+        if re.fullmatch(r"Netlists match (uniquely|with \d+ symmetries)\.", l):
+            continue
+        if "property errors" in l:
+            det = []
+            for x in lines[k + 1:k + 40]:
+                if not x.strip() or x.startswith("Subcircuit"):
+                    break
+                det.append(" ".join(x.split()))
+            why.append(f"property errors in {cell}: {'; '.join(det)}")
+        elif "port errors" in l:
+            pins = sorted({x.split("|")[0].strip() or x.split("|")[1].strip() for x in lines[k:k + 200]
+                           if "(no matching pin)" in x})
+            why.append(f"port errors in {cell}: {', '.join(pins)} (no matching pin)")
+        elif "do not match" in l:
+            nets, devs = [], []
+            j = k - 1
+            while j > 0 and not lines[j].startswith("Subcircuit summary:"):
+                m = re.match(r"^Net: (\S+)", lines[j])
+                if m:
+                    nets.append(m.group(1))
+                m = re.match(r"^Instance: (\S+)", lines[j])
+                if m:
+                    devs.append(m.group(1))
+                j -= 1
+            what = (f"nets {', '.join(sorted(set(nets)))}" if nets else "") + \
+                   ("; " if nets and devs else "") + (f"devices {', '.join(sorted(set(devs)))}" if devs else "")
+            why.append(f"netlists do not match in {cell}: {what or 'see the report'}")
+        else:
+            why.append(f"{cell}: {l}")
+    # pins that netgen paired with another name ("A1 | B1 **Mismatch**"): circuit 1 (layout) vs circuit 2
+    pin_cell, swapped = None, {}
+    for k, l in enumerate(lines):
+        if l.startswith("Subcircuit pins:") and k + 1 < len(lines):
+            m = re.match(r"Circuit 1: (\S+)", lines[k + 1])
+            pin_cell = m.group(1) if m else "?"
+        elif "**Mismatch**" in l and "|" in l:
+            a, b = (x.replace("**Mismatch**", "").strip() for x in l.split("|", 1))
+            swapped.setdefault(pin_cell, []).append(f"{a}/{b}")
+    for c, pairs in swapped.items():
+        why.append(f"pin mismatch in {c}: {', '.join(pairs)} (layout/reference)")
+    for pat, what in ((r"has no elements", "no elements: a cell was not compared"),
+                      (r"failed pin matching", "pin matching failed"),
+                      (r"\(no matching pin\)", "no matching pin"),
+                      (r"[Pp]roperty errors", "property errors"),
+                      (r"port errors", "port errors")):
+        if re.search(pat, txt) and not any(what.split(":")[0] in w for w in why):
+            why.append(what)
+    if final != "Circuits match uniquely." and not why:
+        why.append(f"final result: {final}")
+    if why:
+        return False, "; ".join(why)
+    return True, "match"
+
+
 def lvs(layout_spice, layout_top, ref_spice, ref_top, cwd):
-    """netgen LVS; returns (ok, summary line)."""
+    """netgen LVS of a cell with devices; returns (ok, why) from lvs_verdict. Both netlists must hold their subckt
+    whole and the reference at least one device (a device-free cell is judged by lvs_no_devices); a missing or cut
+    report is an error."""
     require("netgen")
     cwd = Path(cwd)
+    subckt(layout_spice, layout_top)
+    if not subckt(ref_spice, ref_top)[1]:
+        raise GosliceError(f"reference {ref_top} in {ref_spice} has no devices (a device-free cell: lvs_no_devices)")
     rep = cwd / "lvs.out"
     if rep.exists():
         rep.unlink()
     setup = kit_path("libs.tech/netgen/sky130A_setup.tcl")
     run(["netgen", "-batch", "lvs", f"{layout_spice} {layout_top}", f"{ref_spice} {ref_top}", str(setup), str(rep)],
         cwd, "lvs.log")
-    txt = rep.read_text(errors="replace") if rep.exists() else ""
-    match = "Circuits match uniquely" in txt
-    prop = "Property errors were found" in txt
-    pins = "failed pin matching" in txt or "Top level cell failed pin matching" in txt
-    ok = match and not prop and not pins
-    why = "match" if ok else ("property errors" if prop else "pin mismatch" if pins else "netlists do not match")
-    if not ok and "has no elements" in txt and "Cell pin lists are equivalent" in txt:
-        ok, why = True, "pins match (no devices)"     # netgen does not compare device-free cells further
-    return ok, why
+    if not rep.is_file():
+        raise GosliceError(f"netgen wrote no report {rep}; see {cwd / 'lvs.log'}")
+    return lvs_verdict(rep.read_text(errors="replace"), rep)
+
+
+def lvs_no_devices(layout_spice, layout_top, ref_spice, ref_top):
+    """LVS of a device-free cell (fill, and any cell whose circuit holds no device), by the project's rule for
+    those cells: both subckts are whole and hold no device, and their port names are the same set. netgen does not
+    compare such cells (`has no elements ... Not checked`). Returns (ok, why)."""
+    lp, ld = subckt(layout_spice, layout_top)
+    rp, rd = subckt(ref_spice, ref_top)
+    if rd:
+        raise GosliceError(f"reference {ref_top} in {ref_spice} has devices: use lvs")
+    if ld:
+        return False, f"layout {layout_top} has {len(ld)} devices, the reference none: {ld[0].split()[0]}"
+    if sorted(lp) != sorted(rp):
+        return False, f"pins differ: layout {' '.join(sorted(lp))}, reference {' '.join(sorted(rp))}"
+    return True, "pins match (no devices)"
 
 
 ONE_THREAD = "set num_threads=1\n"

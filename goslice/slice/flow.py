@@ -109,7 +109,7 @@ def build(full=None, outdir=None, signoff=True, threads=2, style="auto", flop_eq
     # a hang guard (tools.Hang): the route takes about 2 CPU-minutes (1 thread), but on a shared 2-core machine its
     # last detailed-route iteration was seen to take over 12 minutes of wall time
     rc, rlog = tools.run(["openroad", "-no_init", "-no_splash", "-exit", str(ROUTE_TCL)], out, "route.log", env=env,
-                         timeout=3600)
+                         timeout=3600, check=False)
     routed = out / f"{top}_routed.def"
     if rc or not routed.exists():
         raise GosliceError(f"openroad routing failed (rc {rc}); see {out / 'route.log'}")
@@ -198,11 +198,17 @@ lvs "$c1 {top}" "$c2 {top}" {kit_path('libs.tech/netgen/sky130A_setup.tcl')} {re
 quit
 """
     (wd / "lvs_top.tcl").write_text(tcl)
+    for f in (layout_spice, pwr_v, cells_ref):
+        if not Path(f).is_file() or not Path(f).read_text().strip():
+            raise GosliceError(f"LVS input missing or empty: {f}")
+    tools.subckt(layout_spice, top)
+    if not re.search(rf"^\s*module\s+{re.escape(top)}\b.*?^\s*endmodule", Path(pwr_v).read_text(), re.M | re.S):
+        raise GosliceError(f"powered netlist {pwr_v} holds no whole module {top}")
     tools.run(["netgen", "-batch", "source", "lvs_top.tcl"], wd, "lvs_top.log")
-    txt = rep.read_text(errors="replace") if rep.exists() else ""
-    ok = "Circuits match uniquely" in txt and "Property errors were found" not in txt \
-        and "failed pin matching" not in txt
-    return ok, ("match" if ok else "MISMATCH (see " + str(rep) + ")")
+    if not rep.is_file():
+        raise GosliceError(f"netgen wrote no report {rep}; see {wd / 'lvs_top.log'}")
+    # every cell of the hierarchy (our cells, the kit's, the top) judged strictly: tools.lvs_verdict
+    return tools.lvs_verdict(rep.read_text(errors="replace"), rep)
 
 
 # ---- checks on the extracted layout and the report ------------------------------------------

@@ -174,7 +174,7 @@ def add_tracks(pre_def, lefs, out_def, cwd):
     tcl = "\n".join([f"read_lef {l}" for l in lefs] + [f"read_def {pre_def}", "make_tracks",
                                                        f"write_def {out_def}", "exit"])
     (Path(cwd) / "tracks.tcl").write_text(tcl + "\n")
-    rc, log = tools.run(["openroad", "-no_init", "-no_splash", "-exit", "tracks.tcl"], cwd, "tracks.log")
+    rc, log = tools.run(["openroad", "-no_init", "-no_splash", "-exit", "tracks.tcl"], cwd, "tracks.log", check=False)
     if rc or not Path(out_def).exists() or "TRACKS" not in Path(out_def).read_text():
         raise GosliceError(f"openroad make_tracks failed; see {Path(cwd) / 'tracks.log'}")
     return out_def

@@ -1,5 +1,6 @@
 """Level 3: full sign-off of every registered cell (Magic DRC, KLayout deck, LVS, extracted simulation,
 XOR, LEF) and the abutment array; plus damaged copies that each check must catch."""
+import re
 from pathlib import Path
 
 import gdstk
@@ -97,7 +98,8 @@ def test_only_contact_removed_fails_lvs(tmp_path):
     ref = tmp_path / "ref.spice"
     ref.write_text(c.circuit.strip() + "\n")
     ok, why = tools.lvs(net, c.full, ref, c.full, tmp_path)
-    assert not ok and why in ("netlists do not match", "pin mismatch")
+    # the A label's li1 pad no longer reaches the gate: the layout's pin A joins no device
+    assert not ok and why.startswith(f"port errors in {c.full}: A (no matching pin)"), why
 
 
 def _li3_damaged_inv1():
@@ -278,3 +280,286 @@ def test_signoff_charz_and_flops_extract_the_same_gds_bytes(tmp_path, monkeypatc
         charz._extract_one("sdff_eq_1")
     assert seen["signoff"] == seen["flops"] == seen["charz"]
     assert seen["charz"][1] == "goslice_sc_lv__sdff_eq_1" and seen["charz"][0].startswith(b"\x00\x06\x00\x02")
+
+
+# ---------------------------------------------------------------- each gate fails closed ------------
+# A gate that cannot judge its input raises GosliceError with one line; it never returns an empty (clean) count or a
+# match. Each test below removes or garbles one input of one gate: a missing file, a wrong top cell, a cut file, a
+# cut report or tool output.
+from goslice import GosliceError
+
+
+@pytest.fixture(scope="module")
+def tapped_inv1(tmp_path_factory):
+    """inv_1 between two kit taps: (GDS path, top name)."""
+    d = tmp_path_factory.mktemp("tapped_inv1")
+    c, b = _inv1()
+    top = tapped(b.cell)
+    return _write(top, d / "tapped.gds"), top.name
+
+
+def _cut(src, dst, frac):
+    data = Path(src).read_bytes()
+    Path(dst).write_bytes(data[:int(len(data) * frac)])
+    return Path(dst)
+
+
+@pytest.mark.parametrize("deck", ["magic", "klayout"])
+def test_drc_of_a_missing_gds_is_an_error(tmp_path, deck):
+    run = tools.magic_drc if deck == "magic" else tools.klayout_drc
+    with pytest.raises(GosliceError, match=r"GDS not found: .*nosuch\.gds"):
+        run(tmp_path / "nosuch.gds", "tapped_goslice_sc_lv__inv_1", tmp_path)
+
+
+@pytest.mark.parametrize("deck", ["magic", "klayout"])
+def test_drc_of_a_wrong_top_is_an_error(tmp_path, tapped_inv1, deck):
+    """Magic's `load` of a name the GDS does not hold creates an empty cell and reports `No errors found`."""
+    gds, _ = tapped_inv1
+    run = tools.magic_drc if deck == "magic" else tools.klayout_drc
+    with pytest.raises(GosliceError, match="top cell tapped_goslice_sc_lv__nosuch not in"):
+        run(gds, "tapped_goslice_sc_lv__nosuch", tmp_path)
+
+
+@pytest.mark.parametrize("deck", ["magic", "klayout"])
+def test_drc_of_a_cut_gds_is_an_error(tmp_path, tapped_inv1, deck):
+    gds, top = tapped_inv1
+    cut = _cut(gds, tmp_path / "cut.gds", 0.6)
+    run = tools.magic_drc if deck == "magic" else tools.klayout_drc
+    with pytest.raises(GosliceError, match=r"cut\.gds could not be read"):
+        run(cut, top, tmp_path)
+
+
+def test_magic_drc_of_a_gds_with_an_undefined_cell_is_an_error(tmp_path, tapped_inv1):
+    """The top refers to a cell the GDS never defines: KLayout reads it as an empty cell, Magic prints `Cell ...
+    couldn't be read` and then `No errors found`; the gate stops on Magic's message."""
+    gds, top = tapped_inv1
+    lib = gdstk.read_gds(str(gds))
+    t = next(c for c in lib.cells if c.name == top)
+    t.add(gdstk.Reference("goslice_undefined_cell", (1.0, 0)))
+    lib.write_gds(str(tmp_path / "ghost.gds"))
+    with pytest.raises(GosliceError, match="magic could not read cell goslice_undefined_cell"):
+        tools.magic_drc(tmp_path / "ghost.gds", top, tmp_path)
+
+
+@pytest.mark.parametrize("cut_at,msg", [("GOSLICE_BBOX 0", "printed no bounding box"),
+                                        ("DRC_DONE 0", "did not finish"),
+                                        ("DRCERR", "did not finish")])
+def test_magic_drc_of_a_cut_run_is_an_error(tmp_path, monkeypatch, tapped_inv1, cut_at, msg):
+    """Magic's output cut at its first bounding-box line, end marker or error line (a run that stopped early)."""
+    gds, top = tapped_inv1
+    real = tools.magic
+
+    def cut(*a, **k):
+        out = real(*a, **k)
+        return out[:out.index(cut_at)] if cut_at in out else out[:out.index("DRC_DONE 0")]
+    monkeypatch.setattr(tools, "magic", cut)
+    with pytest.raises(GosliceError, match=msg):
+        tools.magic_drc(gds, top, tmp_path)
+
+
+def test_magic_drc_of_another_bounding_box_is_an_error(tmp_path, monkeypatch, tapped_inv1):
+    """Magic read a top whose bounding box is not the GDS's: another cell of the same name, or a part of it."""
+    gds, top = tapped_inv1
+    real = tools.gds_bboxes
+    monkeypatch.setattr(tools, "gds_bboxes", lambda g, ts: {t: (x0, y0, x1 + 0.005, y1)
+                                                            for t, (x0, y0, x1, y1) in real(g, ts).items()})
+    with pytest.raises(GosliceError, match="with bounding box .* the GDS has"):
+        tools.magic_drc(gds, top, tmp_path)
+
+
+@pytest.fixture(scope="module")
+def klayout_report(tmp_path_factory, tapped_inv1):
+    """The kit deck's report on tapped inv_1 (clean): its text."""
+    d = tmp_path_factory.mktemp("klayout_report")
+    gds, top = tapped_inv1
+    assert tools.klayout_drc(gds, top, d, threads=1) == {}
+    return (d / "klayout.lyrdb").read_text()
+
+
+def test_klayout_report_cut_is_an_error(tmp_path, klayout_report, tapped_inv1):
+    _, top = tapped_inv1
+    (tmp_path / "r.lyrdb").write_text(klayout_report[:len(klayout_report) // 2])
+    with pytest.raises(GosliceError, match="is not a whole report database"):
+        tools._lyrdb_counts(tmp_path / "r.lyrdb", top)
+
+
+def test_klayout_report_of_another_top_is_an_error(tmp_path, klayout_report, tapped_inv1):
+    _, top = tapped_inv1
+    (tmp_path / "r.lyrdb").write_text(klayout_report.replace(f"<top-cell>{top}<", "<top-cell>other<"))
+    with pytest.raises(GosliceError, match="is of top cell 'other'"):
+        tools._lyrdb_counts(tmp_path / "r.lyrdb", top)
+
+
+@pytest.mark.parametrize("sentinel", tools.KLAYOUT_SENTINELS)
+def test_klayout_report_without_a_section_is_an_error(tmp_path, klayout_report, tapped_inv1, sentinel):
+    """A report that lacks one of the categories each switched section of the deck declares (a section that did not
+    run): each sentinel alone."""
+    _, top = tapped_inv1
+    (tmp_path / "r.lyrdb").write_text(klayout_report.replace(f"<name>{sentinel}</name>", "<name>x</name>"))
+    with pytest.raises(GosliceError, match=f"lacks the deck's categories {re.escape(sentinel)}$"):
+        tools._lyrdb_counts(tmp_path / "r.lyrdb", top)
+
+
+def test_klayout_report_missing_is_an_error(tmp_path, tapped_inv1):
+    with pytest.raises(GosliceError, match="KLayout DRC report missing"):
+        tools._lyrdb_counts(tmp_path / "none.lyrdb", tapped_inv1[1])
+
+
+def test_klayout_batch_with_a_report_not_written_is_an_error(tmp_path, tapped_inv1):
+    """The batch run's second job writes its report into a folder that does not exist: the deck stops there."""
+    gds, top = tapped_inv1
+    with pytest.raises(GosliceError, match="(klayout exited with code|did not finish the report)"):
+        tools.klayout_drc_many([(gds, top, tmp_path / "a.lyrdb"), (gds, top, tmp_path / "no" / "b.lyrdb")], tmp_path)
+
+
+def test_abutment_array_drc_fails_closed(tmp_path):
+    """The abutment array's two decks on its GDS cut short, and on a top name it does not hold."""
+    from goslice.signoff import _array_gds
+    top, gds = _array_gds(["inv_1", "nand2_1"], tmp_path)
+    cut = _cut(gds, tmp_path / "array_cut.gds", 0.5)
+    for run in (tools.magic_drc, tools.klayout_drc):
+        with pytest.raises(GosliceError, match="could not be read"):
+            run(cut, top.name, tmp_path)
+        with pytest.raises(GosliceError, match="top cell abutment_arra not in"):
+            run(gds, "abutment_arra", tmp_path)
+
+
+# ---- LVS
+@pytest.fixture(scope="module")
+def inv1_lvs(tmp_path_factory):
+    """inv_1's extracted LVS netlist, its reference and the netgen report of the intact cell: (dir, net, ref)."""
+    d = tmp_path_factory.mktemp("inv1_lvs")
+    c, b = _inv1()
+    net = tools.extract(_write(b.cell, d / "inv_1.gds"), c.full, d, rc=False)
+    ref = d / "ref.spice"
+    ref.write_text(c.circuit.strip() + "\n")
+    assert tools.lvs(net, c.full, ref, c.full, d) == (True, "match")
+    return d, net, ref
+
+
+@pytest.mark.parametrize("garble", ["missing", "empty", "no ends", "other subckt"])
+def test_lvs_of_a_missing_or_cut_netlist_is_an_error(tmp_path, inv1_lvs, garble):
+    _, net, ref = inv1_lvs
+    top = cellspec.get("inv_1").full
+    bad = tmp_path / "bad.spice"
+    text = net.read_text()
+    if garble == "empty":
+        bad.write_text("")
+    elif garble == "no ends":
+        bad.write_text(text[:text.index(".ends")])
+    elif garble == "other subckt":
+        bad.write_text(text.replace(top, top + "x"))
+    msg = {"missing": "netlist not found", "empty": "holds no subckt", "no ends": r"has no \.ends \(truncated\)",
+           "other subckt": "holds no subckt"}[garble]
+    with pytest.raises(GosliceError, match=msg):
+        tools.lvs(bad, top, ref, top, tmp_path)
+    with pytest.raises(GosliceError, match=msg):        # the same garbling of the reference
+        tools.lvs(net, top, bad, top, tmp_path)
+
+
+@pytest.mark.parametrize("frac", [0.0, 0.3, 0.7, 0.97])
+def test_lvs_report_cut_is_an_error(inv1_lvs, frac):
+    """netgen's report of the intact inv_1 cut short: no final result, never 'do not match'."""
+    d, _, _ = inv1_lvs
+    txt = (d / "lvs.out").read_text()
+    cut = txt[:int(len(txt) * frac)]
+    assert "Final result" not in cut
+    with pytest.raises(GosliceError, match="(is empty|has no final result)"):
+        tools.lvs_verdict(cut)
+
+
+def test_lvs_without_a_report_is_an_error(tmp_path, monkeypatch, inv1_lvs):
+    """netgen ran (exit code 0) but wrote no report."""
+    _, net, ref = inv1_lvs
+    top = cellspec.get("inv_1").full
+    monkeypatch.setattr(tools, "run", lambda cmd, cwd, log, **k: (0, ""))
+    with pytest.raises(GosliceError, match="netgen wrote no report"):
+        tools.lvs(net, top, ref, top, tmp_path)
+
+
+def test_lvs_reads_port_errors(tmp_path, inv1_lvs):
+    """A layout with an extra port: netgen ends with `Circuits match uniquely.` after `Netlists match uniquely with
+    port errors.`; the gate fails and names the pin."""
+    _, net, ref = inv1_lvs
+    top = cellspec.get("inv_1").full
+    bad = tmp_path / "extra.spice"
+    bad.write_text(re.sub(rf"(\.subckt {top} .*)$", r"\1 Z", net.read_text(), flags=re.M))
+    ok, why = tools.lvs(bad, top, ref, top, tmp_path)
+    assert not ok and why == f"port errors in {top}: Z (no matching pin)", why
+
+
+def test_device_free_cell_passes_only_by_its_rule(tmp_path):
+    """fill_1 passes by the device-free rule (both subckts whole, no devices, the same pins); netgen's generic
+    'has no elements' is not a pass of tools.lvs, and the rule fails on a device or a pin that differs."""
+    c = cellspec.get("fill_1")
+    b, _ = layout.build(c)
+    net = tools.extract(_write(b.cell, tmp_path / "fill_1.gds"), c.full, tmp_path, rc=False)
+    ref = tmp_path / "ref.spice"
+    ref.write_text(c.circuit.strip() + "\n")
+    assert tools.lvs_no_devices(net, c.full, ref, c.full) == (True, "pins match (no devices)")
+    with pytest.raises(GosliceError, match="has no devices"):
+        tools.lvs(net, c.full, ref, c.full, tmp_path)
+    extra = tmp_path / "extra.spice"
+    extra.write_text(re.sub(rf"(\.subckt {c.full} .*)$", r"\1 X", net.read_text(), flags=re.M))
+    ok, why = tools.lvs_no_devices(extra, c.full, ref, c.full)
+    assert not ok and why.startswith("pins differ: layout VGND VNB VPB VPWR X, reference VGND VNB VPB VPWR"), why
+    dev = tmp_path / "dev.spice"
+    dev.write_text(net.read_text().replace(".ends", "X0 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15\n.ends"))
+    ok, why = tools.lvs_no_devices(dev, c.full, ref, c.full)
+    assert not ok and why.startswith(f"layout {c.full} has 1 devices"), why
+
+
+# ---- hierarchical LVS (the slice, the block and the ORFS slice: slice.flow.lvs_verilog)
+def _tiny_hier(wd, w_n):
+    """Two inv_1 in a chain: the 'layout' netlist is inv_1's circuit with its nFET W set to w_n plus a top subckt,
+    the powered Verilog and the cell references as the slice's sign-off writes them."""
+    from goslice.slice import netlist as netmod
+    c = cellspec.get("inv_1")
+    cell = re.sub(r"(XMN .*?) w=0\.5 ", rf"\1 w={w_n} ", c.circuit.strip())
+    assert cell != c.circuit.strip() or w_n == 0.5
+    (wd / "layout.spice").write_text(cell + "\n.subckt tiny A Y VGND VPWR\n"
+                                     f"X1 A VGND VGND VPWR VPWR m {c.full}\nX2 m VGND VGND VPWR VPWR Y {c.full}\n.ends\n")
+    pins = lambda a, y: f".A({a}), .Y({y}), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR)"
+    (wd / "tiny_pwr.v").write_text("module tiny (A, Y, VGND, VPWR);\n input A;\n output Y;\n inout VGND;\n inout VPWR;\n"
+                                   f" wire m;\n {c.full} u1 ({pins('A', 'm')});\n {c.full} u2 ({pins('m', 'Y')});\nendmodule\n")
+    (wd / "cells_ref.spice").write_text(netmod.spice_cells(["inv_1"]))
+    return wd / "layout.spice", wd / "tiny_pwr.v", wd / "cells_ref.spice"
+
+
+@pytest.mark.parametrize("w_n,ok", [(0.5, True), (0.5049, True), (0.5051, False)])
+def test_hierarchical_lvs_property_inside_a_subcell(tmp_path, w_n, ok):
+    """One nFET W inside the subcell inv_1, at the reference's 0.5 um, just inside and just past the kit set-up's 1 %
+    (netgen: delta 0.98 % / 1.01 %): the top's own result is `Netlists match uniquely.` and the final result
+    `Circuits match uniquely.` in every case; only the subcell's line tells the last one apart."""
+    from goslice.slice.flow import lvs_verilog
+    net, pwr, ref = _tiny_hier(tmp_path, w_n)
+    got, why = lvs_verilog(net, "tiny", pwr, ref, tmp_path)
+    rep = (tmp_path / "lvs_top.out").read_text()
+    assert "Final result: Circuits match uniquely." in rep
+    if ok:
+        assert (got, why) == (True, "match")
+    else:
+        assert not got and why.startswith(f"property errors in {cellspec.get('inv_1').full}: ") \
+            and f"w circuit1: {w_n} circuit2: 0.5 (delta=1.01%, cutoff=1%)" in why, why
+
+
+@pytest.mark.parametrize("garble", ["layout", "pwr", "ref", "report"])
+def test_hierarchical_lvs_fails_closed(tmp_path, monkeypatch, garble):
+    """Each input of the hierarchical LVS removed or cut: the layout netlist without its `.ends`, the powered
+    netlist without `endmodule`, the cell references empty, and netgen's report missing."""
+    from goslice.slice import flow
+    net, pwr, ref = _tiny_hier(tmp_path, 0.5)
+    if garble == "layout":
+        net.write_text(net.read_text().rsplit(".ends", 1)[0])
+        msg = r"subckt tiny has no \.ends"
+    elif garble == "pwr":
+        pwr.write_text(pwr.read_text().replace("endmodule", ""))
+        msg = "holds no whole module tiny"
+    elif garble == "ref":
+        ref.write_text("")
+        msg = "LVS input missing or empty"
+    else:
+        monkeypatch.setattr(tools, "run", lambda cmd, cwd, log, **k: (0, ""))
+        msg = "netgen wrote no report"
+    with pytest.raises(GosliceError, match=msg):
+        flow.lvs_verilog(net, "tiny", pwr, ref, tmp_path)
