@@ -537,22 +537,26 @@ def lvs_verdict(txt, rep="the netgen report"):
         else:
             why.append(f"{cell}: {l}")
     # pins that netgen paired with another name ("A1 | B1 **Mismatch**"): circuit 1 (layout) vs circuit 2
+    # (inside a "Subcircuit pins:" table only; the summary tables mark differing counts with the same word)
     pin_cell, swapped = None, {}
     for k, l in enumerate(lines):
         if l.startswith("Subcircuit pins:") and k + 1 < len(lines):
             m = re.match(r"Circuit 1: (\S+)", lines[k + 1])
             pin_cell = m.group(1) if m else "?"
-        elif "**Mismatch**" in l and "|" in l:
+        elif l.startswith(("Cell pin lists", "Subcircuit summary:", "Final result:")):
+            pin_cell = None
+        elif pin_cell is not None and "**Mismatch**" in l and "|" in l:
             a, b = (x.replace("**Mismatch**", "").strip() for x in l.split("|", 1))
             swapped.setdefault(pin_cell, []).append(f"{a}/{b}")
     for c, pairs in swapped.items():
         why.append(f"pin mismatch in {c}: {', '.join(pairs)} (layout/reference)")
-    for pat, what in ((r"has no elements", "no elements: a cell was not compared"),
-                      (r"failed pin matching", "pin matching failed"),
-                      (r"\(no matching pin\)", "no matching pin"),
-                      (r"[Pp]roperty errors", "property errors"),
-                      (r"port errors", "port errors")):
-        if re.search(pat, txt) and not any(what.split(":")[0] in w for w in why):
+    # netgen's summary lines, each unless a reason above already says it (named by its words in `said`)
+    for pat, what, said in ((r"has no elements", "no elements: a cell was not compared", ("no elements",)),
+                            (r"failed pin matching", "pin matching failed", ("pin mismatch", "port errors")),
+                            (r"\(no matching pin\)", "no matching pin", ("no matching pin",)),
+                            (r"[Pp]roperty errors", "property errors", ("property errors",)),
+                            (r"port errors", "port errors", ("port errors",))):
+        if re.search(pat, txt) and not any(x in w for w in why for x in said):
             why.append(what)
     if final != "Circuits match uniquely." and not why:
         why.append(f"final result: {final}")

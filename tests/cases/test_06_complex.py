@@ -2,6 +2,7 @@
 extracted-netlist truth table must catch."""
 import dataclasses
 import itertools
+import re
 
 from goslice import cellspec, layout, sim, tools
 from goslice.signoff import _write
@@ -25,7 +26,7 @@ def test_aoi21_inputs_swapped_fail_lvs_and_simulation(tmp_path):
     bad = dataclasses.replace(c, pins=pins)
     b, _ = layout.build(bad)
     gds, (ok, why) = _lvs(c, b, tmp_path)
-    assert not ok and why in ("netlists do not match", "pin mismatch"), why
+    assert (ok, why) == (False, f"pin mismatch in {c.full}: B1/A1, A1/B1 (layout/reference)")
     rc = tools.extract(gds, c.full, tmp_path, rc=True)
     fails = sim.check_function(c, rc, tmp_path / "sim")
     _, vhi = sim.supplies()
@@ -48,7 +49,8 @@ def test_oai21_series_node_cut_fails_lvs(tmp_path):
     assert sum(len(p) for p in routes.values()) == sum(len(p) for p in c.routes.values()) - 1
     b, _ = layout.build(dataclasses.replace(c, routes=routes))
     _, (ok, why) = _lvs(c, b, tmp_path)
-    assert not ok and why in ("netlists do not match", "pin mismatch"), why
+    # the two halves of n1: two unlabelled layout nets (Magic names them by position), no port among them
+    assert not ok and re.fullmatch(rf"netlists do not match in {c.full}: nets a_\d+_\d+#, a_\d+_\d+#", why), why
 
 
 def test_undamaged_aoi21_and_oai21_pass_lvs(tmp_path):

@@ -3,6 +3,7 @@ equalized cells (their flop plus six devices); the Verilog models against the Py
 cell's SEQUENCE, with and without -gspecify (the extracted netlists against the same model: test_03, via
 goslice.sim.check_sequence); the equalizer's switching-point shift at the low supply at -40, 27 and 125 C on
 the extracted layout; damaged copies that the function / threshold tests and LVS must catch."""
+import re
 import subprocess
 
 import pytest
@@ -159,18 +160,45 @@ def test_equalizer_threshold_shift(eq_netlists, name, temp):
 
 # ---------------------------------------------------------------- damaged copies
 def test_swapped_d_and_si_fails_scan_test_and_lvs(tmp_path):
-    bad = flops.swap_pins(cellspec.get("sdff_1"), "D", "SI")
+    """sdff_1 with the D and SI pin labels exchanged computes the SEQUENCE with D and SI exchanged: the clocked test
+    (tt 27 C, both supplies) must fail on exactly the cycles where that differs from the specification, with the
+    swapped cell's output level."""
+    cell = cellspec.get("sdff_1")
+    bad = flops.swap_pins(cell, "D", "SI")
     ok, why, rc = flops.build_and_extract(bad, tmp_path)
-    assert not ok and why in ("pin mismatch", "netlists do not match")
+    assert (ok, why) == (False, f"pin mismatch in {bad.full}: SI/D, D/SI (layout/reference)")
     fails = sim.check_sequence(bad, rc, tmp_path / "sim", corners=[("tt", 27)])
     assert fails, "sdff_1 with D and SI swapped passed the scan sequence"
-    assert any("'SE': 1" in f for f in fails)
+    exp = cellspec.sequence_expect(cell)
+    swapped = cellspec.sequence_expect(cell, [dict(vec, D=vec["SI"], SI=vec["D"]) for vec, _ in exp])
+    vlo, vhi = sim.supplies()
+    want = {(v, k, str(vec), o): (bit, swapped[k][1][o]) for v in (vlo, vhi) for k, (vec, e) in enumerate(exp)
+            for o, bit in e.items() if bit is not None and swapped[k][1][o] != bit}
+    assert {(v, k) for v, k, _, _ in want} >= {(v, k) for v in (vlo, vhi) for k, (vec, _) in enumerate(exp)
+                                               if vec["SE"] == 1}, want     # every shift cycle among them
+    got = {}
+    for f in fails:
+        m = re.fullmatch(r"tt_27 (\S+)V cycle (\d+) (\{.*\}): (\w+)=(\S+) expected ([01])", f)
+        assert m, f
+        got[(float(m[1]), int(m[2]), m[3], m[4])] = (int(m[6]), float(m[5]))
+    assert got.keys() == want.keys(), (sorted(got), sorted(want))
+    for key, (bit, level) in want.items():
+        v = key[0]
+        assert got[key][0] == bit and sim._level_ok(got[key][1], level, v), (key, got[key], level)
 
 
 @pytest.mark.parametrize("name", EQ)
 def test_cut_equalizer_feedback_fails_threshold_test_and_lvs(tmp_path, name):
+    """With the control gate (NE3/PE3) cut off sf, the switching point no longer follows the stored Q: both stored
+    states give the same point (within SHIFT_MIN), above the feed-forward reference, so at 27 C exactly one term
+    fails: after a stored 0 the point is not SHIFT_MIN below the reference."""
     bad = flops.cut_feedback(cellspec.get(name))
     ok, why, rc = flops.build_and_extract(bad, tmp_path)
-    assert not ok and why in ("pin mismatch", "netlists do not match")
+    # the equalizer's feedback node split in two unlabelled layout nets (Magic names them by position)
+    assert not ok and re.fullmatch(rf"netlists do not match in {bad.full}: nets a_\d+_\d+#, a_\d+_\d+#", why), why
     fails, table = flops.check_threshold_shift(bad, rc, tmp_path / "vm", temps=(27,))
     assert fails, f"{name} with the feedback gate cut still shifts its threshold: {table}"
+    ref, v0, v1 = table[27]
+    assert abs(v1 - v0) < flops.SHIFT_MIN and v0 > ref and v1 > ref + flops.SHIFT_MIN, table
+    assert fails == [f"27 C: after a stored 0 the switching point {v0:.4f} V is not {flops.SHIFT_MIN} V below "
+                     f"{ref:.4f} V"], fails
