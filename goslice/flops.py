@@ -79,22 +79,26 @@ def switching_points(cell, netlist, workdir, temp, vdd=None):
     deck = wd / f"vm_{temp}.sp"
     deck.write_text(text)
     out = ngspice(deck, wd, f"vm_{temp}.log")
+    # Q before and after the sweep must be printed (else the run stopped early: GosliceError); the crossing may be
+    # reported as failed by ngspice (e never crossed VDD/2: a result of the cell)
+    tx = [f"tx_q{q}" for q in (0, 1)]
+    got = sim.measured(out, [f"{m}_q{q}" for q in (0, 1) for m in ("qa", "qb", "tx")], deck, wd / f"vm_{temp}.log",
+                       may_fail=tx)
     vm, errs = {}, []
     for q in (0, 1):
-        tx = sim._num(out, f"tx_q{q}")
-        qa, qb = sim._num(out, f"qa_q{q}"), sim._num(out, f"qb_q{q}")
-        for name, v in (("before", qa), ("after", qb)):
-            if v is None or not sim._level_ok(v, q, vdd):
+        for name, v in (("before", got[f"qa_q{q}"]), ("after", got[f"qb_q{q}"])):
+            if not sim._level_ok(v, q, vdd):
                 errs.append(f"{temp} C: stored Q={q} not held {name} the sweep (Q={v})")
-        if tx is None:
+        if got[f"tx_q{q}"] is None:
             errs.append(f"{temp} C, Q={q}: e never crossed VDD/2")
             continue
-        vm[q] = vdd * (tx - t0) / RAMP
+        vm[q] = vdd * (got[f"tx_q{q}"] - t0) / RAMP
     return vm, errs
 
 
 def feedforward_reference(cell, workdir, temp, vdd=None):
-    """Switching point of the equalizer's feed-forward pair alone (NE1/PE1 as in the CIRCUIT)."""
+    """Switching point of the equalizer's feed-forward pair alone (NE1/PE1 as in the CIRCUIT). A sweep that printed
+    no switching point raises GosliceError (the threshold test cannot judge without its reference)."""
     vdd = vdd or sim.supplies()[0]
     f = {x.name: x for x in cell.fets}
     n, p = f["NE1"], f["PE1"]
@@ -119,7 +123,7 @@ def _pair_vm(nfet, pfet, temp, vdd, wd, name):
         f"* feed-forward inverter of {name}", tools.models_include(CORNER, None, wd, text="\n".join(devs)),
         f".temp {temp}", f".option gmin={sim.GMIN_SEQ:g} abstol=1e-16", f"Vdd vdd 0 {vdd}", "Vin in 0 0", *devs,
         f".dc Vin 0 {vdd} {vdd / 2000:.6g}", f".meas dc vm when v(out)={vdd / 2}", ".end"]) + "\n")
-    return sim._num(ngspice(deck, wd, f"ref_{temp}.log"), "vm")
+    return sim.measured(ngspice(deck, wd, f"ref_{temp}.log"), ["vm"], deck, wd / f"ref_{temp}.log")["vm"]
 
 
 def check_threshold_shift(cell, netlist, workdir, temps=TEMPS, vdd=None):
@@ -130,8 +134,8 @@ def check_threshold_shift(cell, netlist, workdir, temps=TEMPS, vdd=None):
         ref = feedforward_reference(cell, workdir, t, vdd)
         vm, errs = switching_points(cell, netlist, workdir, t, vdd)
         fails += errs
-        if ref is None or len(vm) < 2:
-            fails.append(f"{t} C: no switching point (ref {ref}, {vm})")
+        if len(vm) < 2:
+            fails.append(f"{t} C: no switching point (ref {ref:.4f} V, {vm})")
             continue
         table[t] = (ref, vm[0], vm[1])
         if ref - vm[0] < SHIFT_MIN:

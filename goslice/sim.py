@@ -10,6 +10,8 @@ clock period T = CYCLE[corner]; CLK rises at k*T (k = 1..n) and falls at k*T + T
 k*T + T/4 (in the high phase, as from an upstream flop: setup 3T/4, hold T/4) and captured at the edge (k+1)*T;
 each output is sampled just before the edge after that, (k+2)*T (after a low phase and the next vector's
 arrival), and must equal cellspec.sequence_expect() with full swing.
+A run that printed fewer measurements than its deck asks for (ngspice stopped early, a damaged netlist) is an error
+(GosliceError naming the deck and its log), never a failure: only a measured level that is out of range fails.
 """
 import itertools
 import re
@@ -94,6 +96,8 @@ def sequence_deck(cell, netlist, corner, temp, vlo, vhi, sequence=None, load_ff=
     """Clocked test deck: returns (deck text, [(inputs, expected outputs)] per cycle)."""
     ports = subckt_ports(netlist, cell.full)
     exp = cellspec.sequence_expect(cell, sequence)
+    if not exp:
+        raise GosliceError(f"{cell.name}: empty SEQUENCE, nothing to test")
     T = period or CYCLE[corner]
     tr = T / 2000
     n = len(exp)
@@ -125,7 +129,8 @@ def sequence_deck(cell, netlist, corner, temp, vlo, vhi, sequence=None, load_ff=
 
 
 def check_sequence(cell, netlist, workdir, vsupplies=None, sequence=None, corners=None, period=None):
-    """Clocked test of a sequential cell at every corner; returns list of failure strings (empty = pass)."""
+    """Clocked test of a sequential cell at every corner; returns list of failure strings (empty = pass). A run
+    without every measurement of its deck raises GosliceError (measured)."""
     vlo, vhi = vsupplies or supplies()
     wd = Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
@@ -133,19 +138,19 @@ def check_sequence(cell, netlist, workdir, vsupplies=None, sequence=None, corner
     for corner, temp in corners or CORNERS:
         tag = f"{corner}_{temp}"
         text, exp = sequence_deck(cell, netlist, corner, temp, vlo, vhi, sequence, period=period)
-        if not exp:
-            return [f"{cell.name}: empty SEQUENCE"]
         deck = wd / f"seq_{tag}.sp"
         deck.write_text(text)
         out = ngspice(deck, wd, f"seq_{tag}.log")
+        got = measured(out, [f"{o.lower()}_{sfx}_{k}" for sfx in ("lo", "hi") for o in cell.next_state
+                             for k in range(len(exp))], deck, wd / f"seq_{tag}.log")
         for sfx, v in (("lo", vlo), ("hi", vhi)):
             for k, (vec, want) in enumerate(exp):
                 for o, bit in want.items():
                     if bit is None:
                         continue
-                    got = _num(out, f"{o.lower()}_{sfx}_{k}")
-                    if got is None or not _level_ok(got, bit, v):
-                        fails.append(f"{tag} {v}V cycle {k} {vec}: {o}={got} expected {bit}")
+                    x = got[f"{o.lower()}_{sfx}_{k}"]
+                    if not _level_ok(x, bit, v):
+                        fails.append(f"{tag} {v}V cycle {k} {vec}: {o}={x} expected {bit}")
     return fails
 
 
@@ -169,8 +174,34 @@ def _num(txt, name):
     return float(m.group(1)) if m else None
 
 
+def meas_failed(txt, name):
+    """True when ngspice reported the `.meas` called `name` as failed (a `when` that found no crossing, an `at`
+    outside the run): it prints the statement followed by `failed!`."""
+    return re.search(rf"^\s*\.meas\w*\s+\w+\s+{re.escape(name)}\s.*failed!\s*$", txt, re.M | re.I) is not None
+
+
+def measured(txt, names, deck, log, may_fail=()):
+    """{name: value} of every named measurement (or printed value) in ngspice's output `txt`. A run that printed
+    fewer of them (ngspice stopped early, a truncated or damaged deck or netlist, a value that is not a number) cannot
+    be judged: GosliceError, one line naming the deck, the log and how many of how many values it printed. A name in
+    `may_fail` that ngspice reported as failed (meas_failed: a `when` that found no crossing) is None instead."""
+    printed = {}
+    for m in re.finditer(r"^\s*([^\s=]+)\s*=\s*([-+0-9.eE]+)", txt, re.M):
+        try:
+            printed.setdefault(m.group(1).lower(), float(m.group(2)))
+        except ValueError:
+            pass
+    got = {n: printed.get(n.lower()) for n in names}
+    miss = [n for n, x in got.items() if x is None and not (n in may_fail and meas_failed(txt, n))]
+    if miss:
+        raise GosliceError(f"ngspice printed {len(got) - len(miss)} of {len(got)} measurements of {Path(deck).name} "
+                           f"(first missing: {miss[0]}); see {log}")
+    return got
+
+
 def check_function(cell, netlist, workdir, vsupplies=None):
-    """Run the truth-table (or DC) test at every corner; returns list of failure strings (empty = pass)."""
+    """Run the truth-table (or DC) test at every corner; returns list of failure strings (empty = pass). A run
+    without every measurement of its deck raises GosliceError (measured)."""
     vlo, vhi = vsupplies or supplies()
     wd = Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
@@ -183,29 +214,31 @@ def check_function(cell, netlist, workdir, vsupplies=None):
             deck = wd / f"dc_{tag}.sp"
             deck.write_text(dc_deck(cell, netlist, corner, temp, vlo, vhi))
             out = ngspice(deck, wd, f"dc_{tag}.log")
+            got = measured(out, [x for sfx in ("lo", "hi") for x in
+                                 [f"i(vdd_{sfx})"] + [f"v({o.lower()}_{sfx})" for o in cell.function]],
+                           deck, wd / f"dc_{tag}.log")
             for sfx, v in (("lo", vlo), ("hi", vhi)):
-                i = _num(out, f"i(vdd_{sfx})")
-                if i is None:
-                    fails.append(f"{tag} {sfx}: no DC result")
-                    continue
+                i = got[f"i(vdd_{sfx})"]
                 if abs(i) > LEAK_MAX:
                     fails.append(f"{tag} {v}V: supply current {i:.3g} A > {LEAK_MAX}")
                 for o, want in cell.function.items():
-                    got = _num(out, f"v({o.lower()}_{sfx})")
-                    if got is None or not _level_ok(got, want, v):
-                        fails.append(f"{tag} {v}V: {o}={got} expected {want}")
+                    x = got[f"v({o.lower()}_{sfx})"]
+                    if not _level_ok(x, want, v):
+                        fails.append(f"{tag} {v}V: {o}={x} expected {want}")
             continue
         deck = wd / f"tt_{tag}.sp"
         text, vecs = truth_deck(cell, netlist, corner, temp, vlo, vhi)
         deck.write_text(text)
         out = ngspice(deck, wd, f"tt_{tag}.log")
+        got = measured(out, [f"{o.lower()}_{sfx}_{k}" for sfx in ("lo", "hi") for o in cell.function
+                             for k in range(len(vecs))], deck, wd / f"tt_{tag}.log")
         for sfx, v in (("lo", vlo), ("hi", vhi)):
             for k, vec in enumerate(vecs):
                 want = evaluate(cell, dict(zip(cell.inputs, vec)))
                 for o, bit in want.items():
-                    got = _num(out, f"{o.lower()}_{sfx}_{k}")
-                    if got is None or not _level_ok(got, bit, v):
-                        fails.append(f"{tag} {v}V {dict(zip(cell.inputs, vec))}: {o}={got} expected {bit}")
+                    x = got[f"{o.lower()}_{sfx}_{k}"]
+                    if not _level_ok(x, bit, v):
+                        fails.append(f"{tag} {v}V {dict(zip(cell.inputs, vec))}: {o}={x} expected {bit}")
     return fails
 
 

@@ -4,16 +4,18 @@ Combinational core (slice8_core): one ngspice session on the Magic-extracted net
 copies of the core in the deck, one at the low supply (tech/supply.toml) and one at 1.8 V; the operand
 vectors are applied in turn (T per vector), every output is sampled just before the next vector and must
 equal the model with full swing (sim.SWING). Icarus: the structural netlist with views/goslice_sc_lv.v.
+A bench that cannot judge raises GosliceError naming its log: an ngspice run that printed fewer measurements than
+its deck asks for (sim.measured), an iverilog or vvp run that failed, or vvp printing another number of result rows
+than the sequence has. Only a measured value that differs from the model is a failure.
 """
 import random
 import re
-import subprocess
 import time
 from pathlib import Path
 
 from .. import ROOT, GosliceError
-from ..sim import SWING, supplies, _num
-from ..tools import ONE_THREAD, kit_models, models_include, ngspice
+from ..sim import SWING, measured, supplies
+from ..tools import ONE_THREAD, kit_models, models_include, ngspice, require, run
 from .model import Slice8, N
 
 # operand pairs (a, b, cin): the longest carry chain first (0xFF + 0x01 + 1: carry through all 8 bits and
@@ -47,7 +49,7 @@ def subckt_ports(netlist, name):
                     break
                 ports += m[1:].split()
             return ports
-    raise ValueError(f"{netlist}: no subckt {name}")
+    raise GosliceError(f"{netlist}: no subckt {name}")
 
 
 SUPPLY_PORTS = {"VPWR": "vdd", "VDD": "vdd", "VGND": "0", "VSS": "0"}   # our cells' names; OpenROAD's PDN nets
@@ -96,7 +98,7 @@ def core_deck(netlist, top, vecs, vlo, vhi, corner="tt", temp=27, T=None):
 
 
 def run_core(netlist, top, workdir, vecs=None, vsup=None, corner="tt", temp=27, T=None):
-    """Returns (failures, {(supply, k): (got_sum, got_c8)}, seconds)."""
+    """Returns (failures, {(supply, k): (got_sum, got_c8)}, seconds); a missing measurement raises GosliceError."""
     vecs = vecs or vectors()
     vlo, vhi = vsup or supplies()
     wd = Path(workdir).resolve()
@@ -106,14 +108,17 @@ def run_core(netlist, top, workdir, vecs=None, vsup=None, corner="tt", temp=27, 
     t0 = time.time()
     out = ngspice(deck, wd, f"{top}_vectors.log")
     dt = time.time() - t0
+    outs = [f"SD[{i}]" for i in range(N)] + ["C8"]
+    meas = measured(out, [f"{_node(o, sfx)}_{k}" for sfx in ("lo", "hi") for o in outs for k in range(len(vecs))],
+                    deck, wd / f"{top}_vectors.log")
     fails, got = [], {}
     for sfx, v in (("lo", vlo), ("hi", vhi)):
         for k, (a, b, ci) in enumerate(vecs):
             want = expect(a, b, ci)
             val = {}
             for o, bit in want.items():
-                x = _num(out, f"{_node(o, sfx)}_{k}")
-                val[o] = None if x is None else (1 if x >= SWING * v else 0 if x <= (1 - SWING) * v else None)
+                x = meas[f"{_node(o, sfx)}_{k}"]
+                val[o] = 1 if x >= SWING * v else 0 if x <= (1 - SWING) * v else None
                 if val[o] != bit:
                     fails.append(f"{v} V vector {k} ({a:#04x}+{b:#04x}+{ci}): {o}={x} expected {bit}")
             s = None if any(val[f"SD[{i}]"] is None for i in range(N)) else sum(val[f"SD[{i}]"] << i for i in range(N))
@@ -123,8 +128,31 @@ def run_core(netlist, top, workdir, vecs=None, vsup=None, corner="tt", temp=27, 
 
 # ---- Icarus ---------------------------------------------------------------------------------
 
+def _icarus(tag, tb, struct_v, wd, models, nrows, nfields):
+    """Compile tb + struct_v + models with iverilog and run vvp in wd (logs iverilog_<tag>.log, vvp_<tag>.log);
+    returns the result rows (lines starting 'R ', split). A missing netlist, an iverilog or vvp failure, or a row count
+    other than nrows (or a row without nfields fields) raises GosliceError naming the log."""
+    if not Path(struct_v).is_file():
+        raise GosliceError(f"missing: structural netlist {struct_v}")
+    require("iverilog", "vvp")
+    files = [str(Path(f).resolve()) for f in (tb, struct_v)] + [m if m.startswith("-") else str(Path(m).resolve())
+                                                                for m in models]       # the run's folder is wd
+    run(["iverilog", "-g2012", "-o", f"{tag}.vvp", *files], wd, f"iverilog_{tag}.log")
+    _, out = run(["vvp", "-n", f"{tag}.vvp"], wd, f"vvp_{tag}.log")
+    rows = [l.split() for l in out.splitlines() if l.startswith("R ")]
+    if len(rows) != nrows:
+        raise GosliceError(f"vvp printed {len(rows)} result rows of {nrows} for {Path(struct_v).name}; "
+                           f"see {wd / f'vvp_{tag}.log'}")
+    bad = [k for k, r in enumerate(rows) if len(r) != nfields]
+    if bad:
+        raise GosliceError(f"vvp result row {bad[0]} has {len(rows[bad[0]])} fields, not {nfields}; "
+                           f"see {wd / f'vvp_{tag}.log'}")
+    return rows
+
+
 def icarus_core(struct_v, top, workdir, vecs=None):
-    """Structural netlist + views/goslice_sc_lv.v: returns list of failures."""
+    """Structural netlist + views/goslice_sc_lv.v: returns list of failures (GosliceError when it cannot judge:
+    _icarus)."""
     vecs = vecs or vectors()
     wd = Path(workdir).resolve()
     wd.mkdir(parents=True, exist_ok=True)
@@ -134,13 +162,8 @@ def icarus_core(struct_v, top, workdir, vecs=None):
         L.append(f"  A=8'h{a:02x}; B=8'h{b:02x}; CI={ci}; #100 $display(\"R %0d %0d %0d %b %b\", A, B, CI, S, C8);")
     L += ["  $finish; end", "endmodule"]
     (wd / "tb_core.v").write_text("\n".join(L) + "\n")
-    subprocess.run(["iverilog", "-g2012", "-o", str(wd / "core.vvp"), str(wd / "tb_core.v"), str(struct_v),
-                    str(ROOT / "views" / "goslice_sc_lv.v")], check=True, capture_output=True, text=True)
-    out = subprocess.run(["vvp", "-n", str(wd / "core.vvp")], capture_output=True, text=True, check=True).stdout
+    rows = _icarus("core", wd / "tb_core.v", struct_v, wd, [str(ROOT / "views" / "goslice_sc_lv.v")], len(vecs), 6)
     fails = []
-    rows = [l.split() for l in out.splitlines() if l.startswith("R ")]
-    if len(rows) != len(vecs):
-        return [f"icarus printed {len(rows)} results for {len(vecs)} vectors"]
     for (a, b, ci), r in zip(vecs, rows):
         want = expect(a, b, ci)
         s = "".join(str(want[f"SD[{i}]"]) for i in reversed(range(N)))
@@ -250,7 +273,7 @@ def run_scan(netlist, top, workdir, pairs=None, vsup=None, corner="tt", temp=27,
     """Test 1: in one ngspice session (low supply, then 1.8 V) on the extracted netlist, the model's scan
     sequence (goslice.slice.model.scan_test). Returns (failures, {supply: SO bit string}, seconds). Cycles before
     the chain is known (first L-1) are not compared; from then on SO, CO and S[7:0] must equal the model after
-    every edge, full swing (sim.SWING).
+    every edge, full swing (sim.SWING). A missing measurement raises GosliceError (scan_session).
     first_fail=True (for a copy expected to fail): the same session is first run on the low supply's circuit only,
     cut after the first capture (L + 2 edges); if that part already fails, test 1 has failed and the rest is not
     simulated; otherwise the whole test runs."""
@@ -281,7 +304,9 @@ class ScanRun:
 
 def scan_session(runs, wd, name, pairs=None, corner="tt", temp=27, cycles=None, reltol=RELTOL):
     """The scan test (model.scan_test of pairs, cut after `cycles` edges if given) on every ScanRun, one after the
-    other in ONE ngspice session. Returns (failures, {sfx: SO bit string}, seconds)."""
+    other in ONE ngspice session. Returns (failures, {sfx: SO bit string}, seconds). A session that printed fewer
+    measurements than its circuits ask for (every output after every edge of every run) raises GosliceError naming
+    the deck and its log (sim.measured)."""
     wd = Path(wd).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     cyc, exp, kinds, _ = scan_test(pairs or SCAN_PAIRS)
@@ -301,36 +326,38 @@ def scan_session(runs, wd, name, pairs=None, corner="tt", temp=27, cycles=None, 
     # 15 min alone on an idle core; on a shared 2-core machine two or three times that)
     out = ngspice(deck, wd, f"{name}.log", timeout=3600 * len(runs), spiceinit=SPICEINIT)
     dt = time.time() - t0
+    meas = measured(out, [f"{_node(o, r.sfx)}_{k}" for r in runs for k in range(len(exp)) for o in OUTS], deck,
+                    wd / f"{name}.log")
     Lc = len(Slice8().chain())
     fails, stream = [], {}
 
     def level(x, v):
-        return None if x is None else (1 if x >= SWING * v else 0 if x <= (1 - SWING) * v else None)
+        return 1 if x >= SWING * v else 0 if x <= (1 - SWING) * v else None
 
     for r in runs:
         sfx, v = r.sfx, r.v
         tag = f"{v} V" if len(runs) <= 2 else f"{sfx} {v} V"
         bits = []
         for k, (so, s, co) in enumerate(exp):
-            b = level(_num(out, f"{_node('SO', sfx)}_{k}"), v)
+            b = level(meas[f"{_node('SO', sfx)}_{k}"], v)
             bits.append("x" if b is None else str(b))
             if k < Lc - 1:
                 continue
             want = {"SO": so, "CO": co} | {f"S[{i}]": (s >> i) & 1 for i in range(N)}
             for o, w in want.items():
-                x = _num(out, f"{_node(o, sfx)}_{k}")
+                x = meas[f"{_node(o, sfx)}_{k}"]
                 if level(x, v) != w:
                     fails.append(f"{tag} cycle {k}: {o}={x} expected {w}")
         stream[sfx] = "".join(bits)
-        if not any(_num(out, f"{_node('SO', sfx)}_{k}") is not None for k in range(len(exp))):
-            fails.insert(0, f"{tag}: ngspice gave no measurements (see {wd / (name + '.log')})")
     return fails, stream, dt
 
 
 def icarus_scan(struct_v, top, workdir, pairs=None, kit=False):
     """Full structural netlist + views/goslice_sc_lv.v (kit=True: also the kit's functional Verilog models, for a
     netlist holding sky130_fd_sc_hd cells), the same sequence as run_scan: returns (failures, SO bit string after
-    every edge). Outputs are sampled 40 ns after the edge (the kit models' UNIT_DELAY is 1 ns per cell)."""
+    every edge). Outputs are sampled 40 ns after the edge (the kit models' UNIT_DELAY is 1 ns per cell). A run that
+    cannot judge (missing or broken netlist, another number of result rows than cycles) raises GosliceError
+    (_icarus)."""
     pairs = pairs or SCAN_PAIRS
     cycles, exp, _, _ = scan_test(pairs)
     wd = Path(workdir).resolve()
@@ -349,12 +376,7 @@ def icarus_scan(struct_v, top, workdir, pairs=None, kit=False):
         from ..tools import kit_hd
         models = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"] + models + [str(kit_hd("verilog/primitives.v")),
                                                                   str(kit_hd("verilog/sky130_fd_sc_hd.v"))]
-    subprocess.run(["iverilog", "-g2012", "-o", str(wd / "scan.vvp"), str(wd / "tb_scan.v"), str(struct_v), *models],
-                   check=True, capture_output=True, text=True)
-    out = subprocess.run(["vvp", "-n", str(wd / "scan.vvp")], capture_output=True, text=True, check=True).stdout
-    rows = [l.split() for l in out.splitlines() if l.startswith("R ")]
-    if len(rows) != len(exp):
-        return [f"icarus printed {len(rows)} cycles for {len(exp)}"], ""
+    rows = _icarus("scan", wd / "tb_scan.v", struct_v, wd, models, len(exp), 4)
     Lc = len(Slice8().chain())
     fails = []
     for k, ((so, s, co), r) in enumerate(zip(exp, rows)):

@@ -20,7 +20,7 @@ import tomllib
 from concurrent.futures import as_completed
 from pathlib import Path
 
-from .. import LIB, ROOT, Hang
+from .. import LIB, ROOT, GosliceError, Hang
 from .. import orfs as orfs_flow, tools
 from ..build import BUILD
 from ..sim import supplies
@@ -114,9 +114,12 @@ def our_flops_liberty(v, jobs, log=print):
     return d / f"{LIB}__{c.name}.lib"
 
 
-STA_SDC = """# reg-to-reg only (no IO constraints): minimum period = period - worst setup slack
+STA_SDC = """# every port constrained (zero external delay; orfs.sta fails on an unconstrained endpoint); minimum period =
+# period - worst register-to-register setup slack
 create_clock -name clk -period {period} [get_ports CLK]
 set_propagated_clock [all_clocks]
+set_input_delay 0 -clock clk [delete_from_list [all_inputs] [get_ports CLK]]
+set_output_delay 0 -clock clk [all_outputs]
 """
 
 
@@ -126,7 +129,9 @@ def sta_min_period(res, libs, wd, period_ns, name):
     sdc = wd / f"{name}.sdc"
     sdc.write_text(STA_SDC.format(period=period_ns))
     s = orfs_flow.sta(res, wd, TOP, libs, sdc=sdc, name=name)
-    s["min_period_ns"] = round(period_ns - s["wns_ns"], 3)
+    if s["reg2reg"] is None:
+        raise GosliceError(f"OpenSTA on {TOP}: no register-to-register path; see {wd / (name + '.log')}")
+    s["min_period_ns"] = round(period_ns - s["reg2reg"]["wns_ns"], 3)
     s.pop("text")
     return s
 
@@ -289,7 +294,8 @@ def write_report(r, path=REPORT):
               "|---|---|---:|---:|---|"]
         for k, st in r["sta"].items():
             L.append(f"| {k} | {st['libs']} | {_eng(st['min_period_ns'] * 1e-9, 's')} | "
-                     f"{_eng(st['hold_wns_ns'] * 1e-9, 's')} | {', '.join(x.split('__')[1] for x in st['path_cells'])} |")
+                     f"{_eng(st['reg2reg']['hold_wns_ns'] * 1e-9, 's')} | "
+                     f"{', '.join(x.split('__')[1] for x in st['reg2reg']['path_cells'])} |")
         L.append("")
         if r.get("kitlib"):
             for k, kl in r["kitlib"].items():

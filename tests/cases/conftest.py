@@ -98,8 +98,9 @@ DAMAGED_HOPS = ("S[1]", "S[4]")     # the scan hops into a_2 and a_5 (netlist.bu
 
 def _job_slice_damaged(tmp):
     """The custom slice's extracted R+C netlist with the scan-chain hops into a_2 and a_5 swapped (a_2 takes S[4],
-    a_5 takes S[1]; bench.swap_scan_hops), and test 1 on it (its own first-fail ngspice session):
-    (dir, {net: flop instance}, failures)."""
+    a_5 takes S[1]; bench.swap_scan_hops), and test 1 on it (its own first-fail ngspice session; a run without every
+    measurement raises GosliceError, so the failures are measured levels only): (dir, {hop net: flop instance},
+    failures). test_10_slice.py compares the failures with the model of the damage (scan_damage.py)."""
     from goslice.slice import bench
     rc, _, _, top = _BG["slices_extracted"].result()
     out = tmp.mktemp("slice_damaged")

@@ -1,14 +1,19 @@
 """The 8-bit adder slice: structure, placement rules, OpenROAD routing, DRC/LVS of the merged GDS, ngspice on the
 Magic-extracted netlist (R+C) at the low supply and 1.8 V against the Python model, Icarus on the structural
-netlist, and a damaged copy that the ngspice test must catch.
+netlist, and a damaged copy that the ngspice test must catch at the cycles and outputs that the model of the damage
+predicts (scan_damage.py).
 
 The full slice (scan flops sdff_1, equalized output flops sdff_eq_1) with the scan-in / capture / scan-out sequence
 (goslice.slice.model.scan_test); a flop pin the router cannot reach is an error, not a fallback to the core."""
 
+import re
+
 import pytest
 
-from goslice import LIB
+import scan_damage
+from goslice import LIB, sim
 from goslice.build import TAP
+from goslice.sim import supplies
 from goslice.slice import bench, flow, netlist, place
 from goslice.tech import R
 
@@ -114,11 +119,33 @@ def test_icarus_matches_model(sims, slice_session):
 
 def test_damaged_copy_fails_ngspice(damaged, sims):
     """Full slice: the Magic-extracted netlist with the scan-chain hops into a_2 and a_5 swapped (two flops, each
-    fed by one of the hops); test 1 must fail."""
+    fed by one of the hops); test 1 must fail in its first-fail part (low supply, cut after the first capture) where
+    the model of the damage (scan_damage.py: the two flops' SI inputs exchanged) says: the failures at outputs the
+    model knows are exactly the ones it predicts, in order (the first entry is the first of them), each at the
+    damaged model's level; the outputs of the loop that the swap closes hold their power-up state and are not
+    judged."""
     _, insts, _ = damaged
     assert len(set(insts.values())) == 2 and all("sdff" in i for i in insts.values()), insts
     _, fails = sims
     assert fails, "the damaged slice passed the ngspice test"
+    vlo, _ = supplies()
+    L = scan_damage.L
+    pred = scan_damage.swapped_expect(scan_damage.hop_targets(list(insts)))
+    want = scan_damage.intact_expect()
+    got = []
+    for f in fails:
+        m = re.fullmatch(r"(\S+) V cycle (\d+): (\S+)=(\S+) expected ([01])", f)
+        assert m, f
+        got.append((float(m[1]), int(m[2]), m[3], float(m[4]), int(m[5])))
+    assert {g[0] for g in got} == {vlo} and max(g[1] for g in got) <= L + 1, fails[:5]     # the first-fail part
+    predicted = [(k, o) for k in range(L - 1, L + 2) for o in scan_damage.OUTS
+                 if pred[k][o] is not None and pred[k][o] != want[k][o]]
+    assert predicted and predicted[0][0] == L - 1, predicted
+    known = [g for g in got if pred[g[1]][g[2]] is not None]
+    assert [(k, o) for _, k, o, _, _ in known] == predicted, (fails, predicted)
+    assert (got[0][1], got[0][2]) == predicted[0], fails[:3]
+    for v, k, o, x, w in known:
+        assert w == want[k][o] and sim._level_ok(x, pred[k][o], v), (k, o, x, pred[k][o])
 
 
 def test_scan_hop_swap_moves_only_the_two_si_joints(tmp_path):

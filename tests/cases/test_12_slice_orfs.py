@@ -9,8 +9,11 @@ flow/slice_orfs/), against the custom slice (goslice/slice/flow.py):
     slice's layout against its powered netlist with the same two SI connections swapped) must catch.
 Nothing is skipped: a missing tool or FLOW_HOME fails."""
 
+import re
+
 import pytest
 
+import scan_damage
 from goslice import tools
 from goslice.slice import bench, orfs
 from goslice.slice.flow import lvs_verilog
@@ -92,6 +95,23 @@ def test_damaged_copy_is_caught(built, tmp_path):
     orfs.scan_netlist(bad, swap_si=("a_q[2]", "a_q[5]"))
     fails, _ = bench.icarus_scan(bad / "slice8_scan.v", orfs.TOP, bad / "sim", kit=True)
     assert fails, "the damaged scan netlist passed the Icarus scan test"
+    # the cycles and bits the model of the damage predicts (scan_damage.py; Icarus shows the loop that the swap
+    # closes as x, its flops' power-up state): the first failure exactly, and the same failing cycles
+    pred = scan_damage.swapped_expect([scan_damage.chain_position(q) for q in ("a_q[2]", "a_q[5]")])
+    want = scan_damage.intact_expect()
+
+    def bit(b):
+        return "x" if b is None else str(b)
+
+    def row(e):
+        return (bit(e["SO"]), "".join(bit(e[f"S[{i}]"]) for i in reversed(range(8))), bit(e["CO"]))
+
+    differ = [k for k in range(scan_damage.L - 1, len(want)) if pred[k] != want[k]]
+    assert differ and differ[0] == scan_damage.L - 1, differ
+    k = differ[0]
+    (so, s, co), (wso, ws, wco) = row(pred[k]), row(want[k])
+    assert fails[0] == f"cycle {k}: SO={so} S={s} CO={co} expected {wso} {ws} {wco}", (fails[0], row(pred[k]))
+    assert [int(re.match(r"cycle (\d+):", f)[1]) for f in fails] == differ, (fails, differ)
     wd = tmp_path / "lvs"
     wd.mkdir()
     bad_pwr, si = orfs.swap_si_verilog(gdir / f"{orfs.TOP}_pwr.v", wd / f"{orfs.TOP}_pwr_damaged.v",
@@ -102,5 +122,6 @@ def test_damaged_copy_is_caught(built, tmp_path):
     from goslice.cellspec import all_cells
     from goslice.slice import netlist as netmod
     ref.write_text(netmod.spice_cells(sorted(all_cells())))
-    ok, _ = lvs_verilog(net, orfs.TOP, bad_pwr, ref, wd)
-    assert not ok, "LVS did not catch the swapped scan hops"
+    ok, why = lvs_verilog(net, orfs.TOP, bad_pwr, ref, wd)
+    # netgen pairs every net but the two scan hops whose SI loads were exchanged
+    assert (ok, why) == (False, f"netlists do not match in {orfs.TOP}: nets S[1], S[4]"), why
