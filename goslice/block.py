@@ -34,6 +34,7 @@ CFG = ROOT / "flow" / "block" / "config.mk"
 TOP = "goslice_block"
 SRC = ROOT / "flow" / "block" / "block.v"
 FLOPS = tuple(n for n, c in all_cells().items() if c.sequential)
+RESULT = r"^VECTORS=(\d+) FAILS=(\d+) NORMAL=(\d+) HOLD=(\d+) SHIFT=(\d+)$"     # the one result line of TB
 TB = """`timescale 1ns/1ps
 // Every cycle checks the registered sum, the zero flag and the scan output against a reference model that loads
 // each operand register by its flop type (block.v): sedff (qa[0..2]): se ? chain : de ? D : hold; sdff (qa[3],
@@ -116,28 +117,41 @@ def cells_mk(out):
 
 
 def sta(res, out):
-    """OpenSTA: every views/*.lib must read; the block is timed with the kit tt 1.8 V Liberty + ours at tt 1.8 V."""
+    """OpenSTA: every views/*.lib must read (a file OpenSTA cannot read, or one without our cells, is an error); the
+    block is timed with the kit tt 1.8 V Liberty + ours at tt 1.8 V (orfs.sta)."""
     wd = out / "sta"
     wd.mkdir(parents=True, exist_ok=True)
     libs = sorted((ROOT / "views").glob(f"{LIB}__*.lib"))
+    if not libs:
+        raise GosliceError(f"no {LIB}__*.lib in {ROOT / 'views'}")
     r = {"libs_read": {}, "timed_with": f"{LIB}__tt_025C_1v80.lib"}
     for lib in libs:
-        (wd / "read.tcl").write_text(f"read_liberty {lib}\nputs CELLS=[llength [get_lib_cells */*]]\n")
-        _, o = tools.run(["sta", "-no_init", "-exit", "read.tcl"], wd, f"read_{lib.stem}.log")
-        m = re.search(r"CELLS=(\d+)", o)
-        r["libs_read"][lib.name] = int(m.group(1)) if m and "Error" not in o else 0
+        r["libs_read"][lib.name] = liberty_read(lib, wd)
     s = orfs.sta(res, wd, TOP, [orfs.kit_path(KIT_LIB), FLOW_LIB])
     s.pop("text")
     r.update(s)
     return r
 
 
+def liberty_read(lib, wd):
+    """Number of our cells OpenSTA reads from the Liberty file lib; an error (naming the file and the log) when
+    OpenSTA fails on it, prints an `Error` line or finds none of our cells in it."""
+    wd = Path(wd)
+    log = wd / f"read_{Path(lib).stem}.log"
+    (wd / "read.tcl").write_text(f"read_liberty {Path(lib).resolve()}\nputs CELLS=[llength [get_lib_cells */{LIB}__*]]\n")
+    rc, o = tools.run(["sta", "-no_init", "-exit", "read.tcl"], wd, log.name, check=False)
+    m = re.search(r"^CELLS=(\d+)$", o, re.M)
+    if rc or not m or re.search(r"^Error\b", o, re.M) or not int(m.group(1)):
+        raise GosliceError(f"OpenSTA could not read cells of {LIB} from {lib} (exit code {rc}); see {log}")
+    return int(m.group(1))
+
+
 def simulate(final_v, out):
     """Icarus: a netlist of the block (block.v itself or the routed 6_final.v) with views/goslice_sc_lv.v and the
     kit Verilog models against the testbench TB: all 256 operand pairs, then random scan/enable/data cycles and a
     pure scan shift. Returns {vectors, fails, normal, hold, shift} (checked cycles, mismatches, cycles per mode)."""
-    o = orfs.icarus(TB, [final_v], out)
-    m = re.search(r"VECTORS=(\d+) FAILS=(\d+) NORMAL=(\d+) HOLD=(\d+) SHIFT=(\d+)", o)
+    o = orfs.icarus(TB, [final_v], out, results=RESULT, count=1)
+    m = re.search(RESULT, o, re.M)
     if not m:
         raise GosliceError(f"simulation did not finish; see {out / 'tb_vvp.log'}")
     return dict(zip(("vectors", "fails", "normal", "hold", "shift"), map(int, m.groups())))

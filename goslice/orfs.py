@@ -90,7 +90,7 @@ def run_orfs(out, cfg, top, jobs, tag="orfs", log=print, extra=()):
     t = time.time()
     # the flow's work is bounded by counts (DETAILED_ROUTE_END_ITERATION in the config.mk files); the timeout is only
     # a hang guard (tools.Hang)
-    rc, _ = tools.run(cmd, out, "orfs.log", timeout=3600)
+    rc, _ = tools.run(cmd, out, "orfs.log", timeout=3600, check=False)
     res = work / "results" / "sky130hd" / top / "base"
     if rc or not (res / "6_final.gds").exists():
         raise GosliceError(f"ORFS failed (rc {rc}); see {Path(out) / 'orfs.log'} and {work / 'logs'}")
@@ -98,11 +98,21 @@ def run_orfs(out, cfg, top, jobs, tag="orfs", log=print, extra=()):
     return work, res, round(time.time() - t, 1)
 
 
+def route_violations(text, where):
+    """The last `Number of violations = N` of a detailed-route log text (the router prints one per iteration);
+    a text without that line is an error naming `where` (the log), never a count."""
+    m = re.findall(r"Number of violations = (\d+)", text)
+    if not m:
+        raise GosliceError(f"no 'Number of violations = N' line in {where}: the detailed route did not report a count")
+    return int(m[-1])
+
+
 def drt_violations(work, top):
-    logs = sorted((Path(work) / "logs" / "sky130hd" / top / "base").glob("5_2_route.log"))
-    txt = logs[0].read_text(errors="replace") if logs else ""
-    m = re.findall(r"Number of violations = (\d+)", txt)
-    return int(m[-1]) if m else None
+    """Detailed-route violations of an ORFS run: route_violations of logs/sky130hd/<top>/base/5_2_route.log."""
+    log = Path(work) / "logs" / "sky130hd" / top / "base" / "5_2_route.log"
+    if not log.is_file():
+        raise GosliceError(f"no detailed-route log {log}")
+    return route_violations(log.read_text(errors="replace"), log)
 
 
 def powered_netlist(res, out, top):
@@ -141,50 +151,134 @@ def sign_off(gds, top, pwr, wd, threads, rc=False):
     return r
 
 
+# OpenSTA's check_setup (all its checks: ports without input/output delay, unclocked register pins, unconstrained
+# endpoints, combinational loops, multiple clocks on a pin, generated clocks) between two markers; it returns 1 when it
+# found nothing and prints one "Warning: There are N ..." line (then the pins) per finding
+CHECK_SETUP_TCL = """puts CHECK_SETUP_BEGIN
+puts "CHECK_SETUP_END [check_setup -verbose]"
+"""
+INF_SLACK = 1e29        # s: OpenSTA's worst slack is 1e30 (its infinity) when no path is constrained
+
+
+def sta_inputs(what, *paths):
+    """Every input file of an OpenSTA run must exist: else an error naming the run and the file."""
+    for f in paths:
+        if not Path(f).is_file():
+            raise GosliceError(f"OpenSTA on {what}: no input file {f}")
+
+
+def sta_checked(o, what, log, rc=0):
+    """The log text o and exit code rc of an OpenSTA run with CHECK_SETUP_TCL that ends with `puts STA_DONE`: an
+    `Error` line, an exit code other than 0, no STA_DONE, a missing or failed check_setup (unconstrained endpoints,
+    unclocked registers, ports without delays, ...) is an error naming the run and the log."""
+    err = re.search(r"^Error\b.*$", o, re.M)
+    if err:
+        raise GosliceError(f"OpenSTA on {what}: {err.group(0).strip()}; see {log}")
+    if rc:
+        raise GosliceError(f"OpenSTA on {what} exited with code {rc}; see {log}")
+    if not re.search(r"^STA_DONE$", o, re.M):
+        raise GosliceError(f"OpenSTA on {what} did not finish; see {log}")
+    m = re.search(r"^CHECK_SETUP_BEGIN$(.*?)^CHECK_SETUP_END (\S+)$", o, re.M | re.S)
+    if not m:
+        raise GosliceError(f"OpenSTA on {what}: no check_setup result in {log}")
+    found = re.findall(r"^Warning: (There .*?)\.?$", m.group(1), re.M)
+    if m.group(2) != "1" or found:
+        raise GosliceError(f"OpenSTA on {what}: check_setup: {'; '.join(found) or 'failed'}; see {log}")
+
+
+def sta_slack(o, key, what, log):
+    """The number printed as `key=<worst slack in s>` by OpenSTA: a missing, unreadable or infinite value (nothing
+    constrained) is an error naming the run and the log."""
+    m = re.search(rf"^{key}=(\S+)$", o, re.M)
+    try:
+        v = float(m.group(1)) if m else None
+    except ValueError:
+        v = None
+    if v is None or not abs(v) < INF_SLACK:
+        raise GosliceError(f"OpenSTA on {what}: {key} {'is ' + m.group(1) if m else 'not printed'} (no constrained "
+                           f"path); see {log}")
+    return v
+
+
+def path_cells(report):
+    """The cell types (ours and the kit's) on the first path of an OpenSTA path report."""
+    first = report[:report.find("Startpoint", report.find("Startpoint") + 1)] if "Startpoint" in report else ""
+    return sorted(set(re.findall(r"\((goslice_sc_lv__\w+|sky130_fd_sc_hd__\w+)\)", first)))
+
+
 def sta(res, wd, top, libs, sdc=None, spef=True, name="sta"):
-    """OpenSTA on 6_final.v (+ SPEF) with the given Liberty files: worst setup/hold slack (ns), TNS, the cells on
-    the worst setup path, the text of the reports."""
+    """OpenSTA on 6_final.v (+ SPEF) with the given Liberty files: worst setup/hold slack (ns), TNS, the cells on the
+    worst setup path, the same three for register-to-register paths alone ("reg2reg"; None without such a path), the
+    warnings and the text of the reports.
+    A missing input, an `Error` line, any check_setup finding (an unconstrained endpoint among them) or an
+    infinite worst slack is a GosliceError naming the design and the log."""
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     res = Path(res).resolve()
-    sdc = Path(sdc).resolve() if sdc else None
-    tcl = "".join(f"read_liberty {Path(l).resolve()}\n" for l in libs) + f"""read_verilog {res / '6_final.v'}
+    sdc = Path(sdc).resolve() if sdc else res / "6_final.sdc"
+    libs = [Path(l).resolve() for l in libs]
+    log = wd / f"{name}.log"
+    sta_inputs(top, res / "6_final.v", sdc, *([res / "6_final.spef"] if spef else []), *libs)
+    if not libs:
+        raise GosliceError(f"OpenSTA on {top}: no Liberty file given")
+    tcl = "".join(f"read_liberty {l}\n" for l in libs) + f"""read_verilog {res / '6_final.v'}
 link_design {top}
-read_sdc {sdc or res / '6_final.sdc'}
+read_sdc {sdc}
 {f"read_spef {res / '6_final.spef'}" if spef else ""}
-report_checks -path_delay max -digits 3 -fields {{input_pin}}
+{CHECK_SETUP_TCL}report_checks -path_delay max -digits 3 -fields {{input_pin}}
 report_checks -path_delay min -digits 3
 puts "WNS=[sta::worst_slack_cmd max]"
 puts "HOLD_WNS=[sta::worst_slack_cmd min]"
+foreach {{key delay}} {{REG2REG_WNS max REG2REG_HOLD_WNS min}} {{
+  set p [find_timing_paths -from [all_registers -clock_pins] -to [all_registers -data_pins] -path_delay $delay]
+  puts "$key=[expr {{[llength $p] ? [[lindex $p 0] slack] : "none"}}]"
+}}
+puts REG2REG_BEGIN
+report_checks -from [all_registers -clock_pins] -to [all_registers -data_pins] -path_delay max -digits 3
+puts REG2REG_END
 report_tns
 report_check_types -max_slew -max_capacitance -violators
 puts STA_DONE
 """
     (wd / f"{name}.tcl").write_text(tcl)
-    _, o = tools.run(["sta", "-no_init", "-exit", f"{name}.tcl"], wd, f"{name}.log")
-    if "STA_DONE" not in o:
-        raise GosliceError(f"OpenSTA failed; see {wd / (name + '.log')}")
-    f = lambda k: float(re.search(rf"^{k}=(\S+)", o, re.M).group(1)) * 1e9   # seconds -> ns
-    r = {"wns_ns": round(f("WNS"), 3), "hold_wns_ns": round(f("HOLD_WNS"), 3)}
-    m = re.search(r"tns\s+(?:max\s+)?(\S+)", o)
-    r["tns"] = m.group(1) if m else None
-    path = o[:o.find("Startpoint", o.find("Startpoint") + 1)]         # the first (max) path
-    r["path_cells"] = sorted(set(re.findall(r"\((goslice_sc_lv__\w+|sky130_fd_sc_hd__\w+)\)", path)))
-    r["unconstrained_or_warnings"] = len(re.findall(r"^Warning", o, re.M))
+    rc, o = tools.run(["sta", "-no_init", "-exit", f"{name}.tcl"], wd, log.name, check=False)
+    sta_checked(o, top, log, rc)
+    r = {"wns_ns": round(sta_slack(o, "WNS", top, log) * 1e9, 3),
+         "hold_wns_ns": round(sta_slack(o, "HOLD_WNS", top, log) * 1e9, 3)}
+    if re.search(r"^REG2REG_WNS=none$", o, re.M):
+        r["reg2reg"] = None             # no register-to-register path in the design
+    else:
+        rp = re.search(r"^REG2REG_BEGIN$(.*?)^REG2REG_END$", o, re.M | re.S)
+        r["reg2reg"] = {"wns_ns": round(sta_slack(o, "REG2REG_WNS", top, log) * 1e9, 3),
+                        "hold_wns_ns": round(sta_slack(o, "REG2REG_HOLD_WNS", top, log) * 1e9, 3),
+                        "path_cells": path_cells(rp.group(1) if rp else "")}
+    m = re.search(r"^tns\s+(?:max\s+)?(\S+)$", o, re.M)
+    if not m:
+        raise GosliceError(f"OpenSTA on {top}: no report_tns line; see {log}")
+    r["tns"] = m.group(1)
+    r["path_cells"] = path_cells(o)                     # the first report: the worst setup path
+    r["warnings"] = re.findall(r"^Warning.*$", o, re.M)
     r["text"] = o
     return r
 
 
-def icarus(tb_text, netlists, wd, name="tb"):
-    """Icarus with views/goslice_sc_lv.v and the kit's functional Verilog models; returns vvp's stdout."""
+def icarus(tb_text, netlists, wd, name="tb", results=None, count=1):
+    """Icarus with views/goslice_sc_lv.v and the kit's functional Verilog models; returns vvp's stdout. iverilog or
+    vvp exiting with an error, or (results: a regex of the testbench's result lines) vvp printing fewer than `count`
+    result lines, is a GosliceError naming the log."""
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     (wd / f"{name}.v").write_text(tb_text)
     k = kit_path(KIT_VERILOG)
     rc, _ = tools.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", f"{name}.vvp", f"{name}.v",
                        *map(str, netlists), str(ROOT / "views" / f"{LIB}.v"), str(k / "primitives.v"),
-                       str(k / "sky130_fd_sc_hd.v")], wd, f"{name}_iverilog.log")
+                       str(k / "sky130_fd_sc_hd.v")], wd, f"{name}_iverilog.log", check=False)
     if rc:
         raise GosliceError(f"iverilog failed; see {wd / (name + '_iverilog.log')}")
-    _, o = tools.run(["vvp", "-n", f"{name}.vvp"], wd, f"{name}_vvp.log")
+    _, o = tools.run(["vvp", "-n", f"{name}.vvp"], wd, f"{name}_vvp.log")       # an exit code other than 0 raises
+    if results is not None:
+        n = len(re.findall(results, o, re.M))
+        if n < count:
+            raise GosliceError(f"vvp printed {n} result line(s) of the {count} the testbench prints; "
+                               f"see {wd / (name + '_vvp.log')}")
     return o

@@ -5,12 +5,18 @@ and met1, with every cell of the kit sky130_fd_sc_hd GDS.  A cheap prefilter (pe
 bounding-box size) picks candidates; only those are XORed.  Orientations tried: as drawn (both at
 their origin, and aligned on the common bounding box) and mirrored in X, in Y and in both (aligned
 on the bounding box).
+
+A missing or unreadable GDS (ours or the kit's), a kit GDS without cells on those layers, no cell names or a named
+cell not in our GDS is a GosliceError (one line naming the file): the check never answers "no match" for a cell it
+did not compare.
 """
 import os
 from functools import lru_cache
 from pathlib import Path
 
 import klayout.db as db
+
+from . import GosliceError
 
 LAYERS = {"diff": (65, 20), "poly": (66, 20), "li1": (67, 20), "met1": (68, 20)}
 
@@ -58,10 +64,23 @@ def _to_origin(regs):
     return _moved(regs, db.Trans(-b.left, -b.bottom)) if not b.empty() else regs
 
 
+def _read(path, what):
+    """The GDS file path as a KLayout layout; a missing or unreadable file is an error naming it."""
+    p = Path(path)
+    if not p.is_file():
+        raise GosliceError(f"XOR against the kit cells: no {what} GDS {p}")
+    ly = db.Layout()
+    try:
+        ly.read(str(p))
+    except RuntimeError as e:
+        raise GosliceError(f"XOR against the kit cells: cannot read {what} GDS {p}: "
+                           f"{str(e).strip().splitlines()[0] if str(e).strip() else type(e).__name__}") from None
+    return ly
+
+
 @lru_cache(None)
 def _kit(path):
-    ly = db.Layout()
-    ly.read(str(path))
+    ly = _read(path, "kit")
     kit = {}
     for c in ly.each_cell():
         if c.name.startswith("$"):
@@ -70,6 +89,8 @@ def _kit(path):
         if all(r.is_empty() for r in regs.values()):
             continue
         kit[c.name] = (_sig(regs), regs, _to_origin(regs))
+    if not kit:
+        raise GosliceError(f"XOR against the kit cells: no cell with shapes on {', '.join(LAYERS)} in the kit GDS {path}")
     return ly.dbu, kit
 
 
@@ -79,14 +100,17 @@ def _same(a, b):
 
 def kit_matches(gds_path, cell_names, kit_path=None):
     """{cell: [kit cells identical on diff/poly/li1/met1]} (empty list = no match)."""
+    cell_names = list(cell_names)
+    if not cell_names:
+        raise GosliceError(f"XOR against the kit cells: no cell named to compare from {gds_path}")
     dbu, kit = _kit(str(kit_path or kit_gds()))
-    ly = db.Layout()
-    ly.read(str(gds_path))
+    ly = _read(gds_path, "library")
+    missing = [n for n in cell_names if ly.cell(n) is None]
+    if missing:
+        raise GosliceError(f"XOR against the kit cells: {', '.join(missing)} not in {gds_path}")
     out = {}
     for name in cell_names:
         ci = ly.cell(name)
-        if ci is None:
-            raise KeyError(f"cell {name} not in {gds_path}")
         regs = _regions(ly, ci, dbu)
         sig = _sig(regs)
         views = None

@@ -113,8 +113,8 @@ def build(full=None, outdir=None, signoff=True, threads=2, style="auto", flop_eq
     routed = out / f"{top}_routed.def"
     if rc or not routed.exists():
         raise GosliceError(f"openroad routing failed (rc {rc}); see {out / 'route.log'}")
-    m = re.findall(r"Number of violations = (\d+)", rlog)
-    res["drt_violations"] = int(m[-1]) if m else None
+    from ..orfs import route_violations
+    res["drt_violations"] = route_violations(rlog, out / "route.log")     # a log without the count is an error
     res["route_s"] = round(time.time() - t1, 1)
     log(f"[slice] routed in {res['route_s']} s, detailed-route violations {res['drt_violations']}")
     gds = merge_gds(routed, top, [gds_lib, kit_path(KIT_GDS)], lef, out / f"{top}.gds")

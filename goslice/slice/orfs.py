@@ -47,7 +47,7 @@ def scan_netlist(out, rtl=RTL, swap_si=None):
               f"read_liberty -lib {orfs.FLOW_LIB}; "
               f"chtype -set {FLOP_EQ} w:s_q %ci1:+{FLOP}[Q] t:{FLOP} %i; "
               f"tee -q -o {out / 'scan_stat.json'} stat -json; write_verilog -noattr {raw}")
-    rc, o = tools.run(["yosys", "-q", "-p", script], out, "scan_map.log")
+    rc, o = tools.run(["yosys", "-q", "-p", script], out, "scan_map.log", check=False)
     if rc or not raw.exists():
         raise GosliceError(f"yosys scan mapping failed; see {out / 'scan_map.log'}")
     stat = json.loads((out / "scan_stat.json").read_text())["modules"]

@@ -56,6 +56,38 @@ characterizer and the flop tests extract each cell once per build folder. The si
 in one Magic process and the KLayout deck of the cells in one KLayout process per worker (same decks and counts as one
 process per cell; `bench/step_profile.py` profiles a test run per step).
 
+## Checks that cannot judge are errors
+A check that cannot judge what it was given stops with one line `goslice: error: ...` (`goslice.GosliceError`); it
+never returns an empty error count, a match or a pass. Every tool's exit code is checked (`tools.run`).
+- Magic DRC (`tools.magic_drc`, `magic_drc_many`): the GDS must exist and hold each top (read with the klayout
+  module first), Magic must have read each top from the GDS (a `load` of a missing name creates an empty cell that
+  Magic reports clean), no `Cell ... couldn't be read`, and Magic's bounding box of each top must equal the GDS's
+  (all layers but the boundary layers 235/4 and 236/0) to half the manufacturing grid.
+- KLayout DRC: the report must parse whole, name the top cell, and declare the deck's categories of each switched
+  section (`tools.KLAYOUT_SENTINELS`); the batch run must print each job's end marker.
+- LVS (`tools.lvs`, `slice.flow.lvs_verilog`): both netlists hold their subckt (or module) whole; netgen's report is
+  read by `tools.lvs_verdict` over the whole hierarchy: a match needs the final `Circuits match uniquely.`, every
+  compared cell `Netlists match uniquely.` (or `with N symmetries.`) and no property, port or pin message anywhere;
+  the reason names the cell, the property and both values, the nets or the pins. A missing or cut report is an
+  error. Cells without devices (fill) pass only by their own rule (`tools.lvs_no_devices`: no device on either side,
+  the same pins).
+- Extraction: the GDS must hold the top, and Magic's netlist must hold the top's subckt whole.
+- Simulation (`sim.measured`): an ngspice run that printed fewer measurements than its deck asks for (stopped early,
+  a cut deck or netlist, a value that is not a number) is an error naming the deck, the log and how many of how many
+  values it printed; a failed `.meas` counts as missing unless the deck allows it (`may_fail`).
+- Icarus (`orfs.icarus`, the slice's scan bench): iverilog and vvp exit codes are checked and vvp must print as many
+  result rows as the testbench's sequence has.
+- STA (`orfs.sta`, `slice.sta`): every input must exist; an `Error` line, a missing end marker, any finding of
+  OpenSTA's `check_setup -verbose` (an unconstrained endpoint, an unclocked register, a port without delay) or an
+  infinite worst slack is an error naming the design and the log.
+- Detailed route (`orfs.route_violations`): a log without `Number of violations = N` is an error, never a count.
+- XOR against the kit cells (`xorcheck.kit_matches`): a missing or unreadable GDS, a kit GDS without cells on the
+  compared layers, or a named cell missing from our GDS is an error, never "no match".
+
+The tests that remove or garble each gate's input are in `tests/cases/test_03_signoff.py` (DRC, LVS, extraction,
+abutment array), `tests/cases/test_03_sim_gates.py` (ngspice, Icarus) and `tests/cases/test_11_flow_gates.py` (STA,
+detailed route, XOR, Liberty reads).
+
 ## CI time
 `.ci/run` (the README's `make test` after `make setup`) ends with the pytest summary, its exit code, the wall time and
 the core count. In the tests the long builds and simulations are background jobs started at collection
