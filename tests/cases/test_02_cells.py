@@ -116,8 +116,8 @@ def test_malformed_rule_table_stops_build(tmp_path, monkeypatch):
 def test_trimmed_model_bins_give_the_kits_results(tmp_path):
     """tools.trimmed_models keeps only the model bins the netlist's FET sizes fall in: a DC sweep and a transient of
     nand2_1 (two series nFETs, both FET kinds) at 0.4 V / -40 C give the same printed numbers as with the kit's whole
-    `.lib sky130.lib.spice tt`; a copy whose only kept bin is the wrong one gives other numbers; a size outside every
-    bin is one clear error."""
+    `.lib sky130.lib.spice tt`; a copy whose only kept bin is another size's leaves the cell's nFET without a model, and
+    ngspice stops naming it (an error, never numbers); a size outside every bin is one clear error."""
     from goslice import tools
     cell = cellspec.get("nand2_1")
     bench = (".temp -40\nvdd vpwr 0 0.4\nva a 0 pwl(0 0 1u 0.4)\nvb b 0 0.4\n"
@@ -146,8 +146,12 @@ def test_trimmed_model_bins_give_the_kits_results(tmp_path):
     wrong = tools.bins_used(re.search(pat, kit, re.M | re.S).group(0), {(1.0, 1.0)})
     assert wrong != sub
     (tmp_path / "wrong.spice").write_text(text.replace(sub, wrong))
-    c = run(f'.include "{tmp_path / "wrong.spice"}"', "wrong")
-    assert c != a
+    with pytest.raises(GosliceError, match=r"^ngspice exited with code 1; see .*wrong\.log$"):
+        run(f'.include "{tmp_path / "wrong.spice"}"', "wrong")
+    log = (tmp_path / "wrong.log").read_text()
+    # the cell's nFETs (W 0.5, L 0.15) have no bin in the copy: ngspice names the first of them and stops
+    assert re.search(r"^\s*m\.x1\.xmn\w*\.msky130_fd_pr__nfet_01v8_lvt .* l=\s*1\.5\d*e-01\s+w=\s*5\.0*e-01", log, re.M)
+    assert "could not find a valid modelname" in log
     # sizes as the kit's netlists write them (scale suffix) and as ours do
     kitline = "X0 a b c d sky130_fd_pr__nfet_01v8 w=420000u l=150000u\nX1 a b c d sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=2"
     assert tools.fet_sizes(kitline, "sky130_fd_pr__nfet_01v8") == {(0.15, 0.42), (0.15, 0.65), (0.15, 0.325)}
