@@ -1,7 +1,9 @@
 #!/usr/bin/env bash
 # CI-time benchmark: clone this repository at REV into a temporary folder, run .ci/run there pinned to two cores
 # (taskset -c CORES, JOBS = number of cores) with an empty HOME and CI=true, and write the per-stage seconds, the
-# per-test-file times and the CPU time of that run to reports/ci_time.md (with the commit and the core count).
+# per-test-file times and the CPU time of that run to reports/ci_time.md (with the commit and the core count). Before
+# each run, bench/refcost.py times bench/reference.sp on the run's cores: the run's CPU seconds divided by it are its
+# cost in reference units, a figure that compares across hosts (budget in tech/spec.toml [ci]).
 #   bash bench/ci_time.sh [--rev REV] [--cores 0,1] [--out reports/ci_time.md] [--label TEXT]
 #   bash bench/ci_time.sh --against OLDREV [--cores-against 2,3] ...
 #       the same for OLDREV at the same time on other cores: both runs see the same machine noise, and the report
@@ -36,8 +38,8 @@ numbers() {   # log
   awk '/^=+ background jobs/ {on = 1; next} on && /^=/ {on = 0} on && NF >= 5 {print "job: " $5 "\t" $3}' "$1"
 }
 
-section() {   # title log wall rc cpu-file commit cores
-  local title=$1 log=$2 wall=$3 rc=$4 cpu=$5 c=$6 cr=$7 n
+section() {   # title log wall rc cpu-file commit cores [reference-time-file]
+  local title=$1 log=$2 wall=$3 rc=$4 cpu=$5 c=$6 cr=$7 ref=${8:-} n
   n=$(count "$cr")
   echo "## $title: commit $c, \`taskset -c $cr\`, JOBS=$n"
   echo
@@ -46,7 +48,11 @@ section() {   # title log wall rc cpu-file commit cores
     local busy
     busy=$(awk -v w="$wall" -v n="$n" '/cpu user/ {printf "%.0f", 100 * ($3 + $6) / (w * n)}' "$cpu")
     echo "CPU time of the run and its children: $(cat "$cpu") (the $n cores busy $busy % of the wall time)."
+    if [ -n "$ref" ] && [ -s "$ref" ]; then
+      awk -v r="$(cat "$ref")" '/cpu user/ {printf "Cost: **%.0f reference units** (%.0f CPU-s / %.2f CPU-s of bench/reference.sp on the same cores just before the run).\n", ($3 + $6) / r, $3 + $6, r}' "$cpu"
+    fi
   fi
+  grep -E "^CI cost: " "$log" | tail -n 1 | sed 's/^/.ci\/run: /' || true
   echo
   echo "| stage, test file (setup + call + teardown of its tests) or background job (wall) | s |"
   echo "|---|---:|"
@@ -88,6 +94,9 @@ run_one() {   # tag rev cores: clone, run, leave log / wall / rc / cpu / commit 
   git -C "$d" checkout -q "$(git -C "$here" rev-parse "$r")"
   git -C "$d" rev-parse --short HEAD >"$tmp/$tag.commit"
   mkdir -p "$tmp/$tag.home"
+  # the host's speed on these cores now: bench/refcost.py of this checkout (an older commit may not have it)
+  taskset -c "$cr" "$here/.venv/bin/python" "$here/bench/refcost.py" reference --out "$tmp/$tag.ref" \
+    --wd "$tmp/$tag.refwd"
   echo "ci_time.sh: $tag = commit $(cat "$tmp/$tag.commit") in $d on cores $cr; log $tmp/$tag.log"
   t0=$(date +%s)
   set +e
@@ -119,19 +128,22 @@ fi
     echo "|---|---:|---:|---:|"
     printf 'wall of .ci/run\t%s\t%s\n' "$(cat "$tmp/old.wall")" "$(cat "$tmp/new.wall")" \
       | awk -F'\t' '{printf "| %s | %s | %s | %.2f |\n", $1, $2, $3, $3 / $2}'
+    units() { awk -v r="$(cat "$tmp/$1.ref")" '/cpu user/ {printf "%.0f", ($3 + $6) / r}' "$tmp/$1.cpu"; }
+    printf 'cost in reference units (CPU-s / bench/reference.sp CPU-s)\t%s\t%s\n' "$(units old)" "$(units new)" \
+      | awk -F'\t' '{printf "| %s | %s | %s | %.2f |\n", $1, $2, $3, $3 / $2}'
     join -t $'\t' -a1 -a2 -e - -o 0,1.2,2.2 <(numbers "$tmp/old.log" | sort -t $'\t' -k1,1) \
       <(numbers "$tmp/new.log" | sort -t $'\t' -k1,1) \
       | awk -F'\t' '{r = ($2 != "-" && $3 != "-" && $2 > 0) ? sprintf("%.2f", $3 / $2) : "-";
                       print "| " $1 " | " $2 " | " $3 " | " r " |"}'
     echo
     section "After" "$tmp/new.log" "$(cat "$tmp/new.wall")" "$(cat "$tmp/new.rc")" "$tmp/new.cpu" \
-      "$(cat "$tmp/new.commit")" "$cores"
+      "$(cat "$tmp/new.commit")" "$cores" "$tmp/new.ref"
     section "Before" "$tmp/old.log" "$(cat "$tmp/old.wall")" "$(cat "$tmp/old.rc")" "$tmp/old.cpu" \
-      "$(cat "$tmp/old.commit")" "$cores_b"
+      "$(cat "$tmp/old.commit")" "$cores_b" "$tmp/old.ref"
   else
     header " --rev $rev"
     section "Run" "$tmp/new.log" "$(cat "$tmp/new.wall")" "$(cat "$tmp/new.rc")" "$tmp/new.cpu" \
-      "$(cat "$tmp/new.commit")" "$cores"
+      "$(cat "$tmp/new.commit")" "$cores" "$tmp/new.ref"
   fi
 } >"$out.tmp"
 mv "$out.tmp" "$out"

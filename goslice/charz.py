@@ -674,9 +674,9 @@ def run(names=(), jobs=None, corner_list=None, log=print, outdir=ROOT / "views")
             if getattr(c, "sequential", False):
                 t = target_from_cell(c, *nets[c.name])
                 for part in charz_seq.parts(t):
-                    sc = charz_seq.seed_corner(corner) if part == "cons" else None
-                    if sc is not None and sc in cl:     # searches start from the 25 C result (same supply)
-                        waiting.setdefault((c.name, sc), []).append((c.name, corner, part, 0))
+                    src = charz_seq.seed_source(c.name, corner, [x.name for x in cells]) if part == "cons" else None
+                    if src is not None and src[1] in cl:   # searches start from another part's results
+                        waiting.setdefault(src, []).append((c.name, corner, part, 0))
                     else:
                         tasks.append((c.name, corner, part, charz_seq.part_weight(t, part) * (2 if part == "cons" else 1)))
             else:

@@ -7,7 +7,7 @@ One bench for every flop, driven only by the cell's CLOCK and NEXT:
   preset        a capture edge with the data vector and D = q stores Q = q; every test starts with one, so no
                 test depends on the DC solution of a latch loop
   time scale    tau = the D-path clock-to-Q at the fastest clock and the smallest load, measured first (probe);
-                every window, bisection range and step limit is a multiple of tau, so the same bench runs at
+                every window, search range and step limit is a multiple of tau, so the same bench runs at
                 0.40 V (tau in us) and 1.8 V (tau in 100 ps)
 
 Measured per corner (thresholds as in goslice.charz: delay 50 %, transition 20-80 %, linear input ramps):
@@ -15,15 +15,16 @@ Measured per corner (thresholds as in goslice.charz: delay 50 %, transition 20-8
   clock-to-Q     CLK rising (the table's slew) with D settled long before: Q rise and Q fall, over the same
                  9 slews x 7 loads as the combinational cells (timing_type rising_edge, non_unate)
   setup / hold   every data input (D, DE, SE, SI), both data directions, every side vector that makes that
-                 input flip Q (at most one per Q direction; the table keeps the worst), on their own 3 x 3 index
-                 (CLK slew x data slew: the first, middle and last of the 9 slews), Q load = loads[2].
+                 input flip Q (at most one per Q direction; the table keeps the worst at its fastest entry, at every
+                 corner), on their own NC x NC index (CLK slew x data slew: constraint_index), Q load = loads[2].
                  Pass/fail of a capture: Q crosses 50 % towards the new value no later than
                  (1 + PUSHOUT) x the clock-to-Q of the same vector with data long settled, and is at the new
                  value (LEVEL_MIN of the swing) 3 tau later. Setup: the data edge's 50 % point before the CLK
                  edge's; hold: the time after the CLK edge at which the data may return to its old value. Both by
-                 bisection to BIS_TOL x tau, starting at the centre of the index and warm-started outward.
+                 a bracketing search (Search) to BIS_TOL of the entry's time scale, starting at the centre
+                 of the index and warm-started outward; the other corners of a supply start from 25 C.
   min pulse      the shortest CLK high and low pulse (50 % to 50 %, full swing, so never shorter than the ramp)
-  width          that still passes a capture with the same criterion; over the 3 constraint slews
+  width          that still passes a capture with the same criterion; over the NC constraint slews
   leakage        every input state x stored Q (time average of the supply current, settled, after a preset)
   internal       per Q edge: supply energy - leakage x window - C_load VDD^2 / 2 (as the combinational cells);
   power          CLK pin: energy per CLK edge that does not change Q (mean over Q = 0 and 1), per slew;
@@ -48,11 +49,11 @@ from .tools import kit_models, ngspice
 
 SEQ_VERSION = "seq-1"
 OPTIONS = charz.OPTIONS + " trtol=0.5\n.option klu"    # KLU: the same numbers, 30 % less time on these netlists
-# pass/fail tests (references, bisections): looser step control (reltol 1e-3, trtol 1): 40 % fewer steps; on
+# pass/fail tests (references, constraint searches): looser step control (reltol 1e-3, trtol 1): 40 % fewer steps; on
 # sedff_1 at 1.8 V the clock-to-Q of the same tests moved by 1 % at most, and references and tests share it
 PASS_OPTIONS = charz.OPTIONS.replace("reltol=5e-4", "reltol=1e-3") + " trtol=1\n.option klu"
 PUSHOUT = 0.10                # clock-to-Q push-out that fails a capture (the kit's violation_delay_degrade_pct)
-BIS_TOL = 0.05                # bisection resolution, x (clock-to-Q at the entry's clock slew + half its data ramp)
+BIS_TOL = 0.05                # search resolution, x (clock-to-Q at the entry's clock slew + half its data ramp)
 NC = 2                        # constraint / min-pulse-width index points: fastest and slowest slew (see
                               # constraint_index)
 DATA_SLOPE = 0.25             # typical growth of setup / hold with the data ramp (first guess of a search)
@@ -60,7 +61,9 @@ CONSTRAINT_LOAD = 2           # index into the load index: Q load during constra
 TAU_GUESS = 15                # first guess of the flop's clock-to-Q, x the calibration inverter's 1 fF delay
 STEP_DIV = 10                 # clock-to-Q tables: max step = min(tau, Q transition) / STEP_DIV (with trtol 0.5)
 LOOSE_DIV = 1                 # pass/fail tests: max step = min(tau, Q transition) / LOOSE_DIV
-MAX_TESTS = 16                # per bisection
+MAX_TESTS = 24                # per constraint search (an entry still undecided after it: an error)
+MARGIN = 0.25                 # a search's model step lands this many resolutions past its estimate
+STEEP = 0.7                   # points with clock-to-Q below limit - STEEP x (limit - settled clock-to-Q): too flat
 HOLD_SETUP = 3                # hold tests: the new value arrives this many tau before the CLK ramp
 
 
@@ -640,7 +643,7 @@ def part_timing(ctx):
 
 
 # ------------------------------------------------------------------------------------------------
-# part 2: setup, hold, min pulse width (bisection on pass/fail of a capture)
+# part 2: setup, hold, min pulse width (bracketing search on pass/fail of a capture)
 
 def constraint_test(ctx, kind, ser, rc_slew, rd_slew, x):
     """kind 'setup' (x = data 50 % before CLK 50 %), 'hold' (x = data return after CLK), 'ref' (data long
@@ -718,48 +721,129 @@ def passed(ctx, ts, r):
     return "m" in r and r["m"] - ts.info["tc"] <= ts.info["lim"] and "z" in r and ctx.high(r["z"], 1 - q)
 
 
-class Bisect:
-    """Smallest passing x (pass for every larger x), to tol; lo = known fail, hi = known pass. The search stays
-    in [xmin, xmax]: a pass at xmin ends it with xmin (the bench's bound: a hold that would be even smaller is
-    reported at the bound, a pessimistic value), a fail at xmax is an error (the cell does not capture)."""
+def pushout(ctx, ts, r):
+    """y = clock-to-Q - limit (s) of a test whose Q flipped and settled at the new value (y <= 0: it passed in
+    time); None for a stay series, a reference, or a test where Q did not flip or not settle (no value)."""
+    q = ts.info["q"]
+    if ts.info["stay"] or ts.info["lim"] is None or "m" not in r or "z" not in r or not ctx.high(r["z"], 1 - q):
+        return None
+    return r["m"] - ts.info["tc"] - ts.info["lim"]
 
-    def __init__(self, key, guess, width, tol, xmin, xmax):
+
+class Search:
+    """Smallest passing x (pass for every larger x) of one constraint entry, to tol; lo = known fail, hi = known pass. A
+    bracketing secant search on the clock-to-Q push-out: a test where Q flips gives y = clock-to-Q - limit (y <= 0
+    passes), a continuous function of x near the boundary that falls as x grows (Newton steps on such a function:
+    Srivastava and Roychowdhury, "Independent and Interdependent Latch Setup/Hold Time Characterization via Newton-
+    Raphson Solution and Euler Curve Tracking of State-Transition Equations", IEEE TCAD 27(5), 2008). The estimate is
+    where the line through the two measured points nearest y = 0 (one point and `slope`, the dy/dx of a neighbouring
+    entry, when only one is measured) reaches y = 0; points on the flat part (y below -STEEP x margin) are left out.
+    Once a fail and a pass are known, the next test lies MARGIN x tol past the estimate, away from the nearer end of the
+    bracket, so that it most likely closes it; before, the next test lies MARGIN x tol past the estimate too (at most 4
+    step widths away), or, without an estimate or after a model step that did not reach the other side, one bisection
+    step (doubling) away. A test without a value (Q did not flip), an estimate outside the bracket, or two model steps
+    that did not halve the bracket, fall back to the midpoint. The criterion and the end are those of a bisection: the
+    result is the smallest passing x of a bracket at most tol wide (confirmed by a pass and a fail). The search stays in
+    [xmin, xmax]: a pass at xmin ends it with xmin (the bench's bound: a hold that would be even smaller is reported at
+    the bound, a pessimistic value); a fail at xmax, or no closed bracket after MAX_TESTS tests, is an error."""
+
+    def __init__(self, key, guess, width, tol, xmin, xmax, slope=None, margin=None):
         self.key, self.w, self.tol, self.xmin, self.xmax = key, width, tol, xmin, xmax
         self.x = min(max(guess, xmin), xmax)
-        self.g0, self.w0 = guess, width
+        self.g0, self.w0, self.slope0 = guess, width, slope
+        self.margin = margin    # limit - settled clock-to-Q (s): points with y below -STEEP x margin are on the flat
         self.lo = self.hi = None
+        self.pts = []           # (x, y) of the tests where Q flipped
         self.n = 0
+        self.slow = 0           # model steps in a row that did not halve the bracket (one-sided: that did not cross)
         self.done = False
 
-    def result(self, ok):
+    def result(self, ok, y=None):
+        x = self.x
         self.n += 1
+        width = None if self.lo is None or self.hi is None else self.hi - self.lo
         if ok:
-            self.hi = self.x
+            self.hi = x
         else:
-            self.lo = self.x
+            self.lo = x
+        if y is not None:
+            self.pts.append((x, y))
         if self.hi is not None and self.hi <= self.xmin:
             self.done = True
             return
         if self.lo is not None and self.lo >= self.xmax:
-            raise GosliceError(f"bisection {self.key}: no pass up to the bound {self.xmax:.3g} s")
-        if self.lo is None:
-            self.x = max(self.hi - self.w, self.xmin)
-            self.w *= 2
-        elif self.hi is None:
-            self.x = min(self.lo + self.w, self.xmax)
-            self.w *= 2
-        elif self.hi - self.lo <= self.tol:
-            self.done = True
-        else:
-            self.x = (self.lo + self.hi) / 2
-        if self.n >= MAX_TESTS and not self.done:
-            if self.hi is None:
-                raise GosliceError(f"bisection {self.key}: no passing point found")
-            self.done = True
+            raise GosliceError(f"constraint search {self.key}: no pass up to the bound {self.xmax:.3g} s")
+        if self.lo is not None and self.hi is not None:
+            if self.hi - self.lo <= self.tol:
+                self.done = True
+                return
+            self.slow = 0 if width is None or self.hi - self.lo <= width / 2 else self.slow + 1
+        if self.n >= MAX_TESTS:
+            raise GosliceError(f"constraint search {self.key}: undecided after {MAX_TESTS} tests (fail at "
+                               f"{self.lo!r}, pass at {self.hi!r} s, resolution {self.tol:.3g} s)")
+        self.x = self._next()
+
+    def _steep(self):
+        """The measured points on the steep part of the push-out curve (far from the boundary the clock-to-Q is
+        flat, and a line through such points says nothing of where it crosses the limit)."""
+        if self.margin is None:
+            return list(self.pts)
+        return [p for p in self.pts if p[1] >= -STEEP * self.margin]
+
+    def slope(self):
+        """dy/dx through the two steep points nearest the boundary (None: fewer than two, or not falling)."""
+        pts = sorted(self._steep(), key=lambda p: abs(p[1]))
+        if len(pts) < 2:
+            return None
+        (xa, ya), (xb, yb) = pts[:2]
+        if xa == xb or (yb - ya) / (xb - xa) >= 0:
+            return None
+        return (yb - ya) / (xb - xa)
+
+    def _estimate(self):
+        pts = self._steep()
+        s = self.slope()
+        if s is None:
+            if not pts or self.slope0 is None or self.slope0 >= 0:
+                return None
+            s = self.slope0
+        xa, ya = min(pts, key=lambda p: abs(p[1]))
+        return xa - ya / s
+
+    def _next(self):
+        lo, hi, tol = self.lo, self.hi, self.tol
+        est = self._estimate()
+        d = MARGIN * tol
+        if lo is None or hi is None:
+            # one side known: a model step just past the estimate (at most 4 widths away), or without a model, and
+            # after a model step that did not reach the other side, bisection's step of the width, which doubles
+            k = hi if lo is None else lo
+            sign = -1 if lo is None else 1
+            if est is not None and not self.slow and sign * (est - k) > 0:
+                self.slow = 1
+                step = min(sign * (est - k) + d, 4 * self.w)
+            else:
+                self.slow = 0
+                step = self.w
+                self.w *= 2
+            return min(max(k + sign * step, self.xmin), self.xmax)
+        edge = tol / 8
+        if est is None or self.slow >= 2 or not lo + edge < est < hi - edge:
+            self.slow = 0
+            return (lo + hi) / 2
+        # a test on the side of the estimate away from the nearer end: when it lands there, the bracket closes
+        x = est + d if est - lo <= hi - est else est - d
+        return min(max(x, lo + edge), hi - edge)
 
     @property
     def value(self):
         return self.hi
+
+
+def worst_vector(centre):
+    """The side vector (index) whose constraint at the fastest entry is the largest: a larger setup, hold or pulse
+    width is the more demanding one, which the table must hold (a tie keeps the one whose search ended first)."""
+    return max(centre, key=lambda k: centre[k])
 
 
 def bounds(kind, sc, rc, rd):
@@ -782,10 +866,10 @@ def part_constraints(ctx, pins, seed=None):
 
     Per table (kind, pin, data direction): without a seed, the entry at the fastest slews is bisected for every
     side vector of the series and the worst vector is kept for the other entries, which start from predictions
-    (predict). With a seed (the same flop's result at 25 C and the same supply, in units of tau), the seed's
-    vector is used and every entry starts from the seed's value at once. A start that is off only costs one
-    doubling of the search step per miss: the result is the pass/fail boundary to the resolution either way
-    (the bracket is always confirmed by a pass and a fail)."""
+    (predict). With a seed (the same flop's result at 25 C and the same supply, in units of the entry's time scale,
+    with the local slope of its push-out curve and whether it sat at the search's lower bound), the seed's vector
+    is used and every entry starts from the seed's value at once. A start that is off only costs steps: the result
+    is the pass/fail boundary to the resolution either way (the bracket is always confirmed by a pass and a fail)."""
     t, sc = ctx.t, ctx.sc
     cs = ctx.cslews
     n = len(cs)
@@ -820,7 +904,9 @@ def part_constraints(ctx, pins, seed=None):
     entries = {}          # table -> {(i, j): value}
     centre = {}           # table -> {vector index: value}
     best = {}             # table -> series
-    active = {}           # (table, i, j, vector index) -> Bisect
+    active = {}           # (table, i, j, vector index) -> Search
+    slopes = {}           # table -> dy/dx of its last finished search; (table, i, j) -> that entry's
+    resolution = {}       # (table, i, j, vector index) -> the resolution its search ended at (s)
     ntests = {}
     rnd = 0
 
@@ -833,21 +919,32 @@ def part_constraints(ctx, pins, seed=None):
     def ref(ser, i):
         return ctx.refs[(ser[3], cs[i])]
 
-    def start(tab, i, j, vi, g, w):
+    def scale(tab, i, j, vi):
+        """The entry's own time scale: clock-to-Q at its clock slew + half its data ramp (the resolution is BIS_TOL
+        of it; seeds are kept in it, as a constraint at a slow ramp grows with the ramp, not with tau)."""
+        return ref(tables[tab][vi], i) + (0 if is_mpw(tab) else 0.5 * cs[j] * R)
+
+    def start(tab, i, j, vi, g, w, slope=None):
         xmin, xmax = bounds(tab[0], sc, cs[i] * R, cs[j] * R)
-        # resolution: a fraction of the entry's own time scale (clock-to-Q at its clock slew + half the data ramp)
-        tol = BIS_TOL * (ref(tables[tab][vi], i) + (0 if is_mpw(tab) else 0.5 * cs[j] * R))
-        active[(tab, i, j, vi)] = Bisect((tab, i, j, vi), g, max(w, 4 * tol), tol, xmin, xmax)
+        tol = BIS_TOL * scale(tab, i, j, vi)
+        margin = PUSHOUT * ref(tables[tab][vi], i)
+        if slope is None:
+            slope = slopes.get(tab)
+        if slope is None:           # near the boundary the push-out grows by about its margin per resolution
+            slope = -margin / tol
+        active[(tab, i, j, vi)] = Search((tab, i, j, vi), g, max(w, tol), tol, xmin, xmax, slope, margin)
 
     def predict(tab, i, j):
-        """Start of a search from the entry at the fastest slews: the clock slew moves a constraint by the
-        clock input's threshold (the references' clock-to-Q grows by (phi - 1/2) x the ramp; setup falls and
-        hold grows by as much); a slower data edge raises both setup and hold (by DATA_SLOPE x the ramp, a
-        measured typical value; the search step covers the spread); the rest is additive."""
+        """Start of a search from the entry at the fastest slews (a guess and a first step): a min pulse width at a
+        slower clock edge starts at its bound (the full ramp) and steps by the fast entry's excess over its ramp;
+        the clock slew moves a constraint by the clock input's threshold (the references' clock-to-Q grows by
+        (phi - 1/2) x the ramp; setup falls and hold grows by as much); a slower data edge raises both setup and
+        hold (by DATA_SLOPE x the ramp, a measured typical value; the search step covers the spread); the rest is
+        additive."""
         ser = tables[tab][best[tab]]
         E = entries[tab]
-        if is_mpw(tab):
-            return E[(0, 0)] + (cs[i] - cs[0]) * R, 0.05 * (cs[i] - cs[0]) * R
+        if is_mpw(tab):         # a slower clock edge: its full ramp, the search's bound, is usually enough
+            return bounds(tab[0], sc, cs[i] * R, 0)[0], E[(0, 0)] - cs[0] * R
         if i and j:
             return E[(i, 0)] + E[(0, j)] - E[(0, 0)], 0.05 * (cs[i] + cs[j]) * R
         if i:
@@ -856,31 +953,28 @@ def part_constraints(ctx, pins, seed=None):
         return E[(0, 0)] + DATA_SLOPE * (cs[j] - cs[0]) * R, DATA_SLOPE * (cs[j] - cs[0]) * R
 
     seed = seed or {}
-    for tab in tables:
-        sd = seed.get(tab_key(tab))
-        if sd is not None:
-            centre[tab], best[tab], entries[tab] = {}, sd["best"], {}
     while True:
         for tab, sers in tables.items():
             sd = seed.get(tab_key(tab))
-            if sd is not None:
-                vi = best[tab]
-                for (i, j) in cells(tab):
-                    if (i, j) not in entries[tab] and (tab, i, j, vi) not in active:
-                        start(tab, i, j, vi, sd["vals"][f"{i},{j}"] * sc.tau, 0.0)
-                continue
             if tab not in centre:
+                # the entry at the fastest slews, for every side vector of the table (the worst is kept, at every
+                # corner): from the seed's value of that vector, else from a typical value
                 centre[tab] = {}
                 g0 = {"setup": 0.15 * sc.tau, "setup_f": 0.15 * sc.tau, "hold": 0.2 * sc.tau,
                       "high": cs[0] * R + 0.7 * sc.tau,
                       "low": cs[0] * R + 0.7 * sc.tau}[tab[0]]
                 for vi in range(len(sers)):
-                    start(tab, 0, 0, vi, g0, sc.tau / 4)
+                    if sd is not None and str(vi) in sd["centre"]:
+                        g = bounds(tab[0], sc, cs[0] * R, cs[0] * R)[0] if vi in sd["centre_at_min"] else \
+                            sd["centre"][str(vi)] * scale(tab, 0, 0, vi)
+                        start(tab, 0, 0, vi, g, 0.0, sd["slopes"].get("0,0") if vi == sd["best"] else None)
+                    else:
+                        start(tab, 0, 0, vi, g0, sc.tau / 4)
                 continue
             if len(centre[tab]) < len(sers):
                 continue
             if tab not in best:
-                vi = max(centre[tab], key=lambda k: centre[tab][k])
+                vi = worst_vector(centre[tab])
                 best[tab] = vi
                 entries[tab] = {(0, 0): centre[tab][vi]}
             vi = best[tab]
@@ -888,8 +982,26 @@ def part_constraints(ctx, pins, seed=None):
             for (i, j) in cells(tab):
                 if (i, j) in E or (tab, i, j, vi) in active:
                     continue
-                if is_mpw(tab) or i == 0 or j == 0 or ((i, 0) in E and (0, j) in E):
-                    start(tab, i, j, vi, *predict(tab, i, j))
+                if sd is None:
+                    if is_mpw(tab) or i == 0 or j == 0 or ((i, 0) in E and (0, j) in E):
+                        start(tab, i, j, vi, *predict(tab, i, j))
+                    continue
+                k, sv = f"{i},{j}", sd["best"] if sd["best"] < len(sers) else vi
+                if k in sd["at_min"]:
+                    start(tab, i, j, vi, bounds(tab[0], sc, cs[i] * R, cs[j] * R)[0], 0.0)
+                    continue
+                # the seed's value moved by as much as the entries finished here moved from theirs (the additive
+                # model of predict): the neighbours of the fastest entry after it, the far corner after them
+                need = [(0, 0)] if i == 0 or j == 0 else [(i, 0), (0, j), (0, 0)]
+                if not all(n in E for n in need):
+                    continue
+                moved = {n: E[n] - sd["vals"][f"{n[0]},{n[1]}"] * scale(tab, *n, sv) for n in need
+                         if f"{n[0]},{n[1]}" not in sd["at_min"]}
+                if len(moved) == 3:
+                    shift = moved[(i, 0)] + moved[(0, j)] - moved[(0, 0)]
+                else:
+                    shift = moved.get((0, 0), 0.0)
+                start(tab, i, j, vi, sd["vals"][k] * scale(tab, i, j, sv) + shift, 0.0, sd["slopes"].get(k))
         if not active:
             break
         tests = {}
@@ -903,12 +1015,14 @@ def part_constraints(ctx, pins, seed=None):
                 continue
             b = active[key]
             ok = passed(ctx, ts, res.get(ts.tid, {}))
+            y = pushout(ctx, ts, res.get(ts.tid, {}))
             if os.environ.get("GOSLICE_SEQ_DEBUG") == "2":
                 r = res.get(ts.tid, {})
-                print("TEST", key, f"x {b.x / sc.tau:.3f} ok {ok} dq {((r.get('m', math.nan) - ts.info['tc']) / sc.tau):.3f}"
-                      f" lim {ts.info['lim'] / sc.tau:.3f} z {r.get('z')}")
+                print("TEST", key, f"x {b.x / sc.tau:.3f} tid {ts.tid} round {rnd - 1} ok {ok} "
+                      f"dq {((r.get('m', math.nan) - ts.info['tc']) / sc.tau):.3f}"
+                      f" lim {(ts.info['lim'] or math.nan) / sc.tau:.3f} z {r.get('z')}")
             try:
-                b.result(ok)
+                b.result(ok, y)
             except GosliceError:
                 tab = key[0]
                 if tab[0] != "setup" or not all(sr[4] for sr in tables[tab]):
@@ -925,6 +1039,9 @@ def part_constraints(ctx, pins, seed=None):
             if b.done:
                 tab, i, j, vi = key
                 ntests[key] = b.n
+                resolution[(tab, i, j, vi)] = b.tol
+                if b.slope() is not None:
+                    slopes[tab] = slopes[(tab, i, j)] = b.slope()
                 if os.environ.get("GOSLICE_SEQ_DEBUG"):
                     print("BIS", tab, i, j, vi, b.n, f"guess {b.g0 / sc.tau:.3f} value {b.value / sc.tau:.3f} "
                           f"w0 {b.w0 / sc.tau:.3f} tol {b.tol / sc.tau:.3f} (tau)")
@@ -933,15 +1050,24 @@ def part_constraints(ctx, pins, seed=None):
                 else:
                     entries[tab][(i, j)] = b.value
                 del active[key]
-    out = {"setup": {}, "setup_f": {}, "hold": {}, "mpw": {}, "rounds": rnd, "tests_per_bisection":
-           round(sum(ntests.values()) / max(1, len(ntests)), 2), "vectors": {}, "seed": {}}
+    out = {"setup": {}, "setup_f": {}, "hold": {}, "mpw": {}, "rounds": rnd, "tests_per_search":
+           round(sum(ntests.values()) / max(1, len(ntests)), 2), "vectors": {}, "seed": {}, "resolution": {}}
     for tab, E in entries.items():
         kind, pin, rise = tab
-        out["seed"][tab_key(tab)] = {"best": best[tab], "vals": {f"{i},{j}": v / sc.tau for (i, j), v in E.items()}}
+        vi = best[tab]
+        x00 = bounds(kind, sc, cs[0] * R, cs[0] * R)[0]
+        out["seed"][tab_key(tab)] = {
+            "best": vi, "vals": {f"{i},{j}": v / scale(tab, i, j, vi) for (i, j), v in E.items()},
+            "at_min": [f"{i},{j}" for (i, j), v in E.items() if v <= bounds(kind, sc, cs[i] * R, cs[j] * R)[0]],
+            "centre": {str(k): v / scale(tab, 0, 0, k) for k, v in centre[tab].items()},
+            "centre_at_min": [k for k, v in centre[tab].items() if v <= x00],
+            "slopes": {f"{i},{j}": slopes[(tab, i, j)] for (i, j) in E if (tab, i, j) in slopes}}
         # Liberty names a constraint by the constrained (data) edge: a setup series' data edge goes old -> new
         # (rise = its direction); a hold series' checked edge is the return new -> old, i.e. the opposite
         edge = rise if kind.startswith("setup") else not rise
         out["vectors"][f"{kind} {pin} {'rise' if edge else 'fall'}"] = s_key(tables[tab][best[tab]])
+        out["resolution"][f"{kind} {pin} {'rise' if edge else 'fall'}"] = {
+            f"{i},{j}": resolution[(tab, i, j, vi)] for (i, j) in E if (tab, i, j, vi) in resolution}
         if is_mpw(tab):
             out["mpw"][kind] = [E[(i, 0)] for i in range(n)]
         else:
@@ -960,12 +1086,16 @@ def s_key(s):
 
 def parts(t):
     """Independent pieces of one flop at one corner (parallel jobs): timing (clock-to-Q, power, capacitance,
-    leakage) and constraints (setup, hold, min pulse width; one part, so that each bisection round of all the
+    leakage) and constraints (setup, hold, min pulse width; one part, so that each search round of all the
     flop's tables is one ngspice run: a run costs 0.17 s of start-up)."""
     return ["timing", "cons"]
 
 
 SEED_TEMP = 25
+# at 25 C a flop's searches start from a smaller flop of the same family at the same corner (same latch: the tables
+# they share start near their results; the rest start from typical values as without a seed)
+SEED_CELL = {"sdff_1": "dff_1", "edff_1": "dff_1", "sedff_1": "sdff_1", "sedff_2": "sedff_1",
+             "sedff_eq_1": "sedff_1", "sdff_eq_1": "sdff_1", "edff_eq_1": "edff_1"}
 
 
 def seed_corner(corner):
@@ -973,6 +1103,16 @@ def seed_corner(corner):
     if corner.temp == SEED_TEMP:
         return None
     return type(corner)(corner.process, SEED_TEMP, corner.vdd)
+
+
+def seed_source(name, corner, names):
+    """(cell, corner) whose constraint results seed the searches of `name` at `corner` (None: none): its own 25 C
+    result at the other temperatures; at 25 C the family cell of SEED_CELL when it is among `names`."""
+    sc = seed_corner(corner)
+    if sc is not None:
+        return name, sc
+    src = SEED_CELL.get(name)
+    return (src, corner) if src in names else None
 
 
 def flop_slews(slews):
@@ -1031,7 +1171,8 @@ def assemble(t, corner, pieces, slews, loads):
              "tcq": tm["tcq"], "clock_power": tm["clock_power"], "data_power": tm["data_power"],
              "cslews": tm["cslews"], "setup": pieces["cons"]["setup"], "hold": pieces["cons"]["hold"],
              "setup_f": pieces["cons"].get("setup_f", {}),
-             "mpw": pieces["cons"]["mpw"], "tau": tm["tau"], "vectors": pieces["cons"]["vectors"]}}
+             "mpw": pieces["cons"]["mpw"], "tau": tm["tau"], "vectors": pieces["cons"]["vectors"],
+             "resolution": pieces["cons"]["resolution"]}}
     d["groups"], d["power"] = [], {}
     return d
 

@@ -114,8 +114,8 @@ def library_text(corner, entries, tool, skipped=()):
          "   input transitions scaled by the extracted inv_1 measured at this corner.",
          "   Internal energy per output edge = supply energy - leakage in the window - C_load VDD^2 / 2.",
          "   Flip-flops (goslice.charz_seq): clock-to-Q over CLK transition x Q load; setup, hold (CLK transition",
-         "   x data transition) and min pulse width (CLK transition) by bisection on pass/fail of a capture: Q",
-         "   must reach 50 % no later than 1.1 x its clock-to-Q with data settled long before, and stay.",
+         "   x data transition) and min pulse width (CLK transition) by a bracketing search on pass/fail of a",
+         "   capture: Q must reach 50 % no later than 1.1 x its clock-to-Q with data settled long before, and stay.",
          "   Command: python -m goslice liberty"]
     if excl:
         L += [f"   NOT IN THIS FILE (DC output level below {LEVEL_MIN:.0%} of the swing at this corner, i.e. the cell",

@@ -175,3 +175,91 @@ def test_session_builds_below_pytests_folder(tmp_path_factory):
     assert BUILD == tmp_path_factory.getbasetemp() / "build"
     assert {charz.WORK, signoff.WORK, block.OUT, flow.OUT, orfs.OUT, compare.OUT, kitlib.OUT.parent} == \
         {BUILD / x for x in ("charz", "signoff", "block", "slice", "slice_orfs", "slice_compare")}
+
+
+# ------------------------------------------------------------------------------------------------
+# CI cost in reference units (bench/refcost.py, .ci/run, tech/spec.toml [ci])
+
+def _refcost():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("refcost", ROOT / "bench" / "refcost.py")
+    m = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(m)
+    return m
+
+
+def test_ci_budget_in_reference_units_is_the_specifications():
+    """The spec's budget in reference units is its 60 minutes on 2 cores divided by the committed reference time."""
+    rc = _refcost()
+    ci = rc.spec()
+    assert (ci["budget_minutes"], ci["budget_cores"]) == (60, 2)
+    assert ci["budget_units"] == round(60 * 60 * 2 / ci["reference_cpu_s"])
+
+
+@pytest.mark.parametrize("damage", ["no key", "units off by one", "not a number", "no table"])
+def test_ci_budget_spec_damaged_is_an_error(tmp_path, damage):
+    rc = _refcost()
+    text = (ROOT / "tech" / "spec.toml").read_text()
+    units = re.search(r"^budget_units = (\d+)$", text, re.M)
+    bad = {"no key": text.replace(units.group(0), ""),
+           "units off by one": text.replace(units.group(0), f"budget_units = {int(units.group(1)) + 1}"),
+           "not a number": re.sub(r"^reference_cpu_s = .*$", 'reference_cpu_s = "fast"', text, flags=re.M),
+           "no table": text.replace("[ci]", "[cx]")}[damage]
+    (tmp_path / "spec.toml").write_text(bad)
+    with pytest.raises(GosliceError, match={"no key": r"\[ci\] budget_units missing",
+                                            "units off by one": r"budget_units \d+ is not budget_minutes x 60",
+                                            "not a number": r"\[ci\] reference_cpu_s missing or not a positive number",
+                                            "no table": r"no readable \[ci\] table"}[damage]):
+        rc.spec(tmp_path / "spec.toml")
+
+
+def test_reference_deck_runs_and_measures(tmp_path):
+    """One run of the committed deck prints its delay and costs a few CPU seconds."""
+    rc = _refcost()
+    cpu, tpd = rc.run_once(tmp_path)
+    assert 0.5 < cpu < 60 and 1.0e-6 < tpd < 1.5e-6
+
+
+@pytest.mark.parametrize("damage", ["no measurement", "cut", "missing"])
+def test_reference_deck_damaged_is_an_error(tmp_path, damage):
+    rc = _refcost()
+    text = (ROOT / "bench" / "reference.sp").read_text()
+    deck = tmp_path / "reference.sp"
+    if damage == "no measurement":
+        deck.write_text(re.sub(r"^meas tran tpd .*$", "", text, flags=re.M))
+    elif damage == "cut":
+        deck.write_text(text[:text.index(".control")])
+    with pytest.raises(GosliceError, match={"no measurement": r"printed no delay \(tpd\); see .*reference\.log",
+                                            "cut": r"printed no delay \(tpd\)|ngspice exited with code",
+                                            "missing": r"no reference deck"}[damage]):
+        rc.run_once(tmp_path / "wd", deck)
+
+
+@pytest.mark.parametrize("ref, cpu, msg", [("3.97\n", "not-a-number", "run CPU seconds: not a number"),
+                                           ("", "4000", "reference time in .*: not a number"),
+                                           ("0\n", "4000", "reference time in .*: not positive"),
+                                           (None, "4000", "no reference time")])
+def test_ci_cost_without_a_reference_is_an_error(tmp_path, ref, cpu, msg):
+    f = tmp_path / "ref.txt"
+    if ref is not None:
+        f.write_text(ref)
+    p = subprocess.run([sys.executable, str(ROOT / "bench" / "refcost.py"), "units", "--cpu", cpu, "--ref", str(f)],
+                       capture_output=True, text=True)
+    assert p.returncode == 1 and p.stdout == ""
+    assert re.fullmatch(rf"refcost: error: {msg}.*\n", p.stderr), p.stderr
+
+
+def test_ci_cost_units(tmp_path):
+    (tmp_path / "ref.txt").write_text("3.97\n")
+    p = subprocess.run([sys.executable, str(ROOT / "bench" / "refcost.py"), "units", "--cpu", "7940",
+                        "--ref", str(tmp_path / "ref.txt")], capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    assert re.match(r"CI cost: 7940 CPU-s / 3\.97 CPU-s per reference deck = 2000 reference units \(budget \d+ units",
+                    p.stdout)
+
+
+def test_ci_run_times_the_reference_and_prints_the_cost():
+    """.ci/run times the reference deck before the tests and ends with the cost line (or fails without it)."""
+    text = (ROOT / ".ci" / "run").read_text()
+    assert text.index('stage "reference deck"') < text.index('stage "tests (make test)"')
+    assert "bench/refcost.py units --cpu" in text and 'echo "CI cost: not computed"' in text

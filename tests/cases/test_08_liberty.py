@@ -235,3 +235,133 @@ def test_flop_sweep_dff_1():
     assert d[0] / d[-1] > 100, d
     for r in rows:
         assert r["leak"] > 0 and 0.5 < r["rise"] / r["fall"] < 2, r
+
+
+# ------------------------------------------------------------------------------------------------
+# the constraint search (charz_seq.Search) on model push-out curves: pass for x >= x*, Q flips late near x* (y > 0
+# below it, where y = clock-to-Q - limit) and not at all further below
+
+def _curve(xstar, cliff, margin=1.0, slope=1.0):
+    """A test at x: (pass, y). y = -margin at and above x* + 1 (flat), rising linearly to +slope x (x* - x) below
+    x*; no flip (y None) below x* - cliff."""
+    def test(x):
+        if x < xstar - cliff:
+            return False, None
+        y = -margin * min(1.0, (x - xstar)) if x >= xstar else slope * (xstar - x)
+        return y <= 0, y
+    return test
+
+
+def _search(test, guess, width, tol, xmin=-100.0, xmax=100.0, margin=1.0):
+    """The search as part_constraints starts it (slope prior -margin / tol), run on `test` to its end."""
+    from goslice import charz_seq as cs
+    s = cs.Search("t", guess, width, tol, xmin, xmax, -margin / tol, margin)
+    seen = []
+    while not s.done:
+        ok, y = test(s.x)
+        seen.append((s.x, ok))
+        s.result(ok, y)
+    return s, seen
+
+
+def _bisect_tests(test, guess, width, tol):
+    """Tests a plain bracketing bisection needs from the same start and first step (doubling steps until the
+    bracket holds, then halving to tol): the reference the search is compared with."""
+    lo = hi = None
+    x, w, n = guess, width, 0
+    while True:
+        n += 1
+        if test(x)[0]:
+            hi = x
+        else:
+            lo = x
+        if lo is not None and hi is not None and hi - lo <= tol:
+            return n
+        if lo is None:
+            x, w = hi - w, 2 * w
+        elif hi is None:
+            x, w = lo + w, 2 * w
+        else:
+            x = (lo + hi) / 2
+
+
+GUESSES = [-7.3, -0.4, 0.0, 0.26, 0.4, 3.9, 15.0]
+CLIFFS = [0.0, 0.3, 5.0]
+
+
+@pytest.mark.parametrize("guess", GUESSES)
+@pytest.mark.parametrize("cliff", CLIFFS)
+@pytest.mark.parametrize("width", [0.05, 0.25])
+def test_search_brackets_the_boundary_within_its_resolution(guess, cliff, width):
+    """From starts below and above x* = 0.25, with and without values near it: the result is the smallest passing
+    x seen, at most one resolution above x*, confirmed by a fail at most one resolution below it."""
+    tol = 0.05
+    s, seen = _search(_curve(0.25, cliff), guess, width, tol)
+    assert s.value == min(x for x, ok in seen if ok)
+    assert 0.25 <= s.value <= 0.25 + tol
+    assert s.hi - s.lo <= tol and not dict(seen)[s.lo] and dict(seen)[s.hi]
+    assert s.n == len(seen)
+
+
+def test_search_needs_fewer_tests_than_bisection():
+    """Over the starts, widths and curves above (with steep and shallow push-out), the search needs fewer tests than
+    bisection from the same start in all, and never more than 2 more on one entry (a secant step from points on
+    the flat part can land on the side already known)."""
+    tot_s = tot_b = 0
+    for guess in GUESSES:
+        for cliff in CLIFFS:
+            for slope in (1.0, 20.0):
+                for width in (0.05, 0.25):
+                    c = _curve(0.25, cliff, slope=slope)
+                    n = _search(c, guess, width, 0.05)[0].n
+                    m = _bisect_tests(c, guess, width, 0.05)
+                    assert n <= m + 2, (guess, cliff, slope, width, n, m)
+                    tot_s, tot_b = tot_s + n, tot_b + m
+    assert tot_s < tot_b, (tot_s, tot_b)
+
+
+def test_search_undecided_after_the_count_is_an_error():
+    """A pass/fail that never settles (every test at a new x flips the answer) ends by the count, as an error."""
+    from goslice import GosliceError, charz_seq as cs
+    flip = iter([True, False] * 20)
+    with pytest.raises(GosliceError, match=rf"undecided after {cs.MAX_TESTS} tests"):
+        _search(lambda x: (next(flip), None), 0.0, 1.0, 1e-9)
+
+
+def test_search_bounds():
+    """A pass at the lower bound ends with the bound; a fail at the upper bound is an error."""
+    from goslice import GosliceError
+    s, seen = _search(lambda x: (True, -1.0), 0.3, 0.05, 0.05, xmin=0.1)
+    assert s.value == 0.1 and seen[-1] == (0.1, True)
+    with pytest.raises(GosliceError, match="no pass up to the bound"):
+        _search(lambda x: (False, None), 0.3, 0.05, 0.05, xmax=0.5)
+
+
+@pytest.mark.parametrize("values, want", [({0: -1e-9, 1: 2e-9}, 1), ({0: 2e-9, 1: -1e-9}, 0),
+                                          ({1: -1e-9, 0: 2e-9}, 0), ({1: 2e-9, 0: -1e-9}, 1)])
+def test_worst_side_vector_is_the_largest_constraint(values, want):
+    """The table keeps the side vector with the larger constraint at its fastest entry, in either order of the
+    values and of the searches' ends."""
+    from goslice import charz_seq as cs
+    assert cs.worst_vector(values) == want
+
+
+def test_seed_sources():
+    """-40 and 125 C searches start from the same flop's 25 C result at the same supply; at 25 C a flop starts from
+    its family's smaller flop when that one is characterized in the same run, else from typical values."""
+    from goslice import charz_seq as cs
+    by = {(c.temp, c.vdd): c for c in CORNERS}
+    lo = min(c.vdd for c in CORNERS)
+    assert cs.seed_source("sedff_2", by[(-40, lo)], ["sedff_2"]) == ("sedff_2", by[(25, lo)])
+    assert cs.seed_source("sedff_2", by[(25, lo)], ["sedff_1", "sedff_2"]) == ("sedff_1", by[(25, lo)])
+    assert cs.seed_source("sedff_2", by[(25, lo)], ["sedff_2"]) is None
+    assert cs.seed_source("dff_1", by[(25, lo)], [c.name for c in cellspec.select([])]) is None
+    # every family seed is a flop of the library, and no chain of seeds loops
+    flops = {c.name for c in cellspec.select([]) if c.sequential}
+    for a, b in cs.SEED_CELL.items():
+        assert {a, b} <= flops
+        seen = {a}
+        while b in cs.SEED_CELL:
+            assert b not in seen
+            seen.add(b)
+            b = cs.SEED_CELL[b]

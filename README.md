@@ -89,8 +89,12 @@ abutment array), `tests/cases/test_03_sim_gates.py` (ngspice, Icarus) and `tests
 detailed route, XOR, Liberty reads).
 
 ## CI time
-`.ci/run` (the README's `make test` after `make setup`) ends with the pytest summary, its exit code, the wall time and
-the core count. In the tests the long builds and simulations are background jobs started at collection
+`.ci/run` (the README's `make test` after `make setup`) ends with the pytest summary, its exit code, the wall time,
+the core count and the run's cost in reference units. Wall times of different hosts (and of one host on different
+days) do not compare, so `.ci/run` first times a fixed ngspice deck (`bench/reference.sp`, about 4 CPU-s, median of
+3 runs; `bench/refcost.py`) and at the end divides the CPU seconds of the whole run by it. The budget in these units
+is in `tech/spec.toml` [ci]: the specification's 60 minutes on 2 cores on the host where the deck took
+`reference_cpu_s`. A run whose cost cannot be computed (the deck failed, no measurement) ends with exit code 1. In the tests the long builds and simulations are background jobs started at collection
 (`tests/cases/conftest.py`): the slice builds and then the ONE ngspice session of both slices (the single-threaded
 critical path) at nice 0, the damaged custom slice (its extracted netlist with two scan hops swapped, first-fail
 ngspice run) at nice 10, the block, the Liberty regeneration, the sign-off and the tests themselves at nice 15, so both cores stay busy and the session is never
@@ -98,12 +102,14 @@ slowed down; pytest prints their start and end. Tool runs keep the test session'
 group of their own, not a new session: with autogroups a new session would ignore nice), and process pools spawn
 their workers rather than fork a process that runs threads. Where the time goes: reports/ci_budget.md.
 `bash bench/ci_time.sh [--rev REV] [--cores 0,1]` runs `.ci/run` on a clean clone pinned to two cores with an empty
-HOME and writes `reports/ci_time.md` (per stage, per test file, CPU time); two runs on disjoint core pairs at the
-same time compare two revisions on the same machine noise.
+HOME and writes `reports/ci_time.md` (per stage, per test file, CPU time, cost in reference units from the deck timed
+on the same cores just before); two runs on disjoint core pairs at the same time (`--against OLDREV`) compare two
+revisions on the same machine noise.
 
 ## Layout of the project
 - `tech/sky130A_rules.toml`: the one rule table and layer map; every entry names its kit rule and source file,
   and `tests/cases/test_01_rules.py` re-reads the kit to check each value. `tech/supply.toml`: the chosen low supply.
+  `tech/spec.toml`: the specification's figures (so far the CI budget).
 - `goslice/cells/<cell>.py`: one small file per cell: the hand-written SPICE circuit (also the LVS reference),
   the truth function, and a stick placement (device order, li1 routes on the hd track grid). A new file
   is picked up by every view and every check.

@@ -5,6 +5,108 @@ Issue 13 asks for the whole `.ci/run` within 30 minutes on 2 cores and the Liber
 before issue 13, side by side on disjoint core pairs of the same host at the same time). This page says where the
 CPU time goes and what each attempt to cut it gave.
 
+## Constraint searches and the Liberty's CPU per deck kind (2026-12-17)
+
+Measured by two Liberty regenerations from an empty cache at the same time on the same 8-core host, each pinned to
+three cores and profiled per tool process (`bench/step_profile.py` installed in `python -m goslice liberty --bench
+--jobs 3`): goslice/ as at 82584c9 (before) on cores 0-2 and as committed with this section (after) on cores 3-5.
+Each wrote the Liberty files its commit holds, byte for byte.
+
+Where the CPU goes, per deck kind (CPU of the ngspice / Magic processes):
+
+| deck kind | decks before | CPU-s each | CPU-s before | decks after | CPU-s after |
+|---|---:|---:|---:|---:|---:|
+| flop constraint search round (the tests of all active searches of one flop) | 543 | 2.125 | 1154 | 813 | 955 |
+| flop clock-to-Q / power / capacitance tables | 48 | 14.48 | 695 | 48 | 725 |
+| gate arcs (delay, transition, power, capacitance, leakage) | 85 | 5.90 | 501 | 85 | 499 |
+| flop leakage `.op` (one input state x stored Q per deck) | 1776 | 0.062 | 109 | 1776 | 116 |
+| flop time-scale probe (once in each of the two parts of a flop and corner) | 48 | 1.71 | 82 | 48 | 86 |
+| flop constraint references (clock-to-Q with the data settled) | 48 | 0.40 | 19 | 48 | 20 |
+| Magic R+C extraction | 19 | 0.45 | 9 | 19 | 10 |
+| calibration inv_1 | 6 | 0.06 | 0 | 6 | 0 |
+| all | 2573 | | 2569 | 2843 | 2411 |
+
+Constraint parts (search rounds + references + the part's probe), per corner:
+
+| corner | transients before | after | ratio | CPU-s before | after | ratio |
+|---|---:|---:|---:|---:|---:|---:|
+| tt_025C_0v40 | 2564 | 2057 | 0.80 | 241 | 183 | 0.76 |
+| tt_025C_1v80 | 2911 | 2121 | 0.73 | 309 | 207 | 0.67 |
+| tt_125C_0v40 | 1841 | 1781 | 0.97 | 132 | 125 | 0.95 |
+| tt_125C_1v80 | 1717 | 1289 | 0.75 | 144 | 119 | 0.83 |
+| tt_n40C_0v40 | 1956 | 1860 | 0.95 | 215 | 212 | 0.99 |
+| tt_n40C_1v80 | 1720 | 1299 | 0.76 | 160 | 131 | 0.82 |
+| all | 12709 | 10407 | 0.82 | 1200 | 977 | 0.81 |
+
+Per flop (transients of the constraint part, before -> after):
+
+| flop | tt_025C_0v40 | tt_025C_1v80 | tt_125C_0v40 | tt_125C_1v80 | tt_n40C_0v40 | tt_n40C_1v80 |
+|---|---:|---:|---:|---:|---:|---:|
+| dff_1 | 118 -> 103 | 122 -> 115 | 90 -> 62 | 85 -> 60 | 98 -> 77 | 85 -> 67 |
+| edff_1 | 236 -> 183 | 257 -> 192 | 171 -> 168 | 159 -> 118 | 186 -> 161 | 153 -> 114 |
+| edff_eq_1 | 250 -> 245 | 279 -> 243 | 153 -> 141 | 152 -> 119 | 164 -> 144 | 153 -> 115 |
+| sdff_1 | 304 -> 236 | 347 -> 259 | 233 -> 221 | 227 -> 161 | 254 -> 245 | 224 -> 168 |
+| sdff_eq_1 | 333 -> 294 | 387 -> 314 | 233 -> 221 | 223 -> 171 | 246 -> 240 | 237 -> 180 |
+| sedff_1 | 417 -> 293 | 495 -> 310 | 337 -> 331 | 301 -> 212 | 343 -> 350 | 297 -> 223 |
+| sedff_2 | 443 -> 259 | 491 -> 220 | 325 -> 351 | 294 -> 223 | 345 -> 330 | 296 -> 218 |
+| sedff_eq_1 | 463 -> 444 | 533 -> 468 | 299 -> 286 | 276 -> 225 | 320 -> 313 | 275 -> 214 |
+
+What changed in the searches (goslice/charz_seq.py, `Search` and `part_constraints`): secant steps on the
+clock-to-Q push-out where Q flipped (bisection's doubling and halving where it did not); seeds kept in units of each
+entry's own time scale (a constraint at a slow ramp grows with the ramp, not with tau), an entry that sat at its
+lower bound starts there, the first step one resolution, the seed moved by what the finished neighbours moved
+(fastest entry first); at 25 C a flop starts from its family's smaller flop (`SEED_CELL`: sdff_1 and edff_1 from
+dff_1, sedff_1 from sdff_1, sedff_2 and sedff_eq_1 from sedff_1, ...); and, a correction, the worst side vector is
+chosen again at every corner (before: at 25 C only). That last change costs searches (every side vector's fastest
+entry at every corner) and is why the 0.40 V corners at -40 and 125 C gained little.
+
+The result: 18 % fewer constraint transients and 19 % less constraint CPU, 6 % less CPU for the whole Liberty
+(2569 -> 2411 CPU-s). The target of half the transients is not met. Where the rest is: at 0.40 V the seeded corners'
+fastest entries start 5 to 17 resolutions away from the 25 C seed (at -40 C every setup grew and every hold shrank;
+a per-kind correction learned from one pilot table did not help: sedff_1 at tt_n40C_0v40 374 transients with it
+against 350 without), and at 25 C the first guesses are typical values.
+
+Tried and not kept (sedff_1 / dff_1, same folder and host):
+
+| change | result |
+|---|---|
+| four offsets of one entry as four copies of the flop in one transient | 0.33 CPU-s against 0.21 for the four transients in sequence: no gain in CPU, only in the count |
+| a pilot table per kind moving the other tables' seeds | sedff_1 tt_n40C_0v40 350 -> 374 transients |
+| model steps only where further than the doubling step | tt_n40C_1v80 + tt_125C_1v80: 2748 transients against 2588 (the short closing steps near the boundary are the gain) |
+
+How far the tables moved (every entry of every flop at every corner, before -> after, in units of the new search's
+resolution; `tables.json` of both runs compared entry by entry): 2400 entries; in the tables whose worst side vector
+is the same (2334 entries) 16 moved by one resolution or more, all but two at 0.40 V, 11 at tt_n40C_0v40:
+
+| table type | side vector | entries | moved >= 1 resolution | largest move (resolutions) | where |
+|---|---|---:|---:|---:|---|
+| hold | same | 1076 | 5 | +5.87 | edff_1 tt_n40C_0v40 D fall (0,0): -2.053e-06 -> 3.515e-06 s |
+| hold | changed | 28 | 9 | +15.60 | sedff_1 tt_n40C_0v40 SE rise (0,0): -5.607e-06 -> 5.241e-06 s |
+| mpw | same | 178 | 1 | -1.49 | sedff_1 tt_n40C_0v40 low (0,0): 1.686e-05 -> 1.582e-05 s |
+| mpw | changed | 14 | 3 | +3.93 | edff_1 tt_125C_0v40 low (0,0): 3.375e-08 -> 4.483e-08 s |
+| setup | same | 1032 | 10 | +3.11 | sedff_2 tt_n40C_0v40 D fall (0,0): 2.039e-05 -> 2.263e-05 s |
+| setup | changed | 24 | 9 | +1.81 | sdff_1 tt_125C_0v40 SE fall (0,1): -1.058e-07 -> -6.371e-08 s |
+| setup_f | same | 48 | 0 | -0.82 | sedff_eq_1 tt_n40C_1v80 DE fall (1,1): -1.603e-11 -> -1.16e-10 s |
+
+Why the larger moves: at tt_n40C_0v40 pass/fail is not monotonic in the data offset, so a search can only find one
+of several boundaries. Sweeps of the entries with the largest moves (16 tests each, the tables' own bench):
+edff_1 hold D fall (0,0) passes from -2.0 to 2.0 us, fails at 2.5 and 3.0 us (the returning data edge pushes Q's
+crossing out by 0.11 to 0.25 of the margin), and passes from 3.5 us on: the old value (-2.05 us) is the lower edge
+of a passing window with a failing one above it; the new value (3.52 us) is the edge above which every sweep point
+passed, which is what the table promises. sedff_2 hold SI fall (0,0): passes at -1.0 and -0.5 us, fails at 0, passes
+from 0.5 to 2.0, fails from 2.5 to 4.5, passes from 5.0 us on; old -0.49 us, new 5.71 us. sedff_1 setup D fall (0,0)
+at the same corner: fails up to 2.25e-05 s, passes at 2.275e-05, fails at 2.3e-05, passes from 2.325e-05 s on, and a
+shift of the clock edge by 9 ns (0.0005 tau) turned a fail (+0.33 of the margin) into a pass (-0.27): the pass/fail
+tests' loose step control (PASS_OPTIONS, a step of min(tau, Q transition), validated at 1.8 V only) is not fine
+enough at -40 C and 0.40 V. Where the side vector changed, the new vector is the worst at that corner (sedff_1 hold
+SE rise at tt_n40C_0v40: the vector chosen at 25 C gave -5.6 us, the other one +5.2 us): the old table was
+optimistic there. Both findings (non-monotonic pass/fail, the step control at -40 C 0.40 V) are open: no test
+checks the tables against a sweep.
+
+Leakage: 1776 `.op` decks, 109 CPU-s (4 % of the Liberty). Each flop state is a different operating point (every
+input and the stored Q differ); running a flop's 64 `.op`s in one ngspice process was measured before (below: no
+gain). Nothing was cut.
+
 ## Summary
 
 On two cores the whole run now takes 2045 s (34.1 min; 3967 CPU-s, the cores busy 97 % of the time), against
