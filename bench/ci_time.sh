@@ -70,8 +70,8 @@ header() {
   echo "# CI time: .ci/run on a clean clone, $(count "$cores") cores"
   echo
   echo "Made by \`bash bench/ci_time.sh$*\`${label:+ ($label)}: empty HOME, CI=true; host $(nproc --all) cores,"
-  echo "$(date -u +%Y-%m-%d). Target (issue 13): the whole run within 30 min on 2 cores, the Liberty regeneration"
-  echo "within 10 of them."
+  echo "$(date -u +%Y-%m-%d). Budget: the specification's 60 minutes on 2 cores, in reference units in tech/spec.toml"
+  echo "[ci]."
   echo
 }
 
