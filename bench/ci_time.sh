@@ -2,8 +2,9 @@
 # CI-time benchmark: clone this repository at REV into a temporary folder, run .ci/run there pinned to two cores
 # (taskset -c CORES, JOBS = number of cores) with an empty HOME and CI=true, and write the per-stage seconds, the
 # per-test-file times and the CPU time of that run to reports/ci_time.md (with the commit and the core count). Before
-# each run, bench/refcost.py times bench/reference.sp on the run's cores: the run's CPU seconds divided by it are its
-# cost in reference units, a figure that compares across hosts (budget in tech/spec.toml [ci]).
+# and after each run, bench/refcost.py times bench/reference.sp on the run's cores: the run's CPU seconds divided by
+# the mean of both are its cost in reference units, a figure that compares across hosts (budget in tech/spec.toml
+# [ci]).
 #   bash bench/ci_time.sh [--rev REV] [--cores 0,1] [--out reports/ci_time.md] [--label TEXT]
 #   bash bench/ci_time.sh --against OLDREV [--cores-against 2,3] ...
 #       the same for OLDREV at the same time on other cores: both runs see the same machine noise, and the report
@@ -48,8 +49,8 @@ section() {   # title log wall rc cpu-file commit cores [reference-time-file]
     local busy
     busy=$(awk -v w="$wall" -v n="$n" '/cpu user/ {printf "%.0f", 100 * ($3 + $6) / (w * n)}' "$cpu")
     echo "CPU time of the run and its children: $(cat "$cpu") (the $n cores busy $busy % of the wall time)."
-    if [ -n "$ref" ] && [ -s "$ref" ]; then
-      awk -v r="$(cat "$ref")" '/cpu user/ {printf "Cost: **%.0f reference units** (%.0f CPU-s / %.2f CPU-s of bench/reference.sp on the same cores just before the run).\n", ($3 + $6) / r, $3 + $6, r}' "$cpu"
+    if [ -n "$ref" ] && [ -s "$ref" ] && [ -s "$ref"2 ]; then
+      awk -v a="$(cat "$ref")" -v b="$(cat "$ref"2)" '/cpu user/ {r = (a + b) / 2; printf "Cost: **%.0f reference units** (%.0f CPU-s / %.2f CPU-s, the mean of bench/reference.sp on the same cores just before (%.2f) and just after (%.2f) the run).\n", ($3 + $6) / r, $3 + $6, r, a, b}' "$cpu"
     fi
   fi
   grep -E "^CI cost: " "$log" | tail -n 1 | sed 's/^/.ci\/run: /' || true
@@ -107,6 +108,8 @@ run_one() {   # tag rev cores: clone, run, leave log / wall / rc / cpu / commit 
   rc=$?
   set -e
   echo $(( $(date +%s) - t0 )) >"$tmp/$tag.wall"
+  taskset -c "$cr" "$here/.venv/bin/python" "$here/bench/refcost.py" reference --out "$tmp/$tag.ref2" \
+    --wd "$tmp/$tag.refwd2"
   echo $rc >"$tmp/$tag.rc"
 }
 
@@ -128,7 +131,7 @@ fi
     echo "|---|---:|---:|---:|"
     printf 'wall of .ci/run\t%s\t%s\n' "$(cat "$tmp/old.wall")" "$(cat "$tmp/new.wall")" \
       | awk -F'\t' '{printf "| %s | %s | %s | %.2f |\n", $1, $2, $3, $3 / $2}'
-    units() { awk -v r="$(cat "$tmp/$1.ref")" '/cpu user/ {printf "%.0f", ($3 + $6) / r}' "$tmp/$1.cpu"; }
+    units() { awk -v a="$(cat "$tmp/$1.ref")" -v b="$(cat "$tmp/$1.ref2")" '/cpu user/ {printf "%.0f", 2 * ($3 + $6) / (a + b)}' "$tmp/$1.cpu"; }
     printf 'cost in reference units (CPU-s / bench/reference.sp CPU-s)\t%s\t%s\n' "$(units old)" "$(units new)" \
       | awk -F'\t' '{printf "| %s | %s | %s | %.2f |\n", $1, $2, $3, $3 / $2}'
     join -t $'\t' -a1 -a2 -e - -o 0,1.2,2.2 <(numbers "$tmp/old.log" | sort -t $'\t' -k1,1) \

@@ -9,8 +9,9 @@ the reference deck took `reference_cpu_s`.
     python bench/refcost.py reference --out FILE [--runs 3] [--wd DIR]
         runs the deck `runs` times (one ngspice thread each), prints every run's CPU seconds and writes the median
         to FILE
-    python bench/refcost.py units --cpu SECONDS --ref FILE
-        prints the cost of a run that used SECONDS of CPU in reference units, beside the spec's budget
+    python bench/refcost.py units --cpu SECONDS --ref FILE [FILE ...]
+        prints the cost of a run that used SECONDS of CPU in reference units, beside the spec's budget; with
+        several reference times (the deck timed before and after the run) their mean is the reference
 
 A deck that does not print its measurement, a missing file, an unreadable number or a spec without the [ci] keys is
 an error: one line `refcost: error: ...`, exit code 1.
@@ -116,7 +117,7 @@ def main(argv=None):
     r.add_argument("--wd")
     u = sub.add_parser("units")
     u.add_argument("--cpu", required=True)
-    u.add_argument("--ref", required=True)
+    u.add_argument("--ref", required=True, nargs="+")
     a = ap.parse_args(argv)
     try:
         if a.cmd == "reference":
@@ -127,12 +128,15 @@ def main(argv=None):
         else:
             ci = spec()
             cpu = _number(a.cpu, "run CPU seconds")
-            f = Path(a.ref)
-            if not f.is_file():
-                raise GosliceError(f"no reference time {f} (the reference deck did not run)")
-            ref = _number(f.read_text(), f"reference time in {f}")
+            refs = []
+            for f in map(Path, a.ref):
+                if not f.is_file():
+                    raise GosliceError(f"no reference time {f} (the reference deck did not run)")
+                refs.append(_number(f.read_text(), f"reference time in {f}"))
+            ref = statistics.mean(refs)
             n = units(cpu, ref)
-            print(f"CI cost: {cpu:.0f} CPU-s / {ref:.2f} CPU-s per reference deck = {n:.0f} reference units "
+            how = "" if len(refs) == 1 else f" (mean of {', '.join(f'{r:.2f}' for r in refs)})"
+            print(f"CI cost: {cpu:.0f} CPU-s / {ref:.2f} CPU-s per reference deck{how} = {n:.0f} reference units "
                   f"(budget {ci['budget_units']} units, tech/spec.toml [ci]: {ci['budget_minutes']} min on "
                   f"{ci['budget_cores']} cores where the deck takes {ci['reference_cpu_s']} CPU-s)")
     except GosliceError as e:

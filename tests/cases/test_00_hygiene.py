@@ -258,8 +258,26 @@ def test_ci_cost_units(tmp_path):
                     p.stdout)
 
 
+def test_ci_cost_units_with_a_reference_before_and_after(tmp_path):
+    """Timed before and after a run, the reference is the mean of both."""
+    (tmp_path / "a.txt").write_text("2.0\n")
+    (tmp_path / "b.txt").write_text("3.0\n")
+    p = subprocess.run([sys.executable, str(ROOT / "bench" / "refcost.py"), "units", "--cpu", "5000",
+                        "--ref", str(tmp_path / "a.txt"), str(tmp_path / "b.txt")], capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    assert re.match(r"CI cost: 5000 CPU-s / 2\.50 CPU-s per reference deck \(mean of 2\.00, 3\.00\) = 2000 reference "
+                    r"units", p.stdout)
+    (tmp_path / "b.txt").unlink()
+    p = subprocess.run([sys.executable, str(ROOT / "bench" / "refcost.py"), "units", "--cpu", "5000",
+                        "--ref", str(tmp_path / "a.txt"), str(tmp_path / "b.txt")], capture_output=True, text=True)
+    assert p.returncode == 1 and re.fullmatch(r"refcost: error: no reference time .*b\.txt .*\n", p.stderr)
+
+
 def test_ci_run_times_the_reference_and_prints_the_cost():
-    """.ci/run times the reference deck before the tests and ends with the cost line (or fails without it)."""
+    """.ci/run times the reference deck before the tests and again after them, and ends with the cost line (or
+    fails without it)."""
     text = (ROOT / ".ci" / "run").read_text()
     assert text.index('stage "reference deck"') < text.index('stage "tests (make test)"')
-    assert "bench/refcost.py units --cpu" in text and 'echo "CI cost: not computed"' in text
+    assert 'refcost.py reference --out "$log.ref2"' in text
+    assert 'bench/refcost.py units --cpu "$cpu" --ref "$log.ref" "$log.ref2"' in text
+    assert 'echo "CI cost: not computed"' in text

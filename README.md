@@ -91,8 +91,8 @@ detailed route, XOR, Liberty reads).
 ## CI time
 `.ci/run` (the README's `make test` after `make setup`) ends with the pytest summary, its exit code, the wall time,
 the core count and the run's cost in reference units. Wall times of different hosts (and of one host on different
-days) do not compare, so `.ci/run` first times a fixed ngspice deck (`bench/reference.sp`, 2.4 to 4 CPU-s, median of
-3 runs; `bench/refcost.py`) and at the end divides the CPU seconds of the whole run by it. The budget in these units
+days) do not compare, so `.ci/run` times a fixed ngspice deck (`bench/reference.sp`, 2.4 to 4 CPU-s, median of 3
+runs; `bench/refcost.py`) before and after the tests and divides the CPU seconds of the whole run by the mean. The budget in these units
 is in `tech/spec.toml` [ci]: the specification's 60 minutes on 2 cores on the host where the deck took
 `reference_cpu_s`. A run whose cost cannot be computed (the deck failed, no measurement) ends with exit code 1. In the tests the long builds and simulations are background jobs started at collection
 (`tests/cases/conftest.py`): the slice builds and then the ONE ngspice session of both slices (the single-threaded
