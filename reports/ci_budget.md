@@ -64,8 +64,9 @@ The result: 18 % fewer constraint transients and 19 % less constraint CPU, 6 % l
 (2569 -> 2411 CPU-s). The target of half the transients is not met. The whole CI, run beside the commit before at
 the same time (reports/ci_time.md, `bash bench/ci_time.sh --rev HEAD --against 82584c9`, cores 0,1 and 2,3): 4391
 against 4520 CPU-s (0.97), 2256 against 2314 s wall; in reference units 1786 against 1547 (1.15: the reference deck
-took 2.46 CPU-s on one core pair and 2.92 on the other just before the runs). The target of 70 % of the reference
-units is not met. Where the rest is: at 0.40 V the seeded corners'
+took 2.46 CPU-s on one core pair and 2.92 on the other just before the runs). A second pair of runs with the core
+pairs swapped, the deck timed before and after each run (f3c4a34): 4419 against 4518 CPU-s (0.98), 1995 against 2081
+reference units (0.96). The target of 70 % of the reference units is not met. Where the rest is: at 0.40 V the seeded corners'
 fastest entries start 5 to 17 resolutions away from the 25 C seed (at -40 C every setup grew and every hold shrank;
 a per-kind correction learned from one pilot table did not help: sedff_1 at tt_n40C_0v40 374 transients with it
 against 350 without), and at 25 C the first guesses are typical values.

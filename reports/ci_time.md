@@ -1,5 +1,179 @@
 # CI time: .ci/run on a clean clone, 2 cores
 
+Made by `bash bench/ci_time.sh --rev HEAD --against 82584c9`: empty HOME, CI=true; host 8 cores,
+2026-12-17. Budget: the specification's 60 minutes on 2 cores, in reference units in tech/spec.toml
+[ci].
+
+**Reading this run.** A second side-by-side run with the core pairs swapped (the commit before on cores 0,1, the new
+one on 2,3), after f3c4a34 began to time the reference deck before and after each run: f3c4a34 cost 0.98 of 82584c9
+in CPU seconds (4419 against 4518) and 0.96 in reference units (1995 against 2081; the deck took 2.20 / 2.14 CPU-s on
+cores 0,1 and 2.32 / 2.11 on cores 2,3, before / after). With the run below (0.97 in CPU seconds) the faster
+constraint searches save 2 to 3 % of CI's CPU; the target of 70 % of the reference units is not met. This run's own
+.ci/run line: "CI cost: 4412 CPU-s / 2.12 CPU-s per reference deck (mean of 2.12, 2.13) = 2076 reference units (budget
+2988 units ...)"; the budget's reference time (2.41 CPU-s) is the .ci/run measurement of the run below.
+
+## Side by side (the same time, the same machine; ratio = f3c4a34 / 82584c9)
+
+| | 82584c9 s | f3c4a34 s | ratio |
+|---|---:|---:|---:|
+| wall of .ci/run | 2312 | 2272 | 0.98 |
+| cost in reference units (CPU-s / bench/reference.sp CPU-s) | 2081 | 1995 | 0.96 |
+| job: block_result | 922 | 895 | 0.97 |
+| job: liberty_regenerated | 2126 | 2067 | 0.97 |
+| job: signoff_results | 1228 | 1233 | 1.00 |
+| job: slice_damaged | 694 | 719 | 1.04 |
+| job: slice_session | 1192 | 1209 | 1.01 |
+| job: slices | 123 | 122 | 0.99 |
+| job: slices_extracted | 126 | 125 | 0.99 |
+| stage: Debian packages | 0 | 0 | - |
+| stage: reference deck | - | 7 | - |
+| stage: setup + tool check | 15 | 13 | 0.87 |
+| stage: tests (make test) | 2297 | 2245 | 0.98 |
+| tests/cases/test_00_hygiene.py | 210.3 | 249.9 | 1.19 |
+| tests/cases/test_01_rules.py | 9.7 | 11.1 | 1.14 |
+| tests/cases/test_02_cells.py | 69.2 | 76.3 | 1.10 |
+| tests/cases/test_03_signoff.py | 1018.3 | 976.7 | 0.96 |
+| tests/cases/test_03_sim_gates.py | 20.3 | 19.2 | 0.95 |
+| tests/cases/test_04_views.py | 3.0 | 3.9 | 1.30 |
+| tests/cases/test_05_xor.py | 0.1 | 0.2 | 2.00 |
+| tests/cases/test_06_complex.py | 3.0 | 3.3 | 1.10 |
+| tests/cases/test_07_flops.py | 69.4 | 73.2 | 1.05 |
+| tests/cases/test_08_liberty.py | 884.2 | 819.1 | 0.93 |
+| tests/cases/test_09_slice_model.py | 0.2 | 0.2 | 1.00 |
+| tests/cases/test_10_slice.py | 0.5 | 0.5 | 1.00 |
+| tests/cases/test_11_block.py | 2.1 | 1.8 | 0.86 |
+| tests/cases/test_11_flow_gates.py | 2.8 | 2.5 | 0.89 |
+| tests/cases/test_12_slice_orfs.py | 1.5 | 1.6 | 1.07 |
+
+## After: commit f3c4a34, `taskset -c 2,3`, JOBS=2
+
+Exit code 0, wall **2272 s** (37.9 min).
+CPU time of the run and its children: cpu user 4283.56 s, system 135.21 s (the 2 cores busy 97 % of the wall time).
+Cost: **1995 reference units** (4419 CPU-s / 2.21 CPU-s, the mean of bench/reference.sp on the same cores just before (2.32) and just after (2.11) the run).
+.ci/run: CI cost: 4412 CPU-s / 2.12 CPU-s per reference deck (mean of 2.12, 2.13) = 2076 reference units (budget 2988 units, tech/spec.toml [ci]: 60 min on 2 cores where the deck takes 2.41 CPU-s)
+
+| stage, test file (setup + call + teardown of its tests) or background job (wall) | s |
+|---|---:|
+| stage: Debian packages | 0 |
+| stage: setup + tool check | 13 |
+| stage: reference deck | 7 |
+| stage: tests (make test) | 2245 |
+| tests/cases/test_00_hygiene.py | 249.9 |
+| tests/cases/test_01_rules.py | 11.1 |
+| tests/cases/test_02_cells.py | 76.3 |
+| tests/cases/test_03_signoff.py | 976.7 |
+| tests/cases/test_03_sim_gates.py | 19.2 |
+| tests/cases/test_04_views.py | 3.9 |
+| tests/cases/test_05_xor.py | 0.2 |
+| tests/cases/test_06_complex.py | 3.3 |
+| tests/cases/test_07_flops.py | 73.2 |
+| tests/cases/test_08_liberty.py | 819.1 |
+| tests/cases/test_09_slice_model.py | 0.2 |
+| tests/cases/test_10_slice.py | 0.5 |
+| tests/cases/test_11_block.py | 1.8 |
+| tests/cases/test_11_flow_gates.py | 2.5 |
+| tests/cases/test_12_slice_orfs.py | 1.6 |
+| job: slices | 122 |
+| job: slice_session | 1209 |
+| job: slices_extracted | 125 |
+| job: slice_damaged | 719 |
+| job: block_result | 895 |
+| job: liberty_regenerated | 2067 |
+| job: signoff_results | 1233 |
+
+```
+893.87s setup    tests/cases/test_03_signoff.py::test_magic_drc_clean[aoi21_1]
+651.07s setup    tests/cases/test_08_liberty.py::test_committed_equals_regenerated[tt_n40C_0v40]
+170.57s call     tests/cases/test_00_hygiene.py::test_commands_write_only_into_their_build_folder
+120.80s setup    tests/cases/test_08_liberty.py::test_resimulation_off_grid[tt_n40C_0v40]
+63.61s call     tests/cases/test_02_cells.py::test_trimmed_model_bins_give_the_kits_results
+38.98s call     tests/cases/test_03_signoff.py::test_batched_drc_equals_one_run_per_top
+26.58s call     tests/cases/test_00_hygiene.py::test_reference_deck_runs_and_measures
+26.44s call     tests/cases/test_00_hygiene.py::test_reference_deck_damaged_is_an_error[no measurement]
+22.91s call     tests/cases/test_08_liberty.py::test_kit_flop_comparison_runs
+14.95s call     tests/cases/test_08_liberty.py::test_halved_delay_fails
+605 passed in 2244.49s (0:37:24)
+============= background jobs (start and end, s after collection) ==============
+      0     122      122 s  slices (nice 0)
+      0    1209     1209 s  slice_session (nice 0)
+      0     125      125 s  slices_extracted (nice 0)
+      0     719      719 s  slice_damaged (nice 10)
+      0     896      895 s  block_result (nice 15)
+      0    2067     2067 s  liberty_regenerated (nice 15)
+      0    1233     1233 s  signoff_results (nice 15)
+exit code: 0
+CI wall time: 2265 s
+CI cores: 2
+CI CPU: 4412.14 s
+reference deck: 2.14 CPU-s (median of 3 runs: 2.14, 2.14, 2.11; tpd 1.25919e-06 s)
+CI cost: 4412 CPU-s / 2.12 CPU-s per reference deck (mean of 2.12, 2.13) = 2076 reference units (budget 2988 units, tech/spec.toml [ci]: 60 min on 2 cores where the deck takes 2.41 CPU-s)
+```
+
+## Before: commit 82584c9, `taskset -c 0,1`, JOBS=2
+
+Exit code 0, wall **2312 s** (38.5 min).
+CPU time of the run and its children: cpu user 4378.75 s, system 138.85 s (the 2 cores busy 98 % of the wall time).
+Cost: **2081 reference units** (4518 CPU-s / 2.17 CPU-s, the mean of bench/reference.sp on the same cores just before (2.20) and just after (2.14) the run).
+
+| stage, test file (setup + call + teardown of its tests) or background job (wall) | s |
+|---|---:|
+| stage: Debian packages | 0 |
+| stage: setup + tool check | 15 |
+| stage: tests (make test) | 2297 |
+| tests/cases/test_00_hygiene.py | 210.3 |
+| tests/cases/test_01_rules.py | 9.7 |
+| tests/cases/test_02_cells.py | 69.2 |
+| tests/cases/test_03_signoff.py | 1018.3 |
+| tests/cases/test_03_sim_gates.py | 20.3 |
+| tests/cases/test_04_views.py | 3.0 |
+| tests/cases/test_05_xor.py | 0.1 |
+| tests/cases/test_06_complex.py | 3.0 |
+| tests/cases/test_07_flops.py | 69.4 |
+| tests/cases/test_08_liberty.py | 884.2 |
+| tests/cases/test_09_slice_model.py | 0.2 |
+| tests/cases/test_10_slice.py | 0.5 |
+| tests/cases/test_11_block.py | 2.1 |
+| tests/cases/test_11_flow_gates.py | 2.8 |
+| tests/cases/test_12_slice_orfs.py | 1.5 |
+| job: slices | 123 |
+| job: slice_session | 1192 |
+| job: slices_extracted | 126 |
+| job: slice_damaged | 694 |
+| job: block_result | 922 |
+| job: liberty_regenerated | 2126 |
+| job: signoff_results | 1228 |
+
+```
+937.21s setup    tests/cases/test_03_signoff.py::test_magic_drc_clean[aoi21_1]
+721.24s setup    tests/cases/test_08_liberty.py::test_committed_equals_regenerated[tt_n40C_0v40]
+201.93s call     tests/cases/test_00_hygiene.py::test_commands_write_only_into_their_build_folder
+116.02s setup    tests/cases/test_08_liberty.py::test_resimulation_off_grid[tt_n40C_0v40]
+63.07s call     tests/cases/test_02_cells.py::test_trimmed_model_bins_give_the_kits_results
+34.54s call     tests/cases/test_03_signoff.py::test_batched_drc_equals_one_run_per_top
+23.61s call     tests/cases/test_08_liberty.py::test_kit_flop_comparison_runs
+14.13s call     tests/cases/test_08_liberty.py::test_halved_delay_fails
+10.37s call     tests/cases/test_07_flops.py::test_swapped_d_and_si_fails_scan_test_and_lvs
+9.41s call     tests/cases/test_03_signoff.py::test_klayout_batch_with_a_report_not_written_is_an_error
+539 passed in 2297.04s (0:38:17)
+============= background jobs (start and end, s after collection) ==============
+      0     123      123 s  slices (nice 0)
+      0    1192     1192 s  slice_session (nice 0)
+      0     126      126 s  slices_extracted (nice 0)
+      0     694      694 s  slice_damaged (nice 10)
+      0     922      922 s  block_result (nice 15)
+      0    2126     2126 s  liberty_regenerated (nice 15)
+      0    1228     1228 s  signoff_results (nice 15)
+=== done in 2297 s
+=== summary
+539 passed in 2297.04s (0:38:17)
+exit code: 0
+CI wall time: 2312 s
+CI cores: 2
+```
+
+
+# The run before (992e624 beside 82584c9, same day)
+
 Made by `bash bench/ci_time.sh --rev HEAD --against 82584c9` (HEAD = 992e624: the constraint searches and the
 reference units): empty HOME, CI=true; host 8 cores, 2026-12-17. Budget: the specification's 60 minutes on 2 cores, in
 reference units in tech/spec.toml [ci].
