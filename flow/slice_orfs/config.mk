@@ -18,7 +18,7 @@ export ADDITIONAL_GDS  = $(GOSLICE_WORK)/goslice_sc_lv.gds
 include $(GOSLICE_WORK)/cells.mk
 # the project's tap pitch (tech/sky130A_rules.toml tap.pitch), shared with the test block
 export TAPCELL_TCL     = $(ROOTDIR)/flow/block/tapcell.tcl
-# as the kit baseline (/work/shared/baseline/kit-slice.md): ORFS defaults, core utilization 40 %
+# as the kit baseline (../shared/baseline/kit-slice.md): ORFS defaults, core utilization 40 %
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY   = 0.60
 # a count, not a time, bounds the detailed router: ORFS's default (scripts/variables.yaml, kept by sky130hd), stated

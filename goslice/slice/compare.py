@@ -322,7 +322,7 @@ def write_report(r, path=REPORT):
                      f"{_eng(x['e_leak'], 'J')} | {_eng(x['edp'], 'Js')} |")
         L.append("")
     miss = r.get("missing", [])
-    L += ["## Kit-only baseline (/work/shared/baseline/kit-slice.md, 1.8 V, ORFS defaults, kit sdfxtp_1)", "",
+    L += ["## Kit-only baseline (../shared/baseline/kit-slice.md, 1.8 V, ORFS defaults, kit sdfxtp_1)", "",
           f"- standard cells {flow.BASELINE['std_cells']} um2 ({flow.BASELINE['std_cells_no_io']} um2 without the "
           f"29 port buffers), flops {flow.BASELINE['flops']} um2, combinational {flow.BASELINE['comb']} um2, "
           f"core {flow.BASELINE['core']} um2; OpenSTA tt reg-to-reg min period 1.49 ns; leakage 0.56 nW (kit Liberty). "

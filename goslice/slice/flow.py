@@ -214,7 +214,7 @@ quit
 # ---- checks on the extracted layout and the report ------------------------------------------
 
 BASELINE = {"std_cells": 1540.2, "std_cells_no_io": 1242.0, "comb": 506.7, "comb_cells": 65, "flops": 683.2,
-            "taps": 55.1, "core": 3052.9, "die": 3459.2}     # /work/shared/baseline/kit-slice.md (ORFS base)
+            "taps": 55.1, "core": 3052.9, "die": 3459.2}     # ../shared/baseline/kit-slice.md (ORFS base)
 
 
 def verify(res, outdir=None, log=print):
@@ -284,7 +284,8 @@ def _dict(d):
     return ", ".join(f"{v} x {k}" for k, v in sorted(d.items())) or "0"
 
 
-PAPER = ("130 nm (the paper's process), 8-bit CLA, seeds/000 (Sub-threshold Logic Circuit Design using Feedback Equalization): "
+PAPER = ("130 nm (the paper's process), 8-bit CLA, 'Sub-threshold Logic Circuit Design using Feedback Equalization' "
+         "(sections III and IV): "
          "equalized vs plain output flops: operating frequency +22.87 % on average over 250-350 mV (+16.2 % at "
          "350 mV, +27.8 % at 250 mV); critical path 255 vs 226 ns at 350 mV (Table I); leakage energy -22.6 %, "
          "dynamic +3.47 %; at each design's minimum-energy supply 12.63 vs 10.3 fJ/cycle at 1.28 vs 1.62 MHz "
@@ -384,7 +385,7 @@ def write_report(res, jobs, path=ROOT / "reports" / "slice.md"):
               f"ngspice {'pass' if not v['spice_fails'] else 'FAILURES'}, Icarus {'pass' if not v['icarus_fails'] else 'FAILURES'}.", ""]
     B = BASELINE
     L += ["## Area", "",
-          "| | this slice (sdff_eq_1 S flops) | non-equalized copy (sdff_1 S flops) | kit baseline (ORFS, /work/shared/baseline/kit-slice.md) |",
+          "| | this slice (sdff_eq_1 S flops) | non-equalized copy (sdff_1 S flops) | kit baseline (ORFS, ../shared/baseline/kit-slice.md) |",
           "|---|---:|---:|---:|",
           f"| logic cells (no taps/fills) | {res['area_cells']} um2 ({res['cells']} cells) | "
           f"{ne['area_cells'] if ne else '-'} um2 | {B['std_cells_no_io']} um2 (no IO buffers); {B['std_cells']} um2 with them |",

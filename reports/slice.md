@@ -28,7 +28,7 @@ Command: `make slice` (`python -m goslice slice --report --jobs 3`); 6571.7 s wa
 
 ## Area
 
-| | this slice (sdff_eq_1 S flops) | non-equalized copy (sdff_1 S flops) | kit baseline (ORFS, /work/shared/baseline/kit-slice.md) |
+| | this slice (sdff_eq_1 S flops) | non-equalized copy (sdff_1 S flops) | kit baseline (ORFS, ../shared/baseline/kit-slice.md) |
 |---|---:|---:|---:|
 | logic cells (no taps/fills) | 1989.408 um2 (110 cells) | 1909.331 um2 | 1242.0 um2 (no IO buffers); 1540.2 um2 with them |
 | taps | 91.338 um2 | 91.338 um2 | 55.1 um2 |
@@ -65,7 +65,7 @@ Equalized against non-equalized output flops (negative = the equalized slice is 
 | 1.8 V | 27 C | +5.7 % | +5.0 % | +15.8 % | +11.0 % |
 | 1.8 V | 125 C | +2.8 % | +5.0 % | +3.1 % | +8.0 % |
 
-Set beside the paper (compared, never required): 130 nm (the paper's process), 8-bit CLA, seeds/000 (Sub-threshold Logic Circuit Design using Feedback Equalization): equalized vs plain output flops: operating frequency +22.87 % on average over 250-350 mV (+16.2 % at 350 mV, +27.8 % at 250 mV); critical path 255 vs 226 ns at 350 mV (Table I); leakage energy -22.6 %, dynamic +3.47 %; at each design's minimum-energy supply 12.63 vs 10.3 fJ/cycle at 1.28 vs 1.62 MHz (Table II) and EDP -35.4 %; equalizer area overhead about 27 %. Here the slice's cell area with equalized output flops is +4.2 % against the plain copy.
+Set beside the paper (compared, never required): 130 nm (the paper's process), 8-bit CLA, 'Sub-threshold Logic Circuit Design using Feedback Equalization' (sections III and IV): equalized vs plain output flops: operating frequency +22.87 % on average over 250-350 mV (+16.2 % at 350 mV, +27.8 % at 250 mV); critical path 255 vs 226 ns at 350 mV (Table I); leakage energy -22.6 %, dynamic +3.47 %; at each design's minimum-energy supply 12.63 vs 10.3 fJ/cycle at 1.28 vs 1.62 MHz (Table II) and EDP -35.4 %; equalizer area overhead about 27 %. Here the slice's cell area with equalized output flops is +4.2 % against the plain copy.
 
 STA with the project's Liberty (views/goslice_sc_lv__<corner>.lib, our ngspice characterization at -40/25/125 C) and the routed nets' parasitics (OpenRCX, sky130hd rcx_patterns.rules, goslice/slice/sta.py): shortest period = 1 ns clock minus OpenSTA's worst setup slack in functional mode (SE = 0), ideal clock with the search's ramps. Beside it the ngspice period search above (27 C rather than 25 C; cell-internal and wiring R and C from Magic):
 

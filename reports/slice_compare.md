@@ -55,13 +55,13 @@ Critical path: shortest clock period at which the worst carry transitions captur
 | orfs | 1.80 V | 27 | 2.63 ns | 3.7 pJ | 0.173 fJ | 9.74e-06 fJs |
 | orfs | 1.80 V | 125 | 2.74 ns | 3.99 pJ | 5.16 fJ | 1.09e-05 fJs |
 
-## Kit-only baseline (/work/shared/baseline/kit-slice.md, 1.8 V, ORFS defaults, kit sdfxtp_1)
+## Kit-only baseline (../shared/baseline/kit-slice.md, 1.8 V, ORFS defaults, kit sdfxtp_1)
 
 - standard cells 1540.2 um2 (1242.0 um2 without the 29 port buffers), flops 683.2 um2, combinational 506.7 um2, core 3052.9 um2; OpenSTA tt reg-to-reg min period 1.49 ns; leakage 0.56 nW (kit Liberty). These are the baseline's STA numbers, not ngspice on an extraction.
 
 ## The paper (130 nm) beside ours
 
-- 130 nm (the paper's process), 8-bit CLA, seeds/000 (Sub-threshold Logic Circuit Design using Feedback Equalization): equalized vs plain output flops: operating frequency +22.87 % on average over 250-350 mV (+16.2 % at 350 mV, +27.8 % at 250 mV); critical path 255 vs 226 ns at 350 mV (Table I); leakage energy -22.6 %, dynamic +3.47 %; at each design's minimum-energy supply 12.63 vs 10.3 fJ/cycle at 1.28 vs 1.62 MHz (Table II) and EDP -35.4 %; equalizer area overhead about 27 %.
+- 130 nm (the paper's process), 8-bit CLA, 'Sub-threshold Logic Circuit Design using Feedback Equalization' (sections III and IV): equalized vs plain output flops: operating frequency +22.87 % on average over 250-350 mV (+16.2 % at 350 mV, +27.8 % at 250 mV); critical path 255 vs 226 ns at 350 mV (Table I); leakage energy -22.6 %, dynamic +3.47 %; at each design's minimum-energy supply 12.63 vs 10.3 fJ/cycle at 1.28 vs 1.62 MHz (Table II) and EDP -35.4 %; equalizer area overhead about 27 %.
 - ours, area: sdff_eq_1 (equalized) 21.62 um wide vs sdff_1 17.94 um: +20.5 % flop area (paper: about +27 %).
 - ours, custom vs ORFS at 1.8 V 27 C (tables above): critical path +65.2 %, energy/add -11.3 %, leakage energy/add -14.5 %, EDP +46.5 % (custom relative to ORFS).
 - ours, custom at the low supply vs ORFS at its minimum supply, 27 C: critical path +151.0 %, energy/add -58.4 %, leakage energy/add +99.3 %, EDP +4.5 % (custom relative to ORFS).
