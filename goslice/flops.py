@@ -1,5 +1,5 @@
 """Flip-flop checks beyond the clocked truth table (goslice.sim.check_sequence): the feedback equalizer's
-input switching point, damaged copies, and clock-to-Q / setup / hold for the flop report.
+input switching point, and clock-to-Q / setup / hold for the flop report.
 
 Equalizer (cells with an "e" net, see goslice/cells/*_eq_1.py): a variable-threshold inverter (feed-forward
 devices NE1/PE1, gate = the flop's data node dm) with two control stacks (NE2+NE3 to VGND, PE2+PE3 to VPWR) whose
@@ -15,8 +15,6 @@ The clock is high, not low, during the sweep: with a transparent master, m and m
 inside one 10 us time step, and at 125 C the integrator then landed the (closed) slave in its other state
 (Q flipped mid-sweep; with a 1 us step it did not). With the master closed nothing regenerates while D moves.
 """
-import copy
-import types
 from pathlib import Path
 
 from . import cellspec, sim, tools
@@ -147,45 +145,6 @@ def check_threshold_shift(cell, netlist, workdir, temps=TEMPS, vdd=None):
             if not lo <= vm[q] <= hi:
                 fails.append(f"{t} C: switching point {vm[q]:.4f} V (Q={q}) outside {lo:.3f}..{hi:.3f} V")
     return fails, table
-
-
-# ---------------------------------------------------------------- damaged copies (layout-level)
-def variant(cell, **changes):
-    """A copy of a cell whose module attributes (ROUTES, PINS, ...) are replaced; the circuit is unchanged."""
-    mod = types.SimpleNamespace(**{k: v for k, v in vars(cell.module).items() if not k.startswith("__")})
-    mod.__doc__ = cell.module.__doc__
-    c = copy.copy(cell)
-    c.module = mod
-    for k, v in changes.items():
-        setattr(mod, k, v)
-        if k == "ROUTES":
-            c.routes = v
-        elif k == "PINS":
-            c.pins = v
-        elif k == "PLACE":
-            c.place = v
-    return c
-
-
-def swap_pins(cell, a, b):
-    """Copy with the pin labels of a and b exchanged (e.g. D and SI of a scan flop)."""
-    pins = dict(cell.pins)
-    pins[a], pins[b] = pins[b], pins[a]
-    return variant(cell, PINS=pins)
-
-
-def cut_feedback(cell, net="sf"):
-    """Copy whose equalizer control gate is cut off the slave's feedback net: every route of `net` that reaches
-    the gate column of NE3/PE3 is dropped, leaving that poly (both control devices) unconnected."""
-    from .layout import _orient
-    rows = {r: _orient(cell, r) for r in ("n", "p")}
-    cols = {2 * i + 1 for r in rows.values() for i, s in enumerate(r) if s and s[0].name in ("NE3", "PE3")}
-    keep = [p for p in cell.routes[net] if not any(pt[0] in cols for pt in (p[1:] if p[0] == "met1" else p))]
-    if len(keep) == len(cell.routes[net]):
-        raise ValueError(f"{cell.name}: no route of {net} reaches the control gate column {cols}")
-    routes = dict(cell.routes)
-    routes[net] = keep
-    return variant(cell, ROUTES=routes)
 
 
 def build_and_extract(cell, workdir, rc=True):

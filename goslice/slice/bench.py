@@ -269,25 +269,16 @@ def session(circuits, title="slice"):
     return "\n".join(L + ["quit", ".endc", ".end"]) + "\n"
 
 
-def run_scan(netlist, top, workdir, pairs=None, vsup=None, corner="tt", temp=27, name=None, first_fail=False):
+def run_scan(netlist, top, workdir, pairs=None, vsup=None, corner="tt", temp=27, name=None):
     """Test 1: in one ngspice session (low supply, then 1.8 V) on the extracted netlist, the model's scan
     sequence (goslice.slice.model.scan_test). Returns (failures, {supply: SO bit string}, seconds). Cycles before
     the chain is known (first L-1) are not compared; from then on SO, CO and S[7:0] must equal the model after
-    every edge, full swing (sim.SWING). A missing measurement raises GosliceError (scan_session).
-    first_fail=True (for a copy expected to fail): the same session is first run on the low supply's circuit only,
-    cut after the first capture (L + 2 edges); if that part already fails, test 1 has failed and the rest is not
-    simulated; otherwise the whole test runs."""
+    every edge, full swing (sim.SWING). A missing measurement raises GosliceError (scan_session)."""
     vlo, vhi = vsup or supplies()
     wd = Path(workdir).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     name = name or f"{top}_scan"
     netlist, _ = reduce_rc(netlist, wd / f"{name}_net.spice")
-    Lc = len(Slice8().chain())
-    if first_fail:
-        fails, stream, dt = scan_session([ScanRun(netlist, top, "lo", vlo)], wd, f"{name}_first", pairs, corner, temp,
-                                         cycles=Lc + 2)
-        if fails:
-            return fails, {vlo: stream["lo"]}, dt
     fails, stream, dt = scan_session([ScanRun(netlist, top, "lo", vlo), ScanRun(netlist, top, "hi", vhi)], wd, name,
                                      pairs, corner, temp)
     return fails, {vlo: stream["lo"], vhi: stream["hi"]}, dt
@@ -390,42 +381,6 @@ def icarus_scan(struct_v, top, workdir, pairs=None, kit=False):
 R_MERGE = 10.0       # ohm: extracted resistors below this are shorted (10 ohm x 10 fF = 0.1 ps, far below any delay
                      # here); about half of Magic's extresist resistors are below it (down to mohm), and each adds a
                      # node to every Newton iteration
-
-
-def swap_scan_hops(netlist, out, nets):
-    """A damaged copy of a flat Magic-extracted (R+C) slice netlist: the flops whose SI inputs the two scan-hop nets
-    `nets` drive exchange those inputs. The resistors that join each net to its flop's SI node (`<instance>/SI...`)
-    are re-attached to the other net's port node; nothing else changes. Each net must drive the SI node of exactly
-    one flop. Returns (out path, {net: flop instance})."""
-    a, b = nets
-    lines = Path(netlist).read_text().splitlines()
-    si = re.compile(r"^(.+)/SI(\.\w+)?$")
-
-    def net_of(node):
-        return node.split(".")[0] if "/" not in node else None
-
-    found = {a: set(), b: set()}
-    hits = []
-    for k, l in enumerate(lines):
-        t = l.split()
-        if len(t) < 4 or t[0][0] not in "Rr":
-            continue
-        for i, j in ((1, 2), (2, 1)):
-            m, n = si.match(t[j]), net_of(t[i])
-            if m and n in found:
-                found[n].add(m.group(1))
-                hits.append((k, i, n))
-    for n, insts in found.items():
-        if len(insts) != 1:
-            raise GosliceError(f"scan hop {n} drives the SI input of {len(insts)} flops ({', '.join(sorted(insts)) or 'none'})"
-                               f" in {netlist}; need exactly one")
-    other = {a: b, b: a}
-    for k, i, n in hits:
-        t = lines[k].split()
-        t[i] = other[n]
-        lines[k] = " ".join(t)
-    Path(out).write_text("\n".join(lines) + "\n")
-    return Path(out), {n: next(iter(v)) for n, v in found.items()}
 
 
 def reduce_rc(netlist, out, r_merge=R_MERGE):

@@ -379,7 +379,7 @@ def write_report(res, jobs, path=ROOT / "reports" / "slice.md"):
               f"- **Test 2** (Icarus, structural netlist + views/goslice_sc_lv.v, same sequence): "
               f"{'agrees with the model and bit for bit with both ngspice SO streams' if not v['icarus_fails'] else 'FAILURES: ' + '; '.join(v['icarus_fails'][:3])}.",
               "- **Test 3** (tests/cases/test_10_slice.py): the extracted netlist with the scan-chain hops into a_2 and "
-              "a_5 swapped (a_2 takes S[4], a_5 takes S[1]; bench.swap_scan_hops) must fail test 1.", ""]
+              "a_5 swapped (a_2 takes S[4], a_5 takes S[1]; tests/cases/damage.py) must fail test 1.", ""]
     elif v.get("kind") == "vectors":
         L += [f"Combinational core: {len(v['vectors'])} operand vectors in ngspice (extracted R+C) and Icarus: "
               f"ngspice {'pass' if not v['spice_fails'] else 'FAILURES'}, Icarus {'pass' if not v['icarus_fails'] else 'FAILURES'}.", ""]

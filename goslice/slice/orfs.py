@@ -35,9 +35,8 @@ SO_BUF = "sky130_fd_sc_hd__buf_1"
 KIT_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
 
-def scan_netlist(out, rtl=RTL, swap_si=None):
-    """Step 1: rtl with its registers on our scan flops -> out/slice8_scan.v. swap_si=(q1, q2) (a damaged copy):
-    the SI inputs of the flops driving nets q1 and q2 swapped. Returns {cell type: count}."""
+def scan_netlist(out, rtl=RTL):
+    """Step 1: rtl with its registers on our scan flops -> out/slice8_scan.v. Returns {cell type: count}."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     raw = out / "slice8_scan_raw.v"
@@ -67,8 +66,6 @@ def scan_netlist(out, rtl=RTL, swap_si=None):
     if "  assign SO = co_q;\n" not in text:
         raise GosliceError("scan mapping: no `assign SO = co_q` in the mapped netlist")
     text = text.replace("  assign SO = co_q;\n", f"  {SO_BUF} so_buf (.A(co_q), .X(SO));\n")
-    if swap_si:
-        text, _ = swap_si_text(text, [flop_name(q) for q in swap_si], "the mapped netlist")
     (out / "slice8_scan.v").write_text(text)
     return counts
 
@@ -76,31 +73,6 @@ def scan_netlist(out, rtl=RTL, swap_si=None):
 def flop_name(q):
     """Instance name of the scan flop driving net q in the mapped netlist (scan_netlist): ff_a_q_3 for a_q[3]."""
     return "ff_" + re.sub(r"[^0-9A-Za-z]+", "_", q).strip("_")
-
-
-def swap_si_text(text, insts, where):
-    """Verilog text in which the two flop instances `insts` exchange the nets on their SI pins; nothing else changes.
-    Returns (text, {instance: its SI net before the swap}); an instance without an SI pin is an error."""
-    si = {}
-    for i in insts:
-        m = re.search(r"\s%s\s*\((.*?)\);" % re.escape(i), text, re.S)
-        n = m and re.search(r"\.SI\(([^()]*)\)", m.group(1))
-        if not n:
-            raise GosliceError(f"no instance {i} with an SI pin in {where}")
-        si[i] = n.group(1)
-    a, b = insts
-    for i, new in ((a, si[b]), (b, si[a])):
-        text = re.sub(r"(\s%s\s*\(.*?\.SI\()[^()]*(\))" % re.escape(i), lambda m: m.group(1) + new + m.group(2),
-                      text, count=1, flags=re.S)
-    return text, si
-
-
-def swap_si_verilog(pwr_v, out, insts):
-    """A damaged copy of a (powered) Verilog netlist file (swap_si_text). Returns (out path, {instance: its SI net
-    before the swap})."""
-    text, si = swap_si_text(Path(pwr_v).read_text(), insts, pwr_v)
-    Path(out).write_text(text)
-    return Path(out), si
 
 
 def cell_area(counts):

@@ -98,14 +98,14 @@ DAMAGED_HOPS = ("S[1]", "S[4]")     # the scan hops into a_2 and a_5 (netlist.bu
 
 def _job_slice_damaged(tmp):
     """The custom slice's extracted R+C netlist with the scan-chain hops into a_2 and a_5 swapped (a_2 takes S[4],
-    a_5 takes S[1]; bench.swap_scan_hops), and test 1 on it (its own first-fail ngspice session; a run without every
+    a_5 takes S[1]; damage.swap_scan_hops), and test 1 on it (its own first-fail ngspice session; a run without every
     measurement raises GosliceError, so the failures are measured levels only): (dir, {hop net: flop instance},
     failures). test_10_slice.py compares the failures with the model of the damage (scan_damage.py)."""
-    from goslice.slice import bench
+    import damage
     rc, _, _, top = _BG["slices_extracted"].result()
     out = tmp.mktemp("slice_damaged")
-    bad, insts = bench.swap_scan_hops(rc, out / "slice8_rc_damaged.spice", DAMAGED_HOPS)
-    fails, _, _ = bench.run_scan(bad, top, out / "sim", first_fail=True)
+    bad, insts = damage.swap_scan_hops(rc, out / "slice8_rc_damaged.spice", DAMAGED_HOPS)
+    fails, _, _ = damage.first_fail_scan(bad, top, out / "sim")
     return out, insts, fails
 
 

@@ -13,6 +13,8 @@ from pathlib import Path
 
 import pytest
 
+import damage
+
 from goslice import GosliceError, cellspec, flops, layout, sim, tools
 from goslice.signoff import _write
 from goslice.slice import bench, netlist
@@ -250,12 +252,12 @@ def test_scan_session_output_without_measurements_is_an_error(tmp_path, monkeypa
 
 
 def test_first_fail_scan_test_output_without_measurements_is_an_error(tmp_path, monkeypatch):
-    """run_scan(first_fail=True), the damaged slice's path: its cut first part loses a measurement -> an error, not a
+    """damage.first_fail_scan, the damaged slice's path: its cut first part loses a measurement -> an error, not a
     failure list that would end the test as 'failed'."""
     net = _stub(tmp_path / "slice8_stub.spice", "slice8", SCAN_PORTS)
     calls = []
     monkeypatch.setattr(bench, "ngspice", _fake_ngspice(_scan_bit, calls=calls))
-    fails, _, _ = bench.run_scan(net, "slice8", tmp_path / "intact", vsup=(0.4, 1.8), first_fail=True)
+    fails, _, _ = damage.first_fail_scan(net, "slice8", tmp_path / "intact", vsup=(0.4, 1.8))
     Lc = len(bench.Slice8().chain())
     assert fails == [] and calls == [("slice8_scan_first.sp", (Lc + 2) * len(bench.OUTS)),
                                      ("slice8_scan.sp", 2 * len(scan_test(bench.SCAN_PAIRS)[1]) * len(bench.OUTS))]
@@ -263,7 +265,7 @@ def test_first_fail_scan_test_output_without_measurements_is_an_error(tmp_path, 
     m = (Lc + 2) * len(bench.OUTS)
     with pytest.raises(GosliceError, match=rf"^ngspice printed {m - 1} of {m} measurements of slice8_scan_first\.sp "
                                            rf"\(first missing: s7_lo_{Lc + 1}\); see \S+/slice8_scan_first\.log$"):
-        bench.run_scan(net, "slice8", tmp_path / "cut", vsup=(0.4, 1.8), first_fail=True)
+        damage.first_fail_scan(net, "slice8", tmp_path / "cut", vsup=(0.4, 1.8))
 
 
 def test_scan_test_on_a_netlist_without_the_top_is_an_error(tmp_path):

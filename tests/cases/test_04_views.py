@@ -171,7 +171,7 @@ def test_no_blocked_pins(built):
 ])
 def test_blocked_pin_damaged_copy(tmp_path, name, routes, pin):
     """A cell copy with another net's met1 over a pin pad must be flagged; the true cell is not."""
-    from goslice.flops import variant
+    from damage import variant
     from goslice.slice.access import blocked_pins
     cell = cellspec.get(name)
     bad = variant(cell, ROUTES={**cell.routes, **routes})

@@ -8,6 +8,8 @@ import subprocess
 
 import pytest
 
+import damage
+
 from goslice import cellspec, flops, sim
 from goslice.verilog import write_verilog
 
@@ -164,7 +166,7 @@ def test_swapped_d_and_si_fails_scan_test_and_lvs(tmp_path):
     (tt 27 C, both supplies) must fail on exactly the cycles where that differs from the specification, with the
     swapped cell's output level."""
     cell = cellspec.get("sdff_1")
-    bad = flops.swap_pins(cell, "D", "SI")
+    bad = damage.swap_pins(cell, "D", "SI")
     ok, why, rc = flops.build_and_extract(bad, tmp_path)
     assert (ok, why) == (False, f"pin mismatch in {bad.full}: SI/D, D/SI (layout/reference)")
     fails = sim.check_sequence(bad, rc, tmp_path / "sim", corners=[("tt", 27)])
@@ -192,7 +194,7 @@ def test_cut_equalizer_feedback_fails_threshold_test_and_lvs(tmp_path, name):
     """With the control gate (NE3/PE3) cut off sf, the switching point no longer follows the stored Q: both stored
     states give the same point (within SHIFT_MIN), above the feed-forward reference, so at 27 C exactly one term
     fails: after a stored 0 the point is not SHIFT_MIN below the reference."""
-    bad = flops.cut_feedback(cellspec.get(name))
+    bad = damage.cut_feedback(cellspec.get(name))
     ok, why, rc = flops.build_and_extract(bad, tmp_path)
     # the equalizer's feedback node split in two unlabelled layout nets (Magic names them by position)
     assert not ok and re.fullmatch(rf"netlists do not match in {bad.full}: nets a_\d+_\d+#, a_\d+_\d+#", why), why

@@ -10,6 +10,7 @@ import re
 
 import pytest
 
+import damage
 import scan_damage
 from goslice import LIB, sim
 from goslice.build import TAP
@@ -149,23 +150,23 @@ def test_damaged_copy_fails_ngspice(damaged, sims):
 
 
 def test_scan_hop_swap_moves_only_the_two_si_joints(tmp_path):
-    """bench.swap_scan_hops re-attaches only the resistors joining each hop net to its flop's SI node; a net that
+    """damage.swap_scan_hops re-attaches only the resistors joining each hop net to its flop's SI node; a net that
     feeds no SI input (or several) is an error, not a quiet no-op."""
     from goslice import GosliceError
     net = tmp_path / "x_rc.spice"
     net.write_text(".subckt x S[1] S[4] CLK\n"
                    "R1 S[1] f_a/SI.t0 350.4\nR2 S[1].n1 f_a/SI.t1 965.8\nR3 S[4] f_b/SI.t0 350.4\n"
                    "R4 S[1] S[1].n1 2.5\nR5 CLK f_a/CLK.t0 40\nC1 f_a/SI.t0 VGND 0.1f\n.ends\n")
-    out, insts = bench.swap_scan_hops(net, tmp_path / "bad.spice", ("S[1]", "S[4]"))
+    out, insts = damage.swap_scan_hops(net, tmp_path / "bad.spice", ("S[1]", "S[4]"))
     assert insts == {"S[1]": "f_a", "S[4]": "f_b"}
     got = out.read_text().splitlines()
     assert got[1:4] == ["R1 S[4] f_a/SI.t0 350.4", "R2 S[4] f_a/SI.t1 965.8", "R3 S[1] f_b/SI.t0 350.4"]
     assert got[4:7] == net.read_text().splitlines()[4:7]
     with pytest.raises(GosliceError, match="scan hop CLK drives the SI input of 0 flops"):
-        bench.swap_scan_hops(net, tmp_path / "bad2.spice", ("S[1]", "CLK"))
+        damage.swap_scan_hops(net, tmp_path / "bad2.spice", ("S[1]", "CLK"))
     net.write_text(net.read_text().replace("R5 CLK f_a/CLK.t0 40", "R5 S[4] f_c/SI.t0 40"))
     with pytest.raises(GosliceError, match=r"scan hop S\[4\] drives the SI input of 2 flops"):
-        bench.swap_scan_hops(net, tmp_path / "bad3.spice", ("S[1]", "S[4]"))
+        damage.swap_scan_hops(net, tmp_path / "bad3.spice", ("S[1]", "S[4]"))
 
 
 def test_blocked_flop_pin_is_an_error(tmp_path, monkeypatch):

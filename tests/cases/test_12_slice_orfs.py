@@ -13,6 +13,7 @@ import re
 
 import pytest
 
+import damage
 import scan_damage
 from goslice import tools
 from goslice.slice import bench, orfs
@@ -92,7 +93,9 @@ def test_damaged_copy_is_caught(built, tmp_path):
     netlist matches it: test_orfs_slice_routed_and_clean)."""
     _, (gdir, good) = built
     bad = tmp_path / "mapped"
-    orfs.scan_netlist(bad, swap_si=("a_q[2]", "a_q[5]"))
+    orfs.scan_netlist(bad)
+    damage.swap_si_verilog(bad / "slice8_scan.v", bad / "slice8_scan.v",
+                           [orfs.flop_name(q) for q in ("a_q[2]", "a_q[5]")])
     fails, _ = bench.icarus_scan(bad / "slice8_scan.v", orfs.TOP, bad / "sim", kit=True)
     assert fails, "the damaged scan netlist passed the Icarus scan test"
     # the cycles and bits the model of the damage predicts (scan_damage.py; Icarus shows the loop that the swap
@@ -114,7 +117,7 @@ def test_damaged_copy_is_caught(built, tmp_path):
     assert [int(re.match(r"cycle (\d+):", f)[1]) for f in fails] == differ, (fails, differ)
     wd = tmp_path / "lvs"
     wd.mkdir()
-    bad_pwr, si = orfs.swap_si_verilog(gdir / f"{orfs.TOP}_pwr.v", wd / f"{orfs.TOP}_pwr_damaged.v",
+    bad_pwr, si = damage.swap_si_verilog(gdir / f"{orfs.TOP}_pwr.v", wd / f"{orfs.TOP}_pwr_damaged.v",
                                        ("ff_a_q_2", "ff_a_q_5"))
     assert si == {"ff_a_q_2": "S[1]", "ff_a_q_5": "S[4]"}
     net = tools.extract(good["gds"], orfs.TOP, wd, rc=False)

@@ -219,12 +219,12 @@ The damaged ORFS slice ran the whole ORFS flow again (about 170 CPU-s) and its t
 ### What this stop changed
 
 - **Damaged copies without a second place and route.** The custom slice's damaged copy is its own extracted R+C
-  netlist with the scan hops into a_2 and a_5 swapped (`bench.swap_scan_hops`: the resistors joining S[1] and S[4] to
+  netlist with the scan hops into a_2 and a_5 swapped (`swap_scan_hops`, now in tests/cases/damage.py: the resistors joining S[1] and S[4] to
   the SI nodes of the two flops they feed are re-attached to the other net; an error unless each net feeds exactly one
   flop's SI), run through test 1 first-fail as before: it fails at cycle 25 (SO and CO wrong at 0.4 V). The ORFS
-  slice's damaged copy is the mapped netlist with the same swap (`orfs.scan_netlist(swap_si=...)`: the Icarus scan
+  slice's damaged copy is the mapped netlist with the same swap (now `damage.swap_si_verilog` on the mapped netlist: the Icarus scan
   test fails, 14 failures) and the slice's powered netlist with the SI pins of ff_a_q_2 and ff_a_q_5 swapped
-  (`orfs.swap_si_verilog`) against the slice's own layout: netgen LVS reports a mismatch (the intact netlist matches
+  (`damage.swap_si_verilog`) against the slice's own layout: netgen LVS reports a mismatch (the intact netlist matches
   the same extraction). Every gate keeps a failing case; what is gone is a second route of a netlist that only
   differs in two connections.
 - **One Magic process per slice for the LVS and the R+C netlists** (`tools.extract_both` in both slices' sign-off):

@@ -24,7 +24,7 @@ Command: `make slice` (`python -m goslice slice --report --jobs 3`); 6571.7 s wa
 - ngspice: every compared cycle matches the model at both supplies.
 - SO stream (after each edge) at 0.4 V: `11111111111111111111111110101100000000000000000000010000`; at 1.8 V: `11111111111111111111111110101100000000000000000000010000`; model/Icarus: `xxxxxxxxxxxxxxxxxxxxxxxxx0101100000000000000000000010000` (x: flops not yet known).
 - **Test 2** (Icarus, structural netlist + views/goslice_sc_lv.v, same sequence): agrees with the model and bit for bit with both ngspice SO streams.
-- **Test 3** (tests/cases/test_10_slice.py): the extracted netlist with the scan-chain hops into a_2 and a_5 swapped (a_2 takes S[4], a_5 takes S[1]; bench.swap_scan_hops) must fail test 1.
+- **Test 3** (tests/cases/test_10_slice.py): the extracted netlist with the scan-chain hops into a_2 and a_5 swapped (a_2 takes S[4], a_5 takes S[1]; tests/cases/damage.py) must fail test 1.
 
 ## Area
 
