@@ -17,6 +17,7 @@ A deck that does not print its measurement, a missing file, an unreadable number
 an error: one line `refcost: error: ...`, exit code 1.
 """
 import argparse
+import re
 import resource
 import statistics
 import sys
@@ -72,7 +73,6 @@ def run_once(wd, deck=DECK):
     c0 = _cpu_children()
     out = tools.ngspice("reference.sp", wd, "reference.log")
     cpu = _cpu_children() - c0
-    import re
     m = re.search(r"^tpd\s*=\s*([-+0-9.eE]+)", out, re.M)
     try:
         tpd = float(m.group(1))
