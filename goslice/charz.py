@@ -668,15 +668,16 @@ def run(names=(), jobs=None, corner_list=None, log=print, outdir=ROOT / "views")
                     f"({cal['problems'][0]}); cells get DC checks only ({how})")
     res = {c: {} for c in cl}
     from . import charz_seq
-    tasks, waiting = [], {}
+    tasks, waiting, seeds = [], [], {}
     for corner in cl:
         for c in cells:
             if getattr(c, "sequential", False):
                 t = target_from_cell(c, *nets[c.name])
                 for part in charz_seq.parts(t):
-                    src = charz_seq.seed_source(c.name, corner, [x.name for x in cells]) if part == "cons" else None
-                    if src is not None and src[1] in cl:   # searches start from another part's results
-                        waiting.setdefault(src, []).append((c.name, corner, part, 0))
+                    terms = charz_seq.seed_terms(c.name, corner, [x.name for x in cells], cl) \
+                        if part == "cons" else []
+                    if terms:                 # searches start from other constraint parts' results
+                        waiting.append((c.name, corner, terms))
                     else:
                         tasks.append((c.name, corner, part, charz_seq.part_weight(t, part) * (2 if part == "cons" else 1)))
             else:
@@ -685,7 +686,7 @@ def run(names=(), jobs=None, corner_list=None, log=print, outdir=ROOT / "views")
     # queued as their seeds finish, and the pool's tail stays short
     tasks.sort(key=lambda x: (-x[3], x[1].vdd))
     pieces = {}
-    ntask = len(tasks) + sum(len(v) for v in waiting.values())
+    ntask = len(tasks) + len(waiting)
     with process_pool(jobs) as ex:
         futs = {}
 
@@ -698,7 +699,9 @@ def run(names=(), jobs=None, corner_list=None, log=print, outdir=ROOT / "views")
         for n, corner, part, _ in tasks:
             submit(n, corner, part)
         i = 0
-        while futs:
+        while futs or waiting:
+            if not futs:
+                raise GosliceError(f"charz: constraint parts wait for seeds that never come: {waiting[0][:2]}")
             f = next(as_completed(futs))
             n, corner, part = futs.pop(f)
             i += 1
@@ -709,8 +712,11 @@ def run(names=(), jobs=None, corner_list=None, log=print, outdir=ROOT / "views")
                     f"{st.get('seconds'):.0f} s ngspice, {st.get('runs')} run(s), {st.get('tests')} transients"
                 log(f"[charz {i}/{ntask}] {n} {corner.name} {part}: {how} ({time.time() - t0:.0f} s)")
                 if part == "cons":
-                    for w in waiting.pop((n, corner), []):
-                        submit(*w[:3], seed=d["seed"])
+                    seeds[(n, corner)] = d["seed"]
+                    for w in [w for w in waiting if all((x, y) in seeds for _, x, y in w[2])]:
+                        waiting.remove(w)
+                        submit(w[0], w[1], "cons", charz_seq.combine_seeds([(sg, seeds[(x, y)])
+                                                                            for sg, x, y in w[2]]))
                 pieces.setdefault((n, corner), {})[part] = d
                 t = target_from_cell(cellspec.get(n), *nets[n])
                 if set(pieces[(n, corner)]) == set(charz_seq.parts(t)):

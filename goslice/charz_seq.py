@@ -22,7 +22,10 @@ Measured per corner (thresholds as in goslice.charz: delay 50 %, transition 20-8
                  value (LEVEL_MIN of the swing) 3 tau later. Setup: the data edge's 50 % point before the CLK
                  edge's; hold: the time after the CLK edge at which the data may return to its old value. Both by
                  a bracketing search (Search) to BIS_TOL of the entry's time scale, starting at the centre
-                 of the index and warm-started outward; the other corners of a supply start from 25 C.
+                 of the index and warm-started outward. Side vectors of one table are searched side by side and
+                 one stops once it has passed where another failed (beaten). Seeds (seed_terms): at 25 C the
+                 family member's result (an equalized flop's moved by what the equalizer moved in EQ_PAIR);
+                 at -40 and 125 C the flop's own 25 C result moved by what its family member moved there.
   min pulse      the shortest CLK high and low pulse (50 % to 50 %, full swing, so never shorter than the ramp)
   width          that still passes a capture with the same criterion; over the NC constraint slews
   leakage        every input state x stored Q (time average of the supply current, settled, after a preset)
@@ -743,7 +746,10 @@ class Search:
     step widths away), or, without an estimate or after a model step that did not reach the other side, one bisection
     step (doubling) away. A test without a value (Q did not flip), an estimate outside the bracket, or two model steps
     that did not halve the bracket, fall back to the midpoint. The criterion and the end are those of a bisection: the
-    result is the smallest passing x of a bracket at most tol wide (confirmed by a pass and a fail). The search stays in
+    result is the smallest passing x of a bracket at most tol wide (confirmed by a pass and a fail; a step of one tol
+    closes it although it may round to a hair more in floating point). Where the estimate lies within one tol of a
+    known end, the next test lies one tol from that end: the furthest test that still closes the bracket when it lands
+    on the estimate's side. The search stays in
     [xmin, xmax]: a pass at xmin ends it with xmin (the bench's bound: a hold that would be even smaller is reported at
     the bound, a pessimistic value); a fail at xmax, or no closed bracket after MAX_TESTS tests, is an error."""
 
@@ -774,7 +780,7 @@ class Search:
         if self.lo is not None and self.lo >= self.xmax:
             raise GosliceError(f"constraint search {self.key}: no pass up to the bound {self.xmax:.3g} s")
         if self.lo is not None and self.hi is not None:
-            if self.hi - self.lo <= self.tol:
+            if self.hi - self.lo <= self.tol * (1 + 1e-9):     # a step of one resolution closes it (rounding)
                 self.done = True
                 return
             self.slow = 0 if width is None or self.hi - self.lo <= width / 2 else self.slow + 1
@@ -821,7 +827,9 @@ class Search:
             sign = -1 if lo is None else 1
             if est is not None and not self.slow and sign * (est - k) > 0:
                 self.slow = 1
-                step = min(sign * (est - k) + d, 4 * self.w)
+                # an estimate within one resolution of the known end: the test one resolution away closes the
+                # bracket when it lands on the estimate's side (a test just past the estimate would leave it open)
+                step = tol if sign * (est - k) < tol else min(sign * (est - k) + d, 4 * self.w)
             else:
                 self.slow = 0
                 step = self.w
@@ -832,12 +840,29 @@ class Search:
             self.slow = 0
             return (lo + hi) / 2
         # a test on the side of the estimate away from the nearer end: when it lands there, the bracket closes
-        x = est + d if est - lo <= hi - est else est - d
+        # (within one resolution of that end: the test one resolution from it, the furthest that still closes it)
+        if est - lo <= hi - est:
+            x = lo + tol if est - lo < tol else est + d
+        else:
+            x = hi - tol if hi - est < tol else est - d
         return min(max(x, lo + edge), hi - edge)
 
     @property
     def value(self):
         return self.hi
+
+
+def beaten(active, ended):
+    """The side vectors of one table whose searches can stop: {vi: Search} of the running ones, {vi: value} of the
+    ended ones (None: stopped here before). A vector that passed at x where another one failed at x or above, or
+    ended at x or above, is not the worst: its constraint is at most x, the other's is above x (or is x)."""
+    out = []
+    for vi, b in active.items():
+        above = [v for k, v in ended.items() if k != vi and v is not None]
+        above += [o.lo for k, o in active.items() if k != vi and o.lo is not None]
+        if b.hi is not None and any(a >= b.hi for a in above):
+            out.append(vi)
+    return out
 
 
 def worst_vector(centre):
@@ -864,12 +889,15 @@ def tab_key(tab):
 def part_constraints(ctx, pins, seed=None):
     """Setup and hold tables of the data inputs in `pins`, and/or the min pulse widths (pins holds the clock).
 
-    Per table (kind, pin, data direction): without a seed, the entry at the fastest slews is bisected for every
-    side vector of the series and the worst vector is kept for the other entries, which start from predictions
-    (predict). With a seed (the same flop's result at 25 C and the same supply, in units of the entry's time scale,
-    with the local slope of its push-out curve and whether it sat at the search's lower bound), the seed's vector
-    is used and every entry starts from the seed's value at once. A start that is off only costs steps: the result
-    is the pass/fail boundary to the resolution either way (the bracket is always confirmed by a pass and a fail)."""
+    Per table (kind, pin, data direction): without a seed, the entry at the fastest slews is searched for every
+    side vector of the series side by side from one start; a vector stops once it has passed where another failed
+    (beaten), and the worst of those that ended is kept for the other entries, which start from predictions
+    (predict). With a seed (combine_seeds of the seed_terms results, in units of the entry's time scale, with the
+    local slope of its push-out curve and whether it sat at the search's lower bound), the seed's worst vector starts
+    first, each other vector once it has ended, from its value (one pass there shows that vector is not the worst),
+    and every other entry starts from the seed's value moved by what its finished neighbours moved. A start that is
+    off only costs steps: the result is the pass/fail boundary to the resolution either way (the bracket is always
+    confirmed by a pass and a fail)."""
     t, sc = ctx.t, ctx.sc
     cs = ctx.cslews
     n = len(cs)
@@ -902,12 +930,13 @@ def part_constraints(ctx, pins, seed=None):
         ctx.refs[(q, rc)] = r["m"] - ts.info["tc"]
     R = charz.RAMP
     entries = {}          # table -> {(i, j): value}
-    centre = {}           # table -> {vector index: value}
+    centre = {}           # table -> {vector index: value; None: stopped, not the worst (beaten)}
     best = {}             # table -> series
     active = {}           # (table, i, j, vector index) -> Search
     slopes = {}           # table -> dy/dx of its last finished search; (table, i, j) -> that entry's
     resolution = {}       # (table, i, j, vector index) -> the resolution its search ended at (s)
     ntests = {}
+    waiting = {}          # table -> side vectors that start once the seed's worst vector has ended
     rnd = 0
 
     def is_mpw(tab):
@@ -952,29 +981,49 @@ def part_constraints(ctx, pins, seed=None):
             return E[(0, 0)] + kappa * (ref(ser, i) - ref(ser, 0)), 0.05 * (cs[i] - cs[0]) * R
         return E[(0, 0)] + DATA_SLOPE * (cs[j] - cs[0]) * R, DATA_SLOPE * (cs[j] - cs[0]) * R
 
+    def prune():
+        for tab in {k[0] for k in active if k[0] not in best and (k[1], k[2]) == (0, 0)}:
+            act = {k[3]: b for k, b in active.items() if k[0] == tab and (k[1], k[2]) == (0, 0)}
+            for vi in beaten(act, centre[tab]):
+                ntests[(tab, 0, 0, vi)] = act[vi].n
+                centre[tab][vi] = None
+                del active[(tab, 0, 0, vi)]
+                if os.environ.get("GOSLICE_SEQ_DEBUG"):
+                    print("PRUNED", t.name, ctx.corner.name, tab, vi, act[vi].n)
+
     seed = seed or {}
     while True:
         for tab, sers in tables.items():
             sd = seed.get(tab_key(tab))
             if tab not in centre:
                 # the entry at the fastest slews, for every side vector of the table (the worst is kept, at every
-                # corner): from the seed's value of that vector, else from a typical value
+                # corner). With a seed: the seed's worst vector from the seed's value, the others once it has ended
+                # (each from its value: one test there that passes shows it is not the worst); without: every
+                # vector from a typical value, side by side (see prune)
                 centre[tab] = {}
                 g0 = {"setup": 0.15 * sc.tau, "setup_f": 0.15 * sc.tau, "hold": 0.2 * sc.tau,
                       "high": cs[0] * R + 0.7 * sc.tau,
                       "low": cs[0] * R + 0.7 * sc.tau}[tab[0]]
-                for vi in range(len(sers)):
-                    if sd is not None and str(vi) in sd["centre"]:
-                        g = bounds(tab[0], sc, cs[0] * R, cs[0] * R)[0] if vi in sd["centre_at_min"] else \
-                            sd["centre"][str(vi)] * scale(tab, 0, 0, vi)
-                        start(tab, 0, 0, vi, g, 0.0, sd["slopes"].get("0,0") if vi == sd["best"] else None)
-                    else:
+                lead = sd["best"] if sd is not None and str(sd["best"]) in sd["centre"] and \
+                    sd["best"] < len(sers) else None
+                if lead is not None:
+                    g = bounds(tab[0], sc, cs[0] * R, cs[0] * R)[0] if lead in sd["centre_at_min"] else \
+                        sd["centre"][str(lead)] * scale(tab, 0, 0, lead)
+                    start(tab, 0, 0, lead, g, 0.0, sd["slopes"].get("0,0"))
+                    waiting[tab] = [vi for vi in range(len(sers)) if vi != lead]
+                else:
+                    for vi in range(len(sers)):
                         start(tab, 0, 0, vi, g0, sc.tau / 4)
+                continue
+            if waiting.get(tab) and any(v is not None for v in centre[tab].values()):
+                x = max(v for v in centre[tab].values() if v is not None)
+                for vi in waiting.pop(tab):
+                    start(tab, 0, 0, vi, x, 0.0)
                 continue
             if len(centre[tab]) < len(sers):
                 continue
             if tab not in best:
-                vi = worst_vector(centre[tab])
+                vi = worst_vector({k: v for k, v in centre[tab].items() if v is not None})
                 best[tab] = vi
                 entries[tab] = {(0, 0): centre[tab][vi]}
             vi = best[tab]
@@ -1018,7 +1067,7 @@ def part_constraints(ctx, pins, seed=None):
             y = pushout(ctx, ts, res.get(ts.tid, {}))
             if os.environ.get("GOSLICE_SEQ_DEBUG") == "2":
                 r = res.get(ts.tid, {})
-                print("TEST", key, f"x {b.x / sc.tau:.3f} tid {ts.tid} round {rnd - 1} ok {ok} "
+                print("TEST", t.name, ctx.corner.name, key, f"x {b.x / sc.tau:.3f} tid {ts.tid} round {rnd - 1} ok {ok} "
                       f"dq {((r.get('m', math.nan) - ts.info['tc']) / sc.tau):.3f}"
                       f" lim {(ts.info['lim'] or math.nan) / sc.tau:.3f} z {r.get('z')}")
             try:
@@ -1033,7 +1082,7 @@ def part_constraints(ctx, pins, seed=None):
                 tables[("setup_f",) + tab[1:]] = tables.pop(tab)
                 for k in [k for k in active if k[0] == tab]:
                     del active[k]
-                for dct in (centre, best, entries):
+                for dct in (centre, best, entries, waiting):
                     dct.pop(tab, None)
                 continue
             if b.done:
@@ -1043,13 +1092,14 @@ def part_constraints(ctx, pins, seed=None):
                 if b.slope() is not None:
                     slopes[tab] = slopes[(tab, i, j)] = b.slope()
                 if os.environ.get("GOSLICE_SEQ_DEBUG"):
-                    print("BIS", tab, i, j, vi, b.n, f"guess {b.g0 / sc.tau:.3f} value {b.value / sc.tau:.3f} "
+                    print("BIS", t.name, ctx.corner.name, tab, i, j, vi, b.n, f"guess {b.g0 / sc.tau:.3f} value {b.value / sc.tau:.3f} "
                           f"w0 {b.w0 / sc.tau:.3f} tol {b.tol / sc.tau:.3f} (tau)")
                 if tab not in best:
                     centre[tab][vi] = b.value
                 else:
                     entries[tab][(i, j)] = b.value
                 del active[key]
+        prune()
     out = {"setup": {}, "setup_f": {}, "hold": {}, "mpw": {}, "rounds": rnd, "tests_per_search":
            round(sum(ntests.values()) / max(1, len(ntests)), 2), "vectors": {}, "seed": {}, "resolution": {}}
     for tab, E in entries.items():
@@ -1059,8 +1109,8 @@ def part_constraints(ctx, pins, seed=None):
         out["seed"][tab_key(tab)] = {
             "best": vi, "vals": {f"{i},{j}": v / scale(tab, i, j, vi) for (i, j), v in E.items()},
             "at_min": [f"{i},{j}" for (i, j), v in E.items() if v <= bounds(kind, sc, cs[i] * R, cs[j] * R)[0]],
-            "centre": {str(k): v / scale(tab, 0, 0, k) for k, v in centre[tab].items()},
-            "centre_at_min": [k for k, v in centre[tab].items() if v <= x00],
+            "centre": {str(k): v / scale(tab, 0, 0, k) for k, v in centre[tab].items() if v is not None},
+            "centre_at_min": [k for k, v in centre[tab].items() if v is not None and v <= x00],
             "slopes": {f"{i},{j}": slopes[(tab, i, j)] for (i, j) in E if (tab, i, j) in slopes}}
         # Liberty names a constraint by the constrained (data) edge: a setup series' data edge goes old -> new
         # (rise = its direction); a hold series' checked edge is the return new -> old, i.e. the opposite
@@ -1092,10 +1142,14 @@ def parts(t):
 
 
 SEED_TEMP = 25
-# at 25 C a flop's searches start from a smaller flop of the same family at the same corner (same latch: the tables
-# they share start near their results; the rest start from typical values as without a seed)
+# the family member a flop's searches lean on: at 25 C they start from its result at the same corner (same latch: the
+# tables they share start near its results; the rest start from typical values as without a seed); at the other
+# temperatures from the flop's own 25 C result moved by as much as the family member's moved between 25 C and there
 SEED_CELL = {"sdff_1": "dff_1", "edff_1": "dff_1", "sedff_1": "sdff_1", "sedff_2": "sedff_1",
              "sedff_eq_1": "sedff_1", "sdff_eq_1": "sdff_1", "edff_eq_1": "edff_1"}
+# an equalized flop at 25 C: its family member's result moved by what the equalizer moved in this pair (the
+# equalizer lowers hold and raises setup by about the same fraction of the time scale in every flop)
+EQ_PAIR = ("sdff_eq_1", "sdff_1")
 
 
 def seed_corner(corner):
@@ -1105,14 +1159,41 @@ def seed_corner(corner):
     return type(corner)(corner.process, SEED_TEMP, corner.vdd)
 
 
-def seed_source(name, corner, names):
-    """(cell, corner) whose constraint results seed the searches of `name` at `corner` (None: none): its own 25 C
-    result at the other temperatures; at 25 C the family cell of SEED_CELL when it is among `names`."""
+def seed_terms(name, corner, names, corners):
+    """[(sign, cell, corner)]: the constraint results whose sum, in units of each entry's time scale, is where the
+    searches of `name` at `corner` start ([]: typical values). Only cells in `names` and corners in `corners`."""
     sc = seed_corner(corner)
+    fam = SEED_CELL.get(name) if SEED_CELL.get(name) in names else None
     if sc is not None:
-        return name, sc
-    src = SEED_CELL.get(name)
-    return (src, corner) if src in names else None
+        if sc not in corners:
+            return []
+        return [(1, name, sc)] + ([(1, fam, corner), (-1, fam, sc)] if fam else [])
+    if fam is None:
+        return []
+    b, b0 = EQ_PAIR
+    if "_eq_" in name and "_eq_" not in fam and name != b and {b, b0} <= set(names):
+        return [(1, fam, corner), (1, b, corner), (-1, b0, corner)]
+    return [(1, fam, corner)]
+
+
+def combine_seeds(terms):
+    """One seed from [(sign, seed)] (seed: part_constraints' out["seed"]): per table the first term's, with every
+    entry moved by the signed sum of the other terms' values of that entry where all of them have it and none sat
+    at its lower bound (an entry at the bound is not a boundary that moves)."""
+    (_, first), rest = terms[0], terms[1:]
+    out = {}
+    for tk, sd in first.items():
+        sd = json.loads(json.dumps(sd))
+        others = [(sg, o[tk]) for sg, o in rest if tk in o]
+        if len(others) == len(rest):
+            for k in list(sd["vals"]):
+                if all(k in o["vals"] and k not in o["at_min"] for _, o in others):
+                    sd["vals"][k] += sum(sg * o["vals"][k] for sg, o in others)
+            for v in list(sd["centre"]):
+                if all(v in o["centre"] and int(v) not in o["centre_at_min"] for _, o in others):
+                    sd["centre"][v] += sum(sg * o["centre"][v] for sg, o in others)
+        out[tk] = sd
+    return out
 
 
 def flop_slews(slews):

@@ -97,8 +97,8 @@ module goslice_sc_lv__dff_1 (
     // clock-to-output delays and setup/hold limits (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at transition 0.1 ns, load 2 fF; negative limits as 0
     specify
         (posedge CLK => (Q : CLK)) = (0.433, 0.397);
-        $setup(D, posedge CLK, 0.171);
-        $hold(posedge CLK, D, 0.059);
+        $setup(D, posedge CLK, 0.178);
+        $hold(posedge CLK, D, 0.050);
     endspecify
 endmodule
 
@@ -128,7 +128,7 @@ module goslice_sc_lv__edff_1 (
     // clock-to-output delays and setup/hold limits (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at transition 0.1 ns, load 2 fF; negative limits as 0
     specify
         (posedge CLK => (Q : CLK)) = (0.428, 0.391);
-        $setup(D, posedge CLK, 0.266);
+        $setup(D, posedge CLK, 0.269);
         $hold(posedge CLK, D, 0.000);
         $setup(DE, posedge CLK, 0.266);
         $hold(posedge CLK, DE, 0.000);
@@ -161,9 +161,9 @@ module goslice_sc_lv__edff_eq_1 (
     // clock-to-output delays and setup/hold limits (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at transition 0.1 ns, load 2 fF; negative limits as 0
     specify
         (posedge CLK => (Q : CLK)) = (0.411, 0.416);
-        $setup(D, posedge CLK, 0.460);
+        $setup(D, posedge CLK, 0.465);
         $hold(posedge CLK, D, 0.000);
-        $setup(DE, posedge CLK, 0.428);
+        $setup(DE, posedge CLK, 0.427);
         $hold(posedge CLK, DE, 0.000);
     endspecify
 endmodule
@@ -373,11 +373,11 @@ module goslice_sc_lv__sdff_1 (
     // clock-to-output delays and setup/hold limits (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at transition 0.1 ns, load 2 fF; negative limits as 0
     specify
         (posedge CLK => (Q : CLK)) = (0.428, 0.397);
-        $setup(D, posedge CLK, 0.227);
-        $hold(posedge CLK, D, 0.002);
-        $setup(SE, posedge CLK, 0.343);
+        $setup(D, posedge CLK, 0.225);
+        $hold(posedge CLK, D, 0.010);
+        $setup(SE, posedge CLK, 0.335);
         $hold(posedge CLK, SE, 0.000);
-        $setup(SI, posedge CLK, 0.211);
+        $setup(SI, posedge CLK, 0.216);
         $hold(posedge CLK, SI, 0.000);
     endspecify
 endmodule
@@ -409,11 +409,11 @@ module goslice_sc_lv__sdff_eq_1 (
     // clock-to-output delays and setup/hold limits (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at transition 0.1 ns, load 2 fF; negative limits as 0
     specify
         (posedge CLK => (Q : CLK)) = (0.397, 0.409);
-        $setup(D, posedge CLK, 0.392);
+        $setup(D, posedge CLK, 0.394);
         $hold(posedge CLK, D, 0.000);
-        $setup(SE, posedge CLK, 0.495);
+        $setup(SE, posedge CLK, 0.505);
         $hold(posedge CLK, SE, 0.000);
-        $setup(SI, posedge CLK, 0.386);
+        $setup(SI, posedge CLK, 0.384);
         $hold(posedge CLK, SI, 0.000);
     endspecify
 endmodule
@@ -446,13 +446,13 @@ module goslice_sc_lv__sedff_1 (
     // clock-to-output delays and setup/hold limits (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at transition 0.1 ns, load 2 fF; negative limits as 0
     specify
         (posedge CLK => (Q : CLK)) = (0.423, 0.397);
-        $setup(D, posedge CLK, 0.320);
+        $setup(D, posedge CLK, 0.313);
         $hold(posedge CLK, D, 0.000);
         $setup(DE, posedge CLK, 0.363);
         $hold(posedge CLK, DE, 0.000);
-        $setup(SE, posedge CLK, 0.385);
+        $setup(SE, posedge CLK, 0.392);
         $hold(posedge CLK, SE, 0.000);
-        $setup(SI, posedge CLK, 0.220);
+        $setup(SI, posedge CLK, 0.234);
         $hold(posedge CLK, SI, 0.000);
     endspecify
 endmodule
@@ -485,13 +485,13 @@ module goslice_sc_lv__sedff_2 (
     // clock-to-output delays and setup/hold limits (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at transition 0.1 ns, load 2 fF; negative limits as 0
     specify
         (posedge CLK => (Q : CLK)) = (0.413, 0.416);
-        $setup(D, posedge CLK, 0.286);
+        $setup(D, posedge CLK, 0.295);
         $hold(posedge CLK, D, 0.000);
         $setup(DE, posedge CLK, 0.358);
         $hold(posedge CLK, DE, 0.000);
-        $setup(SE, posedge CLK, 0.366);
+        $setup(SE, posedge CLK, 0.357);
         $hold(posedge CLK, SE, 0.000);
-        $setup(SI, posedge CLK, 0.193);
+        $setup(SI, posedge CLK, 0.203);
         $hold(posedge CLK, SI, 0.000);
     endspecify
 endmodule
@@ -524,13 +524,13 @@ module goslice_sc_lv__sedff_eq_1 (
     // clock-to-output delays and setup/hold limits (ns) from goslice_sc_lv__tt_025C_1v80.lib (tt, 25 C, 1.8 V) at transition 0.1 ns, load 2 fF; negative limits as 0
     specify
         (posedge CLK => (Q : CLK)) = (0.402, 0.412);
-        $setup(D, posedge CLK, 0.478);
+        $setup(D, posedge CLK, 0.479);
         $hold(posedge CLK, D, 0.000);
-        $setup(DE, posedge CLK, 0.455);
+        $setup(DE, posedge CLK, 0.453);
         $hold(posedge CLK, DE, 0.000);
-        $setup(SE, posedge CLK, 0.559);
+        $setup(SE, posedge CLK, 0.574);
         $hold(posedge CLK, SE, 0.000);
-        $setup(SI, posedge CLK, 0.391);
+        $setup(SI, posedge CLK, 0.386);
         $hold(posedge CLK, SI, 0.000);
     endspecify
 endmodule

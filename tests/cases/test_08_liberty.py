@@ -346,18 +346,29 @@ def test_worst_side_vector_is_the_largest_constraint(values, want):
     assert cs.worst_vector(values) == want
 
 
-def test_seed_sources():
-    """-40 and 125 C searches start from the same flop's 25 C result at the same supply; at 25 C a flop starts from
-    its family's smaller flop when that one is characterized in the same run, else from typical values."""
+def test_seed_terms():
+    """-40 and 125 C searches start from the same flop's 25 C result at the same supply, moved by what its family
+    member moved between 25 C and there; at 25 C a flop starts from its family member when that one is characterized
+    in the same run (an equalized flop: moved by what the equalizer moved in EQ_PAIR), else from typical values."""
     from goslice import charz_seq as cs
     by = {(c.temp, c.vdd): c for c in CORNERS}
     lo = min(c.vdd for c in CORNERS)
-    assert cs.seed_source("sedff_2", by[(-40, lo)], ["sedff_2"]) == ("sedff_2", by[(25, lo)])
-    assert cs.seed_source("sedff_2", by[(25, lo)], ["sedff_1", "sedff_2"]) == ("sedff_1", by[(25, lo)])
-    assert cs.seed_source("sedff_2", by[(25, lo)], ["sedff_2"]) is None
-    assert cs.seed_source("dff_1", by[(25, lo)], [c.name for c in cellspec.select([])]) is None
+    c25, cm = by[(25, lo)], by[(-40, lo)]
+    allf = [c.name for c in cellspec.select([]) if c.sequential]
+    assert cs.seed_terms("sedff_2", cm, ["sedff_2"], CORNERS) == [(1, "sedff_2", c25)]
+    assert cs.seed_terms("sedff_2", cm, ["sedff_1", "sedff_2"], CORNERS) == \
+        [(1, "sedff_2", c25), (1, "sedff_1", cm), (-1, "sedff_1", c25)]
+    assert cs.seed_terms("sedff_2", cm, ["sedff_2"], [cm]) == []
+    assert cs.seed_terms("sedff_2", c25, ["sedff_1", "sedff_2"], CORNERS) == [(1, "sedff_1", c25)]
+    assert cs.seed_terms("sedff_2", c25, ["sedff_2"], CORNERS) == []
+    assert cs.seed_terms("dff_1", c25, allf, CORNERS) == []
+    b, b0 = cs.EQ_PAIR
+    assert cs.seed_terms("sedff_eq_1", c25, allf, CORNERS) == [(1, "sedff_1", c25), (1, b, c25), (-1, b0, c25)]
+    assert cs.seed_terms(b, c25, allf, CORNERS) == [(1, cs.SEED_CELL[b], c25)]
+    assert cs.seed_terms("sedff_eq_1", c25, ["sedff_1", "sedff_eq_1"], CORNERS) == [(1, "sedff_1", c25)]
     # every family seed is a flop of the library, and no chain of seeds loops
-    flops = {c.name for c in cellspec.select([]) if c.sequential}
+    flops = set(allf)
+    assert set(cs.EQ_PAIR) <= flops
     for a, b in cs.SEED_CELL.items():
         assert {a, b} <= flops
         seen = {a}
@@ -365,3 +376,78 @@ def test_seed_sources():
             assert b not in seen
             seen.add(b)
             b = cs.SEED_CELL[b]
+
+
+def _seed(vals, at_min=(), centre=None):
+    return {"t": {"best": 0, "vals": dict(vals), "at_min": list(at_min), "centre": dict(centre or {"0": vals["0,0"]}),
+                  "centre_at_min": [], "slopes": {}}}
+
+
+def test_combine_seeds_adds_the_signed_terms():
+    """The first term's values moved by the signed sum of the others' where all of them have the entry; an entry at
+    its lower bound in another term, or a table another term lacks, keeps the first term's value."""
+    from goslice import charz_seq as cs
+    a = _seed({"0,0": 1.0, "0,1": 2.0, "1,0": 3.0})
+    b = _seed({"0,0": 0.5, "0,1": 0.25, "1,0": 7.0}, at_min=["1,0"])
+    c = _seed({"0,0": 0.125, "0,1": 1.0, "1,0": 1.0})
+    got = cs.combine_seeds([(1, a), (1, b), (-1, c)])["t"]
+    assert got["vals"] == {"0,0": 1.375, "0,1": 1.25, "1,0": 3.0}
+    assert got["centre"] == {"0": 1.375}
+    assert a["t"]["vals"]["0,0"] == 1.0                       # the terms are not changed
+    assert cs.combine_seeds([(1, a), (1, {"u": b["t"]})])["t"]["vals"] == a["t"]["vals"]
+    assert cs.combine_seeds([(1, a)]) == a
+
+
+@pytest.mark.parametrize("xs", [(0.25, 0.55), (0.55, 0.25), (0.4, 0.43), (0.43, 0.4)])
+def test_side_vectors_side_by_side_keep_the_worst(xs):
+    """Two side vectors searched side by side from one start (as part_constraints does without a seed): the one
+    with the larger constraint is kept, in either order of the vectors; the other stops once it has passed where
+    the first failed (charz_seq.beaten), or ends; the kept value is within one resolution above the larger
+    boundary."""
+    from goslice import charz_seq as cs
+    tol = 0.05
+    curves = {vi: _curve(x, 0.3) for vi, x in enumerate(xs)}
+    active = {vi: cs.Search(vi, 0.0, 0.2, tol, -100.0, 100.0, -1.0 / tol, 1.0) for vi in curves}
+    ended, n = {}, 0
+    while active:
+        for vi, s in list(active.items()):
+            s.result(*curves[vi](s.x))
+            n += 1
+            if s.done:
+                ended[vi] = s.value
+                del active[vi]
+        for vi in cs.beaten(active, ended):
+            ended[vi] = None
+            del active[vi]
+    vals = {k: v for k, v in ended.items() if v is not None}
+    w = cs.worst_vector(vals)
+    assert max(xs) <= vals[w] <= max(xs) + tol, (xs, ended)
+    if abs(xs[0] - xs[1]) > tol:
+        assert w == xs.index(max(xs)) and ended[1 - w] is None, ended
+
+
+def test_beaten_needs_a_fail_at_or_above_the_pass():
+    """A pass at x is beaten by another vector's fail (or end) at x or above it, not below it, and a vector that has
+    not passed yet is never beaten."""
+    from goslice import charz_seq as cs
+
+    class S:
+        def __init__(self, lo, hi):
+            self.lo, self.hi = lo, hi
+    assert cs.beaten({0: S(None, 1.0), 1: S(1.0, None)}, {}) == [0]
+    assert cs.beaten({0: S(1.0, None), 1: S(None, 1.0)}, {}) == [1]
+    assert cs.beaten({0: S(None, 1.0), 1: S(0.999, None)}, {}) == []
+    assert cs.beaten({0: S(None, 1.0)}, {1: 1.0}) == [0]
+    assert cs.beaten({0: S(None, 1.0)}, {1: 0.999}) == []
+    assert cs.beaten({0: S(None, 1.0)}, {1: None}) == []
+    assert cs.beaten({0: S(0.5, None)}, {1: 2.0}) == []
+
+
+def test_one_resolution_step_closes_the_bracket():
+    """A pass near the boundary with its push-out measured: the next test lies one resolution below it (the
+    furthest that still closes the bracket) and ends the search, even where the step rounds to a hair over the
+    resolution in floating point."""
+    tol = 0.1
+    s, seen = _search(_curve(0.37, 0.3), 0.41, 0.05, tol)
+    assert [x for x, _ in seen] == [0.41, 0.41 - tol] and s.n == 2
+    assert s.hi - s.lo > tol                                   # 0.41 - (0.41 - 0.1) in floating point

@@ -5,7 +5,132 @@ Issue 13 asks for the whole `.ci/run` within 30 minutes on 2 cores and the Liber
 before issue 13, side by side on disjoint core pairs of the same host at the same time). This page says where the
 CPU time goes and what each attempt to cut it gave.
 
-## Constraint searches and the Liberty's CPU per deck kind (2026-12-17)
+## Constraint searches, second step: side vectors side by side, one-resolution closing steps, seeds from two results (2026-12-17, second session)
+
+What changed (goslice/charz_seq.py, goslice/charz.py):
+
+- **Side vectors side by side** (`beaten`): the side vectors of one table are searched from one start, and a vector
+  stops once it has passed at x where another vector failed at x or above (or ended at x or above): its constraint is
+  below the other's, and only the worst one goes into the table. With a seed, the seed's worst vector starts alone
+  and each other vector starts once it has ended, at its value (one pass there and it stops).
+- **Closing steps**: where a search's estimate lies within one resolution of a known end, the next test lies one
+  resolution from that end (the furthest test that still closes the bracket when it lands on the estimate's side).
+- **Rounding**: a step of exactly one resolution could round to a hair over it (0.41 - (0.41 - 0.1) > 0.1 in floating
+  point), and the search then took one more test to close a bracket it had closed; it now closes.
+- **Seeds from two results** (`seed_terms`, `combine_seeds`): at -40 and 125 C a flop starts from its own 25 C
+  result moved by what its family member (`SEED_CELL`) moved between 25 C and that corner (before: its own 25 C result
+  alone); at 25 C an equalized flop starts from its family member's result moved by what the equalizer moved in
+  `EQ_PAIR` (sdff_eq_1 against sdff_1; before: the family member alone). Offline, on the tables of the run before:
+  entries other than the centre one more than 1.5 resolutions from their start at the -40 / 125 C corners about 90 ->
+  53 per corner (292 per corner); at 25 C, centre entries of the two equalized flops that now use `EQ_PAIR` 24 -> 15
+  of 26 at 1.8 V and 17 -> 16 at 0.40 V.
+
+Measured by two Liberty regenerations from empty caches at the same time on the same 8-core host, each pinned to
+three cores (`taskset -c 0-2` and `3-5`, `charz.run(jobs=3)` with `bench/step_profile.py` installed; every tool
+process's CPU from its rusage): 33f98af (before) and this change (after). The before run wrote the committed Liberty
+byte for byte.
+
+| deck kind | decks before | CPU-s each | CPU-s before | decks after | CPU-s each | CPU-s after |
+|---|---:|---:|---:|---:|---:|---:|
+| flop constraint search round | 813 | 0.760 | 618 | 769 | 0.637 | 490 |
+| flop clock-to-Q / power / capacitance tables | 48 | 9.32 | 447 | 48 | 9.32 | 448 |
+| gate arcs (with the 6 calibration inv_1 decks) | 91 | 3.70 | 337 | 91 | 3.71 | 337 |
+| flop leakage `.op` | 1776 | 0.036 | 64 | 1776 | 0.036 | 63 |
+| flop time-scale probe | 48 | 1.06 | 51 | 48 | 1.06 | 51 |
+| flop constraint references | 48 | 0.262 | 13 | 48 | 0.262 | 13 |
+| Magic R+C extraction | 19 | 0.288 | 5 | 19 | 0.283 | 5 |
+| all | | | 1535 | | | 1407 |
+
+Constraint transients per corner (the characterizer's own count, summed over the eight flops; 82584c9 from the
+paired run of the first step below):
+
+| corner | 82584c9 | 33f98af | this change | this / 82584c9 | CPU-s 33f98af | CPU-s this change |
+|---|---:|---:|---:|---:|---:|---:|
+| tt_025C_0v40 | 2564 | 2057 | 1606 | 0.63 | 118 | 92 |
+| tt_025C_1v80 | 2911 | 2121 | 1674 | 0.58 | 133 | 104 |
+| tt_125C_0v40 | 1841 | 1781 | 1376 | 0.75 | 82 | 64 |
+| tt_125C_1v80 | 1717 | 1289 | 1105 | 0.64 | 76 | 66 |
+| tt_n40C_0v40 | 1956 | 1860 | 1395 | 0.71 | 138 | 108 |
+| tt_n40C_1v80 | 1720 | 1299 | 1076 | 0.63 | 84 | 70 |
+| all | 12709 | 10407 | 8232 | 0.65 | 631 | 504 |
+
+(CPU-s of the constraint parts: search rounds, references and the part's probe.) The constraint CPU fell to 0.80 of
+33f98af's, and with the first step's 0.81 (another day, the same pairing) to about 0.65 of 82584c9's; the whole
+Liberty to 0.92 of 33f98af's. **The target of half the transients is not met** (0.65). What is left, read off
+the searches of this run (`GOSLICE_SEQ_DEBUG=1`): searches that start within half a resolution of their result end
+in 1.9-2.1 tests (two is the least a confirmed bracket needs); the 785 searches that start 1.5 resolutions or more
+away take 4278 of the 8232 transients (5.4 each): centre entries of the 0.40 V corners at -40 and 125 C (the
+temperature moves setup and hold differently per input and side vector; a shift learned from the D table of the
+same flop and corner made as many starts worse as better, 109 -> 109 beyond 1.5 resolutions over 316 tables), the
+25 C tables no family member shares (typical first guesses), and sdff_eq_1 at 25 C (the first equalized flop: hold
+about 11-18 resolutions below sdff_1's, setup 6-10 above).
+
+How far the tables moved (every entry of every flop and corner, 33f98af -> this change, in units of the entry's
+resolution; 2391 of the 2400 entries read from the searches' debug lines): 25 entries moved by one resolution or
+more, 16 of them at 0.40 V. The largest per table type:
+
+| table type | side vector | entries | moved >= 1 resolution | largest move (resolutions) | where |
+|---|---|---:|---:|---:|---|
+| hold | same | 1046 | 8 | +10.2 | sedff_1 tt_n40C_0v40 D rise series (0,0): -0.331 -> +0.211 tau |
+| hold | changed | 56 | 1 | +3.1 | sedff_eq_1 tt_125C_1v80 DE fall series (1,0): -1.496 -> -1.314 tau |
+| mpw | same | 182 | 1 | -1.3 | sedff_1 tt_n40C_0v40 low (0,0) |
+| setup | same | 1038 | 10 | +5.8 | sedff_eq_1 tt_125C_1v80 SE fall (1,0): 1.973 -> 2.311 tau |
+| setup | changed | 12 | 5 | +1.9 | sdff_1 tt_125C_0v40 SE fall (1,0) |
+| setup_f | same | 47 | 0 | -0.7 | sedff_eq_1 tt_n40C_0v40 DE fall (1,1) |
+
+Why, from sweeps of those entries with the tables' own bench (one test per point, `PASS_OPTIONS`):
+
+- sedff_1 tt_n40C_0v40 hold, D rise series (0,0): passes from -0.30 to +0.15 tau, fails at 0.20, passes from 0.25
+  on. The old value (-0.331) was the lower edge of a passing window with a failing point above it; the new one
+  (+0.211) is the edge above which every sweep point passed, which is what the table promises.
+- edff_1 tt_n40C_0v40 hold, D rise series (0,0) (-5.3 resolutions): passes from -0.10 to +0.10 tau, fails at
+  0.15, passes from 0.20 on. Here it is the other way round: the old value (0.201) was the upper edge, the new one
+  (-0.088) is the lower edge of the window below the failing point, **an optimistic value**. The non-monotonic
+  pass/fail at -40 C 0.40 V (first step, below) lets a search find either edge, and which one it finds depends on
+  where it starts; neither table is checked against a sweep. This stays open (a search cannot tell the two edges
+  apart without testing above its bracket).
+- sedff_eq_1 tt_125C_1v80 setup, SE fall (1,0): the push-out stays within 2 % of the limit from 1.9 to 2.4 tau
+  (tests at 1.90, 2.10 and 2.25 fail, those between pass): a plateau where the pass/fail is decided by a few percent
+  of the margin; the new value (2.311) is above every failing sweep point, the old one (1.973) was not.
+- sedff_eq_1 tt_125C_1v80 hold, DE fall series (1,0): side vector 0 passes from -1.50 tau, side vector 1 only from
+  -1.30; the table's vector is chosen at the fastest entry and at this entry the other one is the worse. The new
+  value (-1.314, vector 1) holds for both vectors; the old one (-1.496, vector 0) did not hold for vector 1.
+
+## Where the CPU of a whole CI run goes (33f98af, per tool process)
+
+The test session of `.ci/run` (`make test`'s pytest command with `-p step_profile`, `GOSLICE_JOBS=2`, `taskset -c
+6,7`, empty HOME, a clean clone of 33f98af; the other six cores ran the regenerations above part of the time): 3677
+CPU-s in all (3555 user + 122 system, `/usr/bin/time`), of which 3529 in tool processes. Ten tests failed only
+because the profile's wrapper puts `/usr/bin/time` in front of every tool and the tests match the tool's own name in
+the error message; the unprofiled CI of 33f98af passed (reports/ci_time.md).
+
+| what | tool runs | CPU-s | of the run |
+|---|---:|---:|---:|
+| the one ngspice session of both slices (slice tests) | 1 | 702 | 19 % |
+| Liberty: flop constraint search rounds (and test_07's one-point searches) | 832 | 655 | 18 % |
+| Liberty: flop clock-to-Q / power / capacitance tables | 53 | 508 | 14 % |
+| Liberty: gate arcs | 94 | 365 | 10 % |
+| independent re-simulation of the Liberty (test_08) | 56 | 221 | 6 % |
+| sign-off simulations (flop sequences, truth tables, DC) | 91 | 213 | 6 % |
+| ORFS flows (ORFS slice, block) | 2 | 170 | 5 % |
+| damaged slice: first-fail scan session | 1 | 148 | 4 % |
+| KLayout DRC | 13 | 144 | 4 % |
+| Magic DRC | 16 | 92 | 2 % |
+| Magic extractions | 58 | 78 | 2 % |
+| Liberty: flop probes and constraint references | 103 | 75 | 2 % |
+| Liberty: flop leakage `.op` | 1816 | 70 | 2 % |
+| custom slice route (OpenROAD) | 1 | 68 | 2 % |
+| other tool runs | 141 | 20 | 1 % |
+
+The issue's second target, the whole CI at 70 % of 82584c9's reference units, needs about 1050 CPU-s less than
+this run (82584c9 cost 1.02 x 33f98af in the paired CI runs). The constraint searches saved 128 CPU-s here (the
+regenerations above); removing every constraint search would not reach it. The rest is simulation at the
+project's settings (the slice session at reltol 1e-4, the clock-to-Q tables' step limit, the gate decks' tr / 25:
+the measurements of each are in the sections below, each moving figures by more than the re-simulation tolerance
+leaves room for) and the specification's own checks (re-simulation, sign-off, the damaged copies). **Not met**;
+nothing here was cut to meet it.
+
+## Constraint searches and the Liberty's CPU per deck kind (2026-12-17, first step)
 
 Measured by two Liberty regenerations from an empty cache at the same time on the same 8-core host, each pinned to
 three cores and profiled per tool process (`bench/step_profile.py` installed in `python -m goslice liberty --bench
