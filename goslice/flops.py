@@ -158,5 +158,5 @@ def build_and_extract(cell, workdir, rc=True):
     ref = wd / "reference.spice"
     ref.write_text(cell.circuit.strip() + "\n")
     net, rcnet = tools.extract_both(gds, cell.full, wd) if rc else (tools.extract(gds, cell.full, wd, rc=False), None)
-    ok, why = tools.lvs(net, cell.full, ref, cell.full, wd)
+    ok, why = tools.lvs(net, cell.full, ref, cell.full, wd, ports=cell.ports)
     return ok, why, rcnet

@@ -144,7 +144,19 @@ def _sd_nodes(slots):
 
 
 def build(cell):
-    """Generate the layout of a cell. Returns the Builder (gdstk cell + net-annotated shapes)."""
+    """Generate the layout of a cell. Returns the Builder (gdstk cell + net-annotated shapes). The pin labels are
+    written in the order of the cell's ports (its circuit's subckt line: the registry's order, which Verilog and
+    Liberty use), so that Magic's extracted subckt lists the ports in that order (Magic numbers ports in the order
+    it reads their labels)."""
+    b, W = _build(cell)
+    order = {p: k for k, p in enumerate(cell.ports)}
+    labels = list(b.cell.labels)
+    b.cell.remove(*labels)
+    b.cell.add(*sorted(labels, key=lambda l: order.get(l.text, len(order))))
+    return b, W
+
+
+def _build(cell):
     g = Geo()
     rows = {r: _orient(cell, r) for r in ("n", "p")}
     nslots = max(len(rows["n"]), len(rows["p"]))

@@ -147,6 +147,8 @@ def sign_off(gds, top, pwr, wd, threads, rc=False):
     cells_ref = wd / "cells_ref.spice"
     cells_ref.write_text(netmod.spice_cells(sorted(all_cells())))
     r["lvs_ok"], r["lvs"] = lvs_verilog(net, top, Path(pwr).resolve(), cells_ref, wd)
+    # the LVS inputs, for the tests that damage copies of them
+    r["top"], r["extracted"], r["pwr"], r["cells_ref"] = top, str(net), str(Path(pwr).resolve()), str(cells_ref)
     r["signoff_s"] = round(time.time() - t, 1)
     return r
 

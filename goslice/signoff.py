@@ -104,9 +104,12 @@ def check_cell(name, work=WORK):
     ref = wd / "reference.spice"
     ref.write_text(cell.circuit.strip() + "\n")
     net, rc = tools.extract_both(gds, cell.full, wd)
-    # a device-free cell (fill) by the project's rule for such cells (tools.lvs_no_devices); every other cell by netgen
-    lvs = tools.lvs if cell.fets else lambda n, t, rf, rt, _: tools.lvs_no_devices(n, t, rf, rt)
-    ok, why = lvs(net, cell.full, ref, cell.full, wd)
+    # a device-free cell (fill) by the project's rule for such cells (tools.lvs_no_devices); every other cell by netgen;
+    # both with the port order of the layout and reference subckt lines against the registry's (tools.port_order)
+    if cell.fets:
+        ok, why = tools.lvs(net, cell.full, ref, cell.full, wd, ports=cell.ports)
+    else:
+        ok, why = tools.lvs_no_devices(net, cell.full, ref, cell.full, ports=cell.ports)
     r["lvs"], r["lvs_ok"] = why, ok
     r["sim"] = sim.check_function(cell, rc, wd / "sim")
     r["seconds"] = round(time.time() - t0, 1)
@@ -240,6 +243,36 @@ def array_ok(arr):
     return not arr["magic"] and not arr["klayout"]
 
 
+# What CI damages to show that these checks fail when they must: (check, the damaged copy, the test that makes it and
+# asserts the failure). Each copy is made by the test (tests/cases/damage.py and the tests' own helpers), never by
+# goslice; test_03_signoff.py::test_damage_list_names_existing_tests holds this list to the test files.
+DAMAGED = [
+    ("DRC", "inv_1's A pad one grid step closer than li.3 to the Y strap (exactly at li.3: clean)",
+     "test_03_signoff.py::test_spacing_cut_fails_drc"),
+    ("LVS", "inv_1 without the only contact of its gate A", "test_03_signoff.py::test_only_contact_removed_fails_lvs"),
+    ("LVS", "inv_1, dff_1: one device's W (an nFET) or L (a pFET) one grid step past the netgen set-up's tolerance, in "
+     "the layout (DRC-clean) or in the reference; one step inside it matches",
+     "test_03_signoff.py::test_lvs_alone_catches_a_device_past_the_tolerance"),
+    ("LVS", "inv_1, dff_1, fill_1: two ports swapped in the subckt line of the reference or of the extracted layout "
+     "netlist (netgen alone matches them by name; the port order against the registry tells)",
+     "test_03_signoff.py::test_lvs_alone_catches_two_ports_swapped"),
+    ("LVS", "aoi21_1 with its inputs swapped",
+     "test_06_complex.py::test_aoi21_inputs_swapped_fail_lvs_and_simulation"),
+    ("LVS", "oai21_1 with its series node cut", "test_06_complex.py::test_oai21_series_node_cut_fails_lvs"),
+    ("LVS", "sdff_1 with D and SI swapped", "test_07_flops.py::test_swapped_d_and_si_fails_scan_test_and_lvs"),
+    ("LVS", "the equalized flops with the equalizer's feedback cut",
+     "test_07_flops.py::test_cut_equalizer_feedback_fails_threshold_test_and_lvs"),
+    ("LVS", "hierarchical: one nFET W in a subcell 0.98 % and 1.01 % off (two inv_1)",
+     "test_03_signoff.py::test_hierarchical_lvs_property_inside_a_subcell"),
+    ("LVS", "the slice: one nFET W of a subcell 1.01 % / 0.995 % off, in the layout netlist or the cell references",
+     "test_10_slice.py::test_slice_lvs_catches_a_subcell_device_past_the_tolerance"),
+    ("LVS", "the slice: two ports of a subcell swapped in its subckt line, in the layout netlist or the cell references",
+     "test_10_slice.py::test_slice_lvs_catches_two_ports_swapped_in_a_subcell"),
+    ("LVS", "the ORFS slice: the SI pins of two flops swapped in its powered netlist",
+     "test_12_slice_orfs.py::test_damaged_copy_is_caught"),
+]
+
+
 def write_report(cells, res, elapsed, jobs, path):
     vlo, vhi = sim.supplies()
     arr = res["__array__"]
@@ -276,7 +309,12 @@ def write_report(cells, res, elapsed, jobs, path):
         for deck in ("magic", "klayout"):
             for k, v in sorted(res[c.name][deck].items()):
                 L.append(f"- {c.name} {deck}: {v} x {k}")
-    L += ["", f"Result: {'every cell clean in every column' if allok else 'FAILURES above'}.", ""]
+    L += ["", f"Result: {'every cell clean in every column' if allok else 'FAILURES above'}.", "",
+          "## What CI damages to prove these checks", "",
+          "Each a copy damaged by a test in `tests/cases` (never by goslice); the test asserts the check's failure.", "",
+          "| check | damaged copy | test |", "|---|---|---|"]
+    L += [f"| {k} | {what} | `{t}` |" for k, what, t in DAMAGED]
+    L.append("")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(L))
     return allok

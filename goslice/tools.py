@@ -565,10 +565,52 @@ def lvs_verdict(txt, rep="the netgen report"):
     return True, "match"
 
 
-def lvs(layout_spice, layout_top, ref_spice, ref_top, cwd):
-    """netgen LVS of a cell with devices; returns (ok, why) from lvs_verdict. Both netlists must hold their subckt
-    whole and the reference at least one device (a device-free cell is judged by lvs_no_devices); a missing or cut
-    report is an error."""
+def lvs_tolerances(setup=None):
+    """{device: {property: relative tolerance}} as the kit's netgen set-up (libs.tech/netgen/sky130A_setup.tcl,
+    used unchanged by lvs) states them: each `set devices {}` block's `lappend devices` names take the first
+    `property ... tolerance {w 0.01} {l 0.01}` line that follows them. netgen compares a property as
+    2 |a - b| / (a + b) against it. A set-up without any such block is an error."""
+    f = Path(setup or kit_path("libs.tech/netgen/sky130A_setup.tcl"))
+    if not f.is_file():
+        raise GosliceError(f"netgen set-up not found: {f}")
+    out, names = {}, []
+    for l in f.read_text(errors="replace").splitlines():
+        t = l.strip()
+        if re.match(r"set devices \{\s*\}", t):
+            names = []
+        elif m := re.match(r"lappend devices (\S+)$", t):
+            names.append(m.group(1))
+        elif names and (m := re.search(r"\btolerance((?:\s*\{\w+ [-+0-9.eE]+\})+)", t)):
+            tol = {k: float(v) for k, v in re.findall(r"\{(\w+) ([-+0-9.eE]+)\}", m.group(1))}
+            for n in names:
+                out.setdefault(n, tol)
+            names = []
+    if not out:
+        raise GosliceError(f"{f} states no property tolerance (no `set devices` block with a `tolerance` line)")
+    return out
+
+
+def port_order(layout_spice, layout_top, ref_spice, ref_top, ports):
+    """(ok, why): both subckt lines list the registry's ports in the registry's order. netgen matches pins by name,
+    so two ports swapped in a subckt line match there, and a user who instantiates the cell by position (CDL, SPICE)
+    would be wired wrongly; this is the check that tells. why names the ports out of place. layout_spice None: the
+    reference only."""
+    sides = [("layout", layout_spice, layout_top)] if layout_spice is not None else []
+    for what, net, top in sides + [("reference", ref_spice, ref_top)]:
+        got = subckt(net, top)[0]
+        if got != list(ports):
+            if sorted(got) != sorted(ports):
+                return False, f"{what} {top} ports {' '.join(got)} are not the registry's {' '.join(ports)}"
+            off = [f"{p} at {k + 1} (registry {ports.index(p) + 1})" for k, p in enumerate(got) if ports[k] != p]
+            return False, f"port order of the {what} {top}: {', '.join(off)}; registry order {' '.join(ports)}"
+    return True, "port order matches"
+
+
+def lvs(layout_spice, layout_top, ref_spice, ref_top, cwd, ports=None):
+    """netgen LVS of a cell with devices; returns (ok, why) from lvs_verdict, and with `ports` (the registry's pin
+    order) the port order of both subckt lines (port_order; its finding first, netgen's after it). Both netlists must hold their subckt whole and
+    the reference at least one device (a device-free cell is judged by lvs_no_devices); a missing or cut report is
+    an error."""
     require("netgen")
     cwd = Path(cwd)
     subckt(layout_spice, layout_top)
@@ -582,13 +624,19 @@ def lvs(layout_spice, layout_top, ref_spice, ref_top, cwd):
         cwd, "lvs.log")
     if not rep.is_file():
         raise GosliceError(f"netgen wrote no report {rep}; see {cwd / 'lvs.log'}")
-    return lvs_verdict(rep.read_text(errors="replace"), rep)
+    ok, why = lvs_verdict(rep.read_text(errors="replace"), rep)
+    if ports is not None:
+        ok2, why2 = port_order(layout_spice, layout_top, ref_spice, ref_top, ports)
+        if not ok2:
+            return False, why2 + ("" if ok else f"; netgen: {why}")
+    return ok, why
 
 
-def lvs_no_devices(layout_spice, layout_top, ref_spice, ref_top):
+def lvs_no_devices(layout_spice, layout_top, ref_spice, ref_top, ports=None):
     """LVS of a device-free cell (fill, and any cell whose circuit holds no device), by the project's rule for
-    those cells: both subckts are whole and hold no device, and their port names are the same set. netgen does not
-    compare such cells (`has no elements ... Not checked`). Returns (ok, why)."""
+    those cells: both subckts are whole and hold no device, and their port names are the same set (with `ports`,
+    the registry's order: port_order). netgen does not compare such cells (`has no elements ... Not checked`).
+    Returns (ok, why)."""
     lp, ld = subckt(layout_spice, layout_top)
     rp, rd = subckt(ref_spice, ref_top)
     if rd:
@@ -597,6 +645,10 @@ def lvs_no_devices(layout_spice, layout_top, ref_spice, ref_top):
         return False, f"layout {layout_top} has {len(ld)} devices, the reference none: {ld[0].split()[0]}"
     if sorted(lp) != sorted(rp):
         return False, f"pins differ: layout {' '.join(sorted(lp))}, reference {' '.join(sorted(rp))}"
+    if ports is not None:
+        ok, why = port_order(layout_spice, layout_top, ref_spice, ref_top, ports)
+        if not ok:
+            return ok, why
     return True, "pins match (no devices)"
 
 

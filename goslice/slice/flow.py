@@ -122,7 +122,8 @@ def build(full=None, outdir=None, signoff=True, threads=2, style="auto", flop_eq
     if (out / f"{top}.spef").exists():
         res["spef"] = str(out / f"{top}.spef")
     if signoff:
-        res.update(sign_off(gds, top, out / f"{top}_pwr.v", sfile, out / "signoff", threads=threads))
+        res.update(sign_off(gds, top, out / f"{top}_pwr.v", sfile, out / "signoff", threads=threads,
+                            ports=netmod.top_ports(nl)))
         log(f"[slice] sign-off: Magic DRC {res['magic'] or 'clean'}, KLayout {res['klayout'] or 'clean'}, "
             f"LVS {res['lvs']} / vs Python reference {res['lvs_ref']}")
     res["seconds"] = round(time.time() - t0, 1)
@@ -161,7 +162,9 @@ def merge_gds(routed_def, top, gds_files, cell_lef, out_gds):
     return Path(out_gds)
 
 
-def sign_off(gds, top, pwr_v, ref_spice, wd, threads=2):
+def sign_off(gds, top, pwr_v, ref_spice, wd, threads=2, ports=None):
+    """Magic DRC, kit KLayout deck, LVS of the extracted layout against the powered Verilog (lvs_verilog) and
+    against the slice's SPICE reference (lvs_reference; ports: the reference top's order, netmod.top_ports)."""
     wd = Path(wd).resolve()
     gds, pwr_v, ref_spice = (Path(x).resolve() for x in (gds, pwr_v, ref_spice))
     wd.mkdir(parents=True, exist_ok=True)
@@ -177,10 +180,31 @@ def sign_off(gds, top, pwr_v, ref_spice, wd, threads=2):
     cells_ref.write_text(netmod.spice_cells(sorted(all_cells())))
     ok, why = lvs_verilog(net, top, pwr_v, cells_ref, wd)
     r["lvs_ok"], r["lvs"] = ok, why
+    r["pwr"], r["cells_ref"] = str(pwr_v), str(cells_ref)
     (wd / "ref").mkdir(exist_ok=True)
-    ok2, why2 = tools.lvs(net, top, ref_spice, top, wd / "ref")
+    ok2, why2 = lvs_reference(net, top, ref_spice, wd / "ref", ports)
     r["lvs_ref_ok"], r["lvs_ref"] = ok2, why2
+    r["ref_spice"], r["top_ports"] = str(ref_spice), ports
     return r
+
+
+def lvs_reference(layout_spice, top, ref_spice, wd, ports=None):
+    """netgen: the extracted layout against the slice's SPICE reference (tools.lvs), and the reference's subckt
+    lines in order (tools.port_order; its finding first): the top's against `ports` (when given) and each of our
+    cells' against the registry. netgen matches pins by name; a user who instantiates the reference by position
+    relies on the order. The layout's top lists its ports as Magic reads the merged GDS's labels and is matched by
+    name only."""
+    ok, why = tools.lvs(layout_spice, top, ref_spice, top, wd)
+    from ..cellspec import all_cells
+    text = Path(ref_spice).read_text(errors="replace")
+    checks = [(top, ports)] if ports is not None else []
+    checks += [(c.full, c.ports) for _, c in sorted(all_cells().items())
+               if re.search(rf"^\.subckt {re.escape(c.full)}\s", text, re.M | re.I)]
+    for sub, order in checks:
+        ok2, why2 = tools.port_order(None, sub, ref_spice, sub, order)
+        if not ok2:
+            return False, why2 + ("" if ok else f"; netgen: {why}")
+    return ok, why
 
 
 def lvs_verilog(layout_spice, top, pwr_v, cells_ref, wd):
@@ -208,7 +232,21 @@ quit
     if not rep.is_file():
         raise GosliceError(f"netgen wrote no report {rep}; see {wd / 'lvs_top.log'}")
     # every cell of the hierarchy (our cells, the kit's, the top) judged strictly: tools.lvs_verdict
-    return tools.lvs_verdict(rep.read_text(errors="replace"), rep)
+    ok, why = tools.lvs_verdict(rep.read_text(errors="replace"), rep)
+    # netgen matches pins by name, and the Verilog instances connect pins by name: each of our cells' subckt lines in
+    # the references must list the registry's ports in its order (tools.port_order; named first, netgen's verdict
+    # after it). The layout's subckt lines are not held to it: inside the hierarchy Magic numbers a cell's ports as
+    # the merged GDS gives them (aoi21_1 in the slice: A1 A2 B1 Y VGND VPWR VPB VNB), and its own instance lines
+    # connect by that order, so a swap there changes the layout's connectivity, which netgen compares. The top's
+    # ports are matched by name only.
+    from ..cellspec import all_cells
+    text = Path(layout_spice).read_text(errors="replace")
+    for _, c in sorted(all_cells().items()):
+        if re.search(rf"^\.subckt {re.escape(c.full)}\s", text, re.M | re.I):
+            ok2, why2 = tools.port_order(None, c.full, cells_ref, c.full, c.ports)
+            if not ok2:
+                return False, why2 + ("" if ok else f"; netgen: {why}")
+    return ok, why
 
 
 # ---- checks on the extracted layout and the report ------------------------------------------

@@ -227,11 +227,17 @@ def spice_cells(names):
     return "\n".join(cellspec.get(n).circuit.strip() for n in names) + "\n"
 
 
+def top_ports(nl):
+    """The slice's ports in the order its SPICE reference lists them (the RTL's order, rtl/slice8.v, bus bits from 0
+    up), then the supplies: what a user who instantiates the slice by position relies on."""
+    return nl.inputs + nl.outputs + ["VGND", "VPWR"]
+
+
 def spice_text(nl, extra_cells=()):
     """SPICE reference of the slice: .subckt <top> <ports> VGND VPWR with X calls of our cells' CIRCUITs
     (bus bits keep their names, e.g. A[3]). extra_cells: more cells to include (fill cells)."""
     names = sorted(set(nl.cells()) | set(extra_cells))
-    ports = nl.inputs + nl.outputs + ["VGND", "VPWR"]
+    ports = top_ports(nl)
     L = [f"* {nl.top}: reference netlist from the cells' hand-written CIRCUITs (goslice/slice/netlist.py)",
          spice_cells(names), f".subckt {nl.top} {' '.join(ports)}"]
     for x in nl.insts:

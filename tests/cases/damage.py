@@ -2,6 +2,16 @@
 that must see a check fail on it; the originals are never changed, and nothing in goslice/ calls these functions.
 
     variant(cell, **changes)              a copy of a cell with module attributes (ROUTES, PINS, ...) replaced
+    resize_fet(cell, fet, prop, value)    a copy of a cell whose circuit (and so the layout built from it) gives one
+                                          device another W or L
+    move_island_edge(b, dy)               a built layout whose rightmost one-device nFET diffusion island has its top
+                                          edge moved by dy (that device's W changes by dy; the generator gives every
+                                          device of a row one width)
+    subckt_fet_w(text, cell, w)           netlist text whose first nFET of W 0.5 in `.subckt cell` has W w
+    swap_subckt_ports(text, cell, a, b)   netlist text whose `.subckt cell` line lists ports a and b exchanged
+    move_gate_edge(b, dx)                 a built layout whose leftmost pFET gate has its right edge moved by dx
+                                          (the gate's L changes by dx; the layout generator centres gates, so a
+                                          change of one grid step can only be drawn this way)
     swap_pins(cell, a, b)                 the cell with the pin labels of a and b exchanged (layout and LVS)
     cut_feedback(cell, net)               the cell with its equalizer control gate cut off the slave's feedback net
     swap_scan_hops(netlist, out, nets)    an extracted slice netlist whose two scan-hop nets exchange their flops
@@ -19,6 +29,87 @@ from goslice import GosliceError
 from goslice.sim import supplies
 from goslice.slice import bench
 from goslice.slice.model import Slice8
+
+
+def resize_fet(cell, fet, prop, value):
+    """A copy of a cell whose CIRCUIT gives device `fet` (its name without the X) the property prop ('w' or 'l') =
+    value; its fets follow, so layout.build of the copy draws the device so. The original cell is unchanged."""
+    import dataclasses
+    pat = re.compile(rf"^(X{re.escape(fet)} .*\b{prop}=)([\d.]+)", re.M)
+    text, n = pat.subn(lambda m: f"{m.group(1)}{value:g}", cell.circuit)
+    if n != 1:
+        raise GosliceError(f"{cell.name}: no single device X{fet} with {prop}= in its circuit")
+    c = variant(cell, CIRCUIT=text)
+    c.fets = [dataclasses.replace(f, **{prop: value}) if f.name == fet else f for f in cell.fets]
+    return c
+
+
+def _in_subckt(text, cell, fn):
+    m = re.search(rf"^\.subckt {re.escape(cell)} .*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise GosliceError(f"no .subckt {cell} in the netlist")
+    return text[:m.start()] + fn(m.group(0)) + text[m.end():]
+
+
+def subckt_fet_w(text, cell, w):
+    """Netlist text whose first nFET (nfet_01v8_lvt) of W 0.5 inside `.subckt cell` has W w."""
+    def one(blk):
+        out, n = re.subn(r"^(X\S* .*nfet_01v8_lvt .*\bw=)0\.5\b", rf"\g<1>{w:g}", blk, count=1, flags=re.M)
+        if n != 1:
+            raise GosliceError(f"{cell}: no nFET of W 0.5")
+        return out
+    return _in_subckt(text, cell, one)
+
+
+def swap_subckt_ports(text, cell, a, b):
+    """Netlist text whose `.subckt cell` line lists ports a and b exchanged (the devices keep their nets)."""
+    def sw(blk):
+        head, rest = blk.split("\n", 1)
+        t = head.split()
+        i, j = t.index(a), t.index(b)
+        t[i], t[j] = t[j], t[i]
+        return " ".join(t) + "\n" + rest
+    return _in_subckt(text, cell, sw)
+
+
+def move_island_edge(b, dy):
+    """The layout b (goslice.layout.build) with the top edge of its rightmost nFET diffusion island that one gate
+    crosses moved by dy. Changes b.cell in place (b is a fresh build); returns the device's new W."""
+    import gdstk
+    from goslice.tech import L
+    dl, pl = L("diff"), L("poly")
+    ndiff_top = min(s[3] for lay, _, s in b.shapes if lay == "diff")
+    boxes = lambda lay: [(p, p.bounding_box()) for p in b.cell.polygons if (p.layer, p.datatype) == lay]
+    gates = [bb for _, bb in boxes(pl)]
+    islands = [(p, bb) for p, bb in boxes(dl) if abs(bb[1][1] - ndiff_top) < 1e-6 and len(p.points) == 4
+               and sum(g[0][0] > bb[0][0] and g[1][0] < bb[1][0] and g[0][1] < bb[0][1] and g[1][1] > bb[1][1]
+                       for g in gates) == 1]
+    if not islands:
+        raise GosliceError("no nFET diffusion island with one gate")
+    p, ((x0, y0), (x1, y1)) = max(islands, key=lambda i: i[1][0][0])
+    b.cell.remove(p)
+    b.cell.add(gdstk.rectangle((x0, y0), (x1, round(y1 + dy, 4)), layer=dl[0], datatype=dl[1]))
+    return round(y1 + dy - y0, 4)
+
+
+def move_gate_edge(b, dx):
+    """The layout b (goslice.layout.build) with the right edge of its leftmost pFET gate moved by dx: the poly
+    rectangle over the upper (p) diffusion row whose width is a pFET's L. Changes b.cell in place (b is a fresh
+    build); returns the gate's new L."""
+    import gdstk
+    from goslice.tech import L
+    pl = L("poly")
+    pdiff = max((s for lay, _, s in b.shapes if lay == "diff"), key=lambda s: s[1])
+    gates = [p for p in b.cell.polygons if (p.layer, p.datatype) == pl and len(p.points) == 4
+             and p.bounding_box()[0][1] < pdiff[1] and p.bounding_box()[1][1] > pdiff[3]
+             and p.bounding_box()[1][1] - p.bounding_box()[0][1] > 0.5]
+    if not gates:
+        raise GosliceError("no pFET gate rectangle over the p diffusion row")
+    g = min(gates, key=lambda p: p.bounding_box()[0][0])
+    (x0, y0), (x1, y1) = g.bounding_box()
+    b.cell.remove(g)
+    b.cell.add(gdstk.rectangle((x0, y0), (round(x1 + dx, 4), y1), layer=pl[0], datatype=pl[1]))
+    return round(x1 + dx - x0, 4)
 
 
 def variant(cell, **changes):

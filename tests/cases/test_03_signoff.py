@@ -563,3 +563,138 @@ def test_hierarchical_lvs_fails_closed(tmp_path, monkeypatch, garble):
         msg = "netgen wrote no report"
     with pytest.raises(GosliceError, match=msg):
         flow.lvs_verilog(net, "tiny", pwr, ref, tmp_path)
+
+
+# ---- LVS alone: one device one grid step past, and one inside, the kit set-up's W and L tolerance
+# (in the layout one edge of a drawn device moves by grid steps, as the generator gives every device of a row one
+# width and centres its gates: damage.move_island_edge for W, damage.move_gate_edge for L; in the reference the
+# circuit's text changes: damage.resize_fet; every damaged layout is DRC-clean, so LVS alone must tell it apart)
+LVS_FETS = {"inv_1": ("MN", "MP"), "dff_1": ("NM", "PQ")}     # (the rightmost one-device nFET island, the leftmost pFET)
+
+
+def _delta(a, b):
+    """netgen's relative difference of a property"""
+    return 2 * abs(a - b) / (a + b)
+
+
+def _grid_values(v0, tol):
+    """(past, inside): the value one or more grid steps below v0 nearest to it whose difference from v0 is past tol,
+    and the one above v0 furthest from it whose difference is within tol."""
+    g = R("grid")
+    past = next(round(v0 - k * g, 4) for k in range(1, 100) if _delta(v0 - k * g, v0) > tol)
+    ins = [round(v0 + k * g, 4) for k in range(1, 100) if _delta(v0 + k * g, v0) <= tol]
+    assert ins, (v0, tol)
+    return past, ins[-1]
+
+
+def _is(got, want):
+    assert abs(got - want) < 1e-9, (got, want)
+
+
+def _lvs_layout(cell, ref_text, wd, patch=None):
+    """LVS of cell's layout (patch(b) applied to the fresh build), DRC-clean between taps, against ref_text."""
+    b, _ = layout.build(cell)
+    if patch:
+        patch(b)                      # asserts the drawn value
+    top = tapped(b.cell)
+    gds = _write(top, wd / "tapped.gds")
+    assert tools.magic_drc(gds, top.name, wd) == {} and tools.klayout_drc(gds, top.name, wd, threads=1) == {}
+    net = tools.extract(_write(b.cell, wd / "cell.gds"), cell.full, wd, rc=False)
+    ref = wd / "ref.spice"
+    ref.write_text(ref_text.strip() + "\n")
+    return tools.lvs(net, cell.full, ref, cell.full, wd)
+
+
+def test_lvs_tolerances_read_from_the_setup(tmp_path):
+    """The W and L tolerance of every device the cells use, as the kit's netgen set-up states it; a set-up whose
+    tolerance lines are gone, or a missing one, is an error."""
+    tol = tools.lvs_tolerances()
+    for c in cellspec.select([]):
+        for f in c.fets:
+            model = next(l.split()[5] for l in c.circuit.splitlines() if l.split() and l.split()[0] == f"X{f.name}")
+            assert set(tol[model]) == {"w", "l"} and 0 < tol[model]["w"] < 0.1 and 0 < tol[model]["l"] < 0.1, model
+    bad = tmp_path / "setup.tcl"
+    bad.write_text("\n".join(l for l in Path(tools.kit_path("libs.tech/netgen/sky130A_setup.tcl")).read_text().splitlines()
+                             if "tolerance" not in l) + "\n")
+    with pytest.raises(GosliceError, match="states no property tolerance"):
+        tools.lvs_tolerances(bad)
+    with pytest.raises(GosliceError, match="netgen set-up not found"):
+        tools.lvs_tolerances(tmp_path / "none.tcl")
+
+
+@pytest.mark.parametrize("name", sorted(LVS_FETS))
+@pytest.mark.parametrize("prop", ["w", "l"])
+@pytest.mark.parametrize("where", ["layout", "reference"])
+@pytest.mark.parametrize("side", ["past", "inside"])
+def test_lvs_alone_catches_a_device_past_the_tolerance(tmp_path, name, prop, where, side):
+    """One device's W (an nFET) or L (the leftmost pFET) one grid step past the set-up's tolerance, in the layout or
+    in the reference schematic: LVS fails naming the device and the property with both values; the nearest change
+    inside the tolerance matches. The tolerance is the set-up's (tools.lvs_tolerances)."""
+    import damage
+    c = cellspec.get(name)
+    fet = next(f for f in c.fets if f.name == LVS_FETS[name][0 if prop == "w" else 1])
+    model = next(l.split()[5] for l in c.circuit.splitlines() if l.split() and l.split()[0] == f"X{fet.name}")
+    tol = tools.lvs_tolerances()[model][prop]
+    v0 = getattr(fet, prop)
+    past, inside = _grid_values(v0, tol)
+    v = past if side == "past" else inside
+    if where == "reference":
+        lay, ref = v0, v
+        got = _lvs_layout(c, damage.resize_fet(c, fet.name, prop, v).circuit, tmp_path)
+    elif prop == "w":
+        lay, ref = v, v0
+        got = _lvs_layout(c, c.circuit, tmp_path, patch=lambda b: _is(damage.move_island_edge(b, v - v0), v))
+    else:
+        lay, ref = v, v0
+        got = _lvs_layout(c, c.circuit, tmp_path, patch=lambda b: _is(damage.move_gate_edge(b, v - v0), v))
+    if side == "inside":
+        assert got == (True, "match"), got
+        return
+    ok, why = got
+    assert not ok and why.startswith(f"property errors in {c.full}: "), why
+    assert f"{model}:{fet.name}:" in why, why
+    assert f"{prop} circuit1: {lay:g} circuit2: {ref:g} (delta={100 * _delta(lay, ref):.2f}%, cutoff={100 * tol:g}%)" \
+        in why, why
+
+
+# ---- LVS alone: two ports swapped in a subckt line (netgen matches pins by name; tools.port_order tells)
+@pytest.mark.parametrize("name,a,b", [("inv_1", "A", "Y"), ("dff_1", "CLK", "D"), ("fill_1", "VGND", "VPWR")])
+@pytest.mark.parametrize("where", ["layout", "reference"])
+def test_lvs_alone_catches_two_ports_swapped(tmp_path, name, a, b, where):
+    """Two ports swapped in the subckt line of the reference schematic, or of the extracted layout netlist: netgen
+    alone matches (pins by name), the project's LVS fails naming both ports and their places; the intact pair
+    matches. A device-free cell (fill_1) by its own rule, the same way."""
+    import damage
+    c = cellspec.get(name)
+    bld, _ = layout.build(c)
+    net = tools.extract(_write(bld.cell, tmp_path / "cell.gds"), c.full, tmp_path, rc=False)
+    ref = tmp_path / "ref.spice"
+    ref.write_text(c.circuit.strip() + "\n")
+    lvs = (lambda n, r, **k: tools.lvs(n, c.full, r, c.full, tmp_path, **k)) if c.fets else \
+        (lambda n, r, **k: tools.lvs_no_devices(n, c.full, r, c.full, **k))
+    want = "match" if c.fets else "pins match (no devices)"
+    assert lvs(net, ref, ports=c.ports) == (True, want)
+    bad = tmp_path / f"{where}_swapped.spice"
+    src = net if where == "layout" else ref
+    bad.write_text(damage.swap_subckt_ports(Path(src).read_text(), c.full, a, b))
+    n2, r2 = (bad, ref) if where == "layout" else (net, bad)
+    assert lvs(n2, r2) == (True, want)                 # netgen (or the pin-set rule) alone: by name, a match
+    ok, why = lvs(n2, r2, ports=c.ports)
+    ia, ib = c.ports.index(a) + 1, c.ports.index(b) + 1
+    assert not ok and why.startswith(f"port order of the {where} {c.full}: "), why
+    assert f"{b} at {ia} (registry {ib})" in why and f"{a} at {ib} (registry {ia})" in why, why
+
+
+def test_damage_list_names_existing_tests():
+    """The sign-off report's list of what CI damages (signoff.DAMAGED) names tests that exist, and holds the LVS-alone
+    damages: a device past the set-up's tolerance and two ports swapped, for cells and inside the slice."""
+    from goslice.signoff import DAMAGED
+    here = Path(__file__).parent
+    for check, what, t in DAMAGED:
+        f, name = t.split("::")
+        assert re.search(rf"^def {name}\(", (here / f).read_text(), re.M), t
+        assert check in ("DRC", "LVS") and what
+    names = {t.split("::")[1] for _, _, t in DAMAGED}
+    assert {"test_lvs_alone_catches_a_device_past_the_tolerance", "test_lvs_alone_catches_two_ports_swapped",
+            "test_slice_lvs_catches_a_subcell_device_past_the_tolerance",
+            "test_slice_lvs_catches_two_ports_swapped_in_a_subcell"} <= names

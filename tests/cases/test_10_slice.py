@@ -7,11 +7,13 @@ The full slice (scan flops sdff_1, equalized output flops sdff_eq_1) with the sc
 (goslice.slice.model.scan_test); a flop pin the router cannot reach is an error, not a fallback to the core."""
 
 import re
+from pathlib import Path
 
 import pytest
 
 import damage
 import scan_damage
+import subcell_lvs
 from goslice import LIB, sim
 from goslice.build import TAP
 from goslice.sim import supplies
@@ -176,3 +178,43 @@ def test_blocked_flop_pin_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setattr(access, "blocked_pins", lambda lef, macros=None: {f"{LIB}__{netlist.FLOP}": ["CLK"]})
     with pytest.raises(GosliceError, match="router cannot reach .*sdff_1: CLK"):
         flow.build(outdir=tmp_path, signoff=False, log=lambda *_: None)
+
+
+# ---- LVS alone inside a subcell of the slice (its hierarchical LVS: flow.lvs_verilog; subcell_lvs.py, which test_11
+# runs on the block too)
+@pytest.mark.parametrize("where", ["layout", "reference"])
+@pytest.mark.parametrize("w,ok", [(0.495, False), (0.505, True)])
+def test_slice_lvs_catches_a_subcell_device_past_the_tolerance(built, tmp_path, where, w, ok):
+    """One nFET of W 0.5 inside one of our cells in the slice at 0.495 um (1.01 % by netgen's measure, past the
+    set-up's 1 %) or 0.505 um (0.995 %, inside), in the slice's extracted layout netlist or in the cell references
+    (subcell_lvs.subcell_w)."""
+    subcell_lvs.subcell_w(built[1], tmp_path, where, w, ok)
+
+
+@pytest.mark.parametrize("where", ["layout", "reference"])
+def test_slice_lvs_catches_two_ports_swapped_in_a_subcell(built, tmp_path, where):
+    """Two ports of one of our cells swapped in its subckt line inside the slice (subcell_lvs.subcell_ports)."""
+    subcell_lvs.subcell_ports(built[1], tmp_path, where)
+
+
+@pytest.mark.parametrize("swap", [None, ("A[0]", "B[0]"), ("CLK", "SE")])
+def test_slice_reference_lvs_catches_two_top_ports_swapped(built, tmp_path, swap):
+    """Two ports swapped in the top subckt line of a copy of the slice's SPICE reference: netgen alone matches (pins
+    by name), the reference LVS (flow.lvs_reference) fails naming both ports and their places against the slice's
+    order (netlist.top_ports); the intact reference matches."""
+    from goslice import tools
+    _, res = built
+    net, top, ref, ports = Path(res["extracted"]), res["top"], Path(res["ref_spice"]), res["top_ports"]
+    wd = tmp_path / "ref"
+    wd.mkdir()
+    if swap is None:
+        assert flow.lvs_reference(net, top, ref, wd, ports) == (True, "match")
+        return
+    a, b = swap
+    bad = tmp_path / "ref_swapped.spice"
+    bad.write_text(damage.swap_subckt_ports(ref.read_text(), top, a, b))
+    assert tools.lvs(net, top, bad, top, wd) == (True, "match")
+    ok, why = flow.lvs_reference(net, top, bad, wd, ports)
+    ia, ib = ports.index(a) + 1, ports.index(b) + 1
+    assert not ok and why.startswith(f"port order of the reference {top}: ") and \
+        f"{b} at {ia} (registry {ib})" in why and f"{a} at {ib} (registry {ia})" in why, why

@@ -125,3 +125,19 @@ def test_tap_pitch_is_the_projects():
     from goslice.tech import R
     t = (Path(block.ROOT) / "flow" / "block" / "tapcell.tcl").read_text()
     assert float(re.search(r"-distance\s+(\S+)", t).group(1)) == R("tap.pitch")
+
+
+@pytest.mark.parametrize("where", ["layout", "reference"])
+@pytest.mark.parametrize("w,ok", [(0.495, False), (0.505, True)])
+def test_block_lvs_catches_a_subcell_device_past_the_tolerance(res, tmp_path, where, w, ok):
+    """One nFET of W 0.5 inside one of our cells in the block at 0.495 um (past the set-up's 1 %) or 0.505 um
+    (inside), in the block's extracted layout netlist or its cell references (subcell_lvs.subcell_w)."""
+    import subcell_lvs
+    subcell_lvs.subcell_w(res, tmp_path, where, w, ok)
+
+
+@pytest.mark.parametrize("where", ["layout", "reference"])
+def test_block_lvs_catches_two_ports_swapped_in_a_subcell(res, tmp_path, where):
+    """Two ports of one of our cells swapped in its subckt line inside the block (subcell_lvs.subcell_ports)."""
+    import subcell_lvs
+    subcell_lvs.subcell_ports(res, tmp_path, where)

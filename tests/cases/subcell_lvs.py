@@ -1,0 +1,62 @@
+"""The two LVS-alone damages inside a subcell of a hierarchical sign-off (the slice in test_10, the block in test_11):
+one nFET's W past or inside the netgen set-up's tolerance, and two ports swapped in a subckt line, each in a copy of
+the layout netlist or of the cell references (damage.subckt_fet_w, damage.swap_subckt_ports), judged by
+goslice.slice.flow.lvs_verilog."""
+import re
+from pathlib import Path
+
+import damage
+from goslice.slice import flow
+
+
+def subcell_lvs_inputs(res):
+    """(layout netlist, top, powered Verilog, cell references) of a hierarchical sign-off result, and the first of our
+    cells in the layout netlist with an nFET of W 0.5 (its full name)."""
+    from goslice.cellspec import all_cells
+    net, top, pwr, ref = Path(res["extracted"]), res["top"], Path(res["pwr"]), Path(res["cells_ref"])
+    text = net.read_text()
+    name = next(c.full for _, c in sorted(all_cells().items())
+                if re.search(rf"^\.subckt {c.full} .*?^X\S* .*nfet_01v8_lvt .*\bw=0\.5 .*?^\.ends", text, re.M | re.S))
+    return net, top, pwr, ref, name
+
+
+def subcell_w(res, tmp_path, where, w, ok):
+    """One nFET of W 0.5 in one of our cells at W w, in the layout netlist or the cell references: the
+    hierarchical LVS fails naming the cell and both values (ok False), or matches."""
+    from goslice import tools
+    net, top, pwr, ref, cell = subcell_lvs_inputs(res)
+    assert tools.lvs_tolerances()["sky130_fd_pr__nfet_01v8_lvt"]["w"] == 0.01     # what 1.01 % is past
+    bad = tmp_path / ("layout.spice" if where == "layout" else "cells_ref.spice")
+    src = net if where == "layout" else ref
+    bad.write_text(damage.subckt_fet_w(src.read_text(), cell, w))
+    n2, r2 = (bad, ref) if where == "layout" else (net, bad)
+    got, why = flow.lvs_verilog(n2, top, pwr, r2, tmp_path)
+    if ok:
+        assert (got, why) == (True, "match")
+        return
+    lay, rf = (w, 0.5) if where == "layout" else (0.5, w)
+    assert not got and why.startswith(f"property errors in {cell}: ") and \
+        f"w circuit1: {lay:g} circuit2: {rf:g} (delta=1.01%, cutoff=1%)" in why, why
+
+
+def subcell_ports(res, tmp_path, where):
+    """The first two signal ports of one of our cells swapped in its subckt line, in the layout netlist or in the
+    cell references: the hierarchical LVS fails. In the references it names both ports and their places (netgen alone
+    matches that swap: the Verilog connects pins by name; tools.port_order tells); in the layout the netlist's own
+    instance lines connect by its subckt line's order, so the swap rewires every instance of the cell, and netgen
+    names the nets that differ (and in the slice the cell's instances), not the two ports."""
+    from goslice import cellspec
+    net, top, pwr, ref, cell = subcell_lvs_inputs(res)
+    c = cellspec.get(cell.split("__", 1)[1])
+    a, b = [p for p in c.ports if p not in ("VGND", "VNB", "VPB", "VPWR")][:2]
+    bad = tmp_path / ("layout.spice" if where == "layout" else "cells_ref.spice")
+    src = net if where == "layout" else ref
+    bad.write_text(damage.swap_subckt_ports(src.read_text(), cell, a, b))
+    n2, r2 = (bad, ref) if where == "layout" else (net, bad)
+    got, why = flow.lvs_verilog(n2, top, pwr, r2, tmp_path)
+    if where == "layout":
+        assert not got and why.startswith(f"netlists do not match in {top}: nets "), why
+        return
+    ia, ib = c.ports.index(a) + 1, c.ports.index(b) + 1
+    assert not got and why.startswith(f"port order of the reference {cell}: ") and \
+        f"{b} at {ia} (registry {ib})" in why and f"{a} at {ib} (registry {ia})" in why, why

@@ -70,7 +70,15 @@ never returns an empty error count, a match or a pass. Every tool's exit code is
   compared cell `Netlists match uniquely.` (or `with N symmetries.`) and no property, port or pin message anywhere;
   the reason names the cell, the property and both values, the nets or the pins. A missing or cut report is an
   error. Cells without devices (fill) pass only by their own rule (`tools.lvs_no_devices`: no device on either side,
-  the same pins).
+  the same pins). netgen compares W and L with the tolerance of the kit's set-up, used unchanged
+  (`tools.lvs_tolerances` reads it: 1 % for the FETs the cells use), and matches pins by name; so the cell sign-off
+  also holds the port order of the layout and reference subckt lines to the registry's (the circuit's subckt line,
+  which Verilog and Liberty use; the layout writes its pin labels in that order, and Magic numbers ports in the order
+  it reads them: `tools.port_order`), the slice and block LVS hold each of our cells' references to it, and the slice's
+  SPICE reference its top to the slice's order (`slice.netlist.top_ports`). The layout's top and, inside a hierarchy,
+  the layout's cell subckt lines are matched by name (their own instance lines connect by their order, so a swap there
+  rewires the netlist, which netgen compares). What CI damages to prove these checks is listed at the end of
+  reports/signoff.md (`signoff.DAMAGED`).
 - Extraction: the GDS must hold the top, and Magic's netlist must hold the top's subckt whole.
 - Simulation (`sim.measured`): an ngspice run that printed fewer measurements than its deck asks for (stopped early,
   a cut deck or netlist, a value that is not a number) is an error naming the deck, the log and how many of how many
