@@ -18,7 +18,6 @@ an error: one line `refcost: error: ...`, exit code 1.
 """
 import argparse
 import re
-import resource
 import statistics
 import sys
 import tempfile
@@ -54,25 +53,31 @@ def spec(path=SPEC):
     return ci
 
 
-def _cpu_children():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
-
-
 def run_once(wd, deck=DECK):
-    """One ngspice run of the deck in wd: (CPU seconds of ngspice, the measured delay in s)."""
+    """One ngspice run of the deck in wd: (CPU seconds of ngspice, the measured delay in s). The CPU seconds are the
+    ngspice process's own (user + system, from /usr/bin/time around it): the difference of this process's
+    RUSAGE_CHILDREN would also count every other child that a thread of the caller reaped meanwhile (the test
+    session's background jobs), and gave up to 62 CPU-s for a run of about 2."""
     from goslice import tools
     deck = Path(deck)
     if not deck.is_file():
         raise GosliceError(f"no reference deck {deck}")
+    tools.require("ngspice", "/usr/bin/time")
     text = deck.read_text()
     wd = Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     (wd / "models.spice").write_text(tools.trimmed_models("tt", text))
     (wd / "reference.sp").write_text(text.replace("MODELS", "models.spice"))
-    c0 = _cpu_children()
-    out = tools.ngspice("reference.sp", wd, "reference.log")
-    cpu = _cpu_children() - c0
+    tools.write_spiceinit(wd)
+    tf = wd / "cpu.txt"
+    rc, out = tools.run(["/usr/bin/time", "-f", "CPU %U %S", "-o", str(tf), "ngspice", "-b", "reference.sp"], wd,
+                        "reference.log", env={"OMP_NUM_THREADS": "1", "OMP_THREAD_LIMIT": "1"}, check=False)
+    if rc != 0:
+        raise GosliceError(f"ngspice exited with code {rc}; see {wd / 'reference.log'}")
+    m = re.search(r"^CPU ([0-9.]+) ([0-9.]+)$", tf.read_text() if tf.is_file() else "", re.M)
+    if not m:
+        raise GosliceError(f"no CPU time of the reference run in {tf}")
+    cpu = float(m.group(1)) + float(m.group(2))
     m = re.search(r"^tpd\s*=\s*([-+0-9.eE]+)", out, re.M)
     try:
         tpd = float(m.group(1))

@@ -220,6 +220,30 @@ def test_reference_deck_runs_and_measures(tmp_path):
     assert 0.5 < cpu < 60 and 1.0e-6 < tpd < 1.5e-6
 
 
+def test_reference_deck_counts_only_its_own_cpu(tmp_path):
+    """Another thread of the caller runs and reaps one child after another, each burning 0.5 CPU-s, while the deck
+    runs: the deck's CPU seconds stay its own (the test session's background jobs reap their tools the same way)."""
+    import subprocess
+    import sys
+    import threading
+    rc = _refcost()
+    alone, _ = rc.run_once(tmp_path / "alone")
+    stop = threading.Event()
+
+    def burn():
+        while not stop.is_set():
+            subprocess.run([sys.executable, "-c", "import time\nt = time.process_time()\n"
+                            "while time.process_time() - t < 0.5: pass"])
+    t = threading.Thread(target=burn)
+    t.start()
+    try:
+        busy, _ = rc.run_once(tmp_path / "busy")
+    finally:
+        stop.set()
+        t.join()
+    assert busy < alone + 1.0, (alone, busy)
+
+
 @pytest.mark.parametrize("damage", ["no measurement", "cut", "missing"])
 def test_reference_deck_damaged_is_an_error(tmp_path, damage):
     rc = _refcost()
