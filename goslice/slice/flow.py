@@ -117,7 +117,7 @@ def build(full=None, outdir=None, signoff=True, threads=2, style="auto", flop_eq
     res["drt_violations"] = route_violations(rlog, out / "route.log")     # a log without the count is an error
     res["route_s"] = round(time.time() - t1, 1)
     log(f"[slice] routed in {res['route_s']} s, detailed-route violations {res['drt_violations']}")
-    gds = merge_gds(routed, top, [gds_lib, kit_path(KIT_GDS)], lef, out / f"{top}.gds")
+    gds = merge_gds(routed, top, [gds_lib, kit_path(KIT_GDS)], lef, out / f"{top}.gds", ports=netmod.top_ports(nl))
     res["gds"] = str(gds)
     if (out / f"{top}.spef").exists():
         res["spef"] = str(out / f"{top}.spef")
@@ -131,10 +131,12 @@ def build(full=None, outdir=None, signoff=True, threads=2, style="auto", flop_eq
     return res
 
 
-def merge_gds(routed_def, top, gds_files, cell_lef, out_gds):
+def merge_gds(routed_def, top, gds_files, cell_lef, out_gds, ports=None):
     """KLayout (python module): routed DEF with the kit tech LEF + our LEF + kit LEF, then the cells' GDS
     (as $FLOW_HOME/util/def2stream.py: clear the LEF placeholder cells, read the GDS over them, keep the
-    top's tree only). Pins land on <metal>/16 with their text on <metal>/5 (kit sky130A.map)."""
+    top's tree only). Pins land on <metal>/16 with their text on <metal>/5 (kit sky130A.map). KLayout writes texts
+    layer by layer, so then order_labels puts the top's pin texts in the order of `ports` and each of our cells' in
+    its registry order (Magic numbers ports in the order it reads them)."""
     import klayout.db as db
     opt = db.LoadLayoutOptions()
     cfg = opt.lefdef_config
@@ -159,7 +161,24 @@ def merge_gds(routed_def, top, gds_files, cell_lef, out_gds):
     if empty:
         raise GosliceError(f"GDS merge: cells without layout: {empty[:5]}")
     out.write(str(out_gds))
+    from ..cellspec import all_cells
+    order_labels(out_gds, {**{c.full: c.ports for c in all_cells().values()}, **({top: ports} if ports else {})})
     return Path(out_gds)
+
+
+def order_labels(gds, orders):
+    """Rewrite gds (gdstk writes a cell's labels after its shapes, in list order) with the labels of each cell named
+    in orders ({cell: [port, ...]}) in that order, the other labels after them as they were."""
+    import gdstk
+    from ..build import write_gds_atomic
+    lib = gdstk.read_gds(str(gds))
+    for c in lib.cells:
+        if c.name in orders:
+            rank = {p: k for k, p in enumerate(orders[c.name])}
+            labels = list(c.labels)
+            c.remove(*labels)
+            c.add(*sorted(labels, key=lambda l: rank.get(l.text, len(rank))))
+    write_gds_atomic(lib, gds)
 
 
 def sign_off(gds, top, pwr_v, ref_spice, wd, threads=2, ports=None):
@@ -189,19 +208,18 @@ def sign_off(gds, top, pwr_v, ref_spice, wd, threads=2, ports=None):
 
 
 def lvs_reference(layout_spice, top, ref_spice, wd, ports=None):
-    """netgen: the extracted layout against the slice's SPICE reference (tools.lvs), and the reference's subckt
-    lines in order (tools.port_order; its finding first): the top's against `ports` (when given) and each of our
-    cells' against the registry. netgen matches pins by name; a user who instantiates the reference by position
-    relies on the order. The layout's top lists its ports as Magic reads the merged GDS's labels and is matched by
-    name only."""
+    """netgen: the extracted layout against the slice's SPICE reference (tools.lvs), and the subckt lines in order
+    (tools.port_order; its finding first): the top's, in the layout and the reference, against `ports` (when given;
+    merge_gds writes the top's pin texts in that order) and each of our cells' in the reference against the registry.
+    netgen matches pins by name; a user who instantiates the slice by position relies on the order."""
     ok, why = tools.lvs(layout_spice, top, ref_spice, top, wd)
     from ..cellspec import all_cells
     text = Path(ref_spice).read_text(errors="replace")
-    checks = [(top, ports)] if ports is not None else []
-    checks += [(c.full, c.ports) for _, c in sorted(all_cells().items())
+    checks = [(layout_spice, top, ports)] if ports is not None else []
+    checks += [(None, c.full, c.ports) for _, c in sorted(all_cells().items())
                if re.search(rf"^\.subckt {re.escape(c.full)}\s", text, re.M | re.I)]
-    for sub, order in checks:
-        ok2, why2 = tools.port_order(None, sub, ref_spice, sub, order)
+    for lay, sub, order in checks:
+        ok2, why2 = tools.port_order(lay, sub, ref_spice, sub, order)
         if not ok2:
             return False, why2 + ("" if ok else f"; netgen: {why}")
     return ok, why

@@ -197,24 +197,29 @@ def test_slice_lvs_catches_two_ports_swapped_in_a_subcell(built, tmp_path, where
     subcell_lvs.subcell_ports(built[1], tmp_path, where)
 
 
+@pytest.mark.parametrize("where", ["layout", "reference"])
 @pytest.mark.parametrize("swap", [None, ("A[0]", "B[0]"), ("CLK", "SE")])
-def test_slice_reference_lvs_catches_two_top_ports_swapped(built, tmp_path, swap):
-    """Two ports swapped in the top subckt line of a copy of the slice's SPICE reference: netgen alone matches (pins
-    by name), the reference LVS (flow.lvs_reference) fails naming both ports and their places against the slice's
-    order (netlist.top_ports); the intact reference matches."""
+def test_slice_lvs_catches_two_top_ports_swapped(built, tmp_path, swap, where):
+    """Two ports swapped in the top subckt line of a copy of the slice's SPICE reference, or of its extracted layout
+    netlist: netgen alone matches (pins by name), the reference LVS (flow.lvs_reference) fails naming both ports and
+    their places against the slice's order (netlist.top_ports, the RTL's; the merged GDS carries its pin texts in that
+    order, flow.merge_gds); the intact pair matches."""
     from goslice import tools
     _, res = built
     net, top, ref, ports = Path(res["extracted"]), res["top"], Path(res["ref_spice"]), res["top_ports"]
     wd = tmp_path / "ref"
     wd.mkdir()
+    assert tools.subckt(net, top)[0] == ports
     if swap is None:
         assert flow.lvs_reference(net, top, ref, wd, ports) == (True, "match")
         return
     a, b = swap
-    bad = tmp_path / "ref_swapped.spice"
-    bad.write_text(damage.swap_subckt_ports(ref.read_text(), top, a, b))
-    assert tools.lvs(net, top, bad, top, wd) == (True, "match")
-    ok, why = flow.lvs_reference(net, top, bad, wd, ports)
+    src = net if where == "layout" else ref
+    bad = tmp_path / f"{where}_swapped.spice"
+    bad.write_text(damage.swap_subckt_ports(src.read_text(), top, a, b))
+    n2, r2 = (bad, ref) if where == "layout" else (net, bad)
+    assert tools.lvs(n2, top, r2, top, wd) == (True, "match")
+    ok, why = flow.lvs_reference(n2, top, r2, wd, ports)
     ia, ib = ports.index(a) + 1, ports.index(b) + 1
-    assert not ok and why.startswith(f"port order of the reference {top}: ") and \
+    assert not ok and why.startswith(f"port order of the {where} {top}: ") and \
         f"{b} at {ia} (registry {ib})" in why and f"{a} at {ib} (registry {ia})" in why, why

@@ -75,7 +75,8 @@ never returns an empty error count, a match or a pass. Every tool's exit code is
   also holds the port order of the layout and reference subckt lines to the registry's (the circuit's subckt line,
   which Verilog and Liberty use; the layout writes its pin labels in that order, and Magic numbers ports in the order
   it reads them: `tools.port_order`), the slice and block LVS hold each of our cells' references to it, and the slice's
-  SPICE reference its top to the slice's order (`slice.netlist.top_ports`). The layout's top and, inside a hierarchy,
+  top, in its SPICE reference and its layout, to the slice's order (`slice.netlist.top_ports`, the RTL's; the slice's
+  merged GDS carries its pin texts in that order: `slice.flow.merge_gds`). The block's top and, inside a hierarchy,
   the layout's cell subckt lines are matched by name (their own instance lines connect by their order, so a swap there
   rewires the netlist, which netgen compares). What CI damages to prove these checks is listed at the end of
   reports/signoff.md (`signoff.DAMAGED`).
