@@ -196,7 +196,8 @@ def build(jobs=None, log=print):
     log(f"[block] Icarus on 6_final.v: {r['sim']}")
     final_gds = res / "6_final.gds"
     r["gds"] = str(final_gds)
-    r.update(orfs.sign_off(final_gds, TOP, pwr, out / "signoff", min(jobs, 8)))
+    r.update(orfs.sign_off(final_gds, TOP, pwr, out / "signoff", min(jobs, 8),
+                           ports=orfs.verilog_ports(SRC, TOP) + orfs.supply_ports()))
     log(f"[block] Magic drc(full) {r['magic'] or 'clean'}; KLayout {r['klayout'] or 'clean'}; LVS {r['lvs']}")
     r["sta"] = sta(res, out)
     log(f"[block] OpenSTA: libs read {r['sta']['libs_read']}; WNS {r['sta']['wns_ns']} ns, hold WNS "

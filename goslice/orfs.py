@@ -132,23 +132,82 @@ def cell_counts(pwr_v):
     return dict(c)
 
 
-def sign_off(gds, top, pwr, wd, threads, rc=False):
-    """Magic drc(full), kit KLayout deck, Magic extraction + netgen LVS against the powered netlist. rc=True: the R+C
-    netlist for the simulations from the same Magic process (tools.extract_both; cached for tools.extract)."""
+def verilog_ports(path, module):
+    """The ports of `module` in an ANSI-style Verilog header (`module m (input clk, input [3:0] a, output y);`), in
+    their order, buses expanded from bit 0 up (a[0] a[1] ...). A header this cannot read is an error."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", Path(path).read_text(), flags=re.S)
+    m = re.search(rf"\bmodule\s+{re.escape(module)}\s*\((.*?)\)\s*;", text, re.S)
+    if not m:
+        raise GosliceError(f"{path}: no ANSI header of module {module}")
+    out, width = [], None
+    for item in (x.strip() for x in m.group(1).split(",")):
+        d = re.fullmatch(r"(?:(input|output|inout)\s+)?(?:(?:wire|reg|logic)\s+)?(?:\[(\d+):(\d+)\]\s*)?(\w+)", item)
+        if not d or (d.group(1) is None and width is None and not out):
+            raise GosliceError(f"{path}: cannot read port '{item}' of module {module}")
+        if d.group(1):
+            width = (int(d.group(2)), int(d.group(3))) if d.group(2) else None
+        name = d.group(4)
+        if width:
+            lo, hi = min(width), max(width)
+            out += [f"{name}[{k}]" for k in range(lo, hi + 1)]
+        else:
+            out.append(name)
+    return out
+
+
+def supply_ports():
+    """The top-level supply nets ORFS's sky130hd platform gives a design (PWR_NETS_VOLTAGES, then
+    GND_NETS_VOLTAGES, from $FLOW_HOME/platforms/sky130hd/config.mk), in that order: what follows the RTL's ports."""
+    cfg = Path(tech.flow_home()) / "platforms" / "sky130hd" / "config.mk"
+    text = cfg.read_text() if cfg.is_file() else ""
+    out = []
+    for key in ("PWR_NETS_VOLTAGES", "GND_NETS_VOLTAGES"):
+        m = re.search(rf"^export\s+{key}\s*\??=\s*(.+)$", text, re.M)
+        if not m:
+            raise GosliceError(f"{cfg}: no {key}")
+        out += m.group(1).split()[0::2]
+    return out
+
+
+def lvs_design(net, top, pwr, cells_ref, wd, ports=None):
+    """LVS of an ORFS design: the extracted layout against the powered netlist (slice.flow.lvs_verilog), and with
+    `ports` the layout's top subckt line against that order (tools.port_order; its finding first)."""
     from .slice.flow import lvs_verilog
+    ok, why = lvs_verilog(net, top, pwr, cells_ref, wd)
+    if ports is not None:
+        ok2, why2 = tools.port_order(net, top, None, top, ports)
+        if not ok2:
+            return False, why2 + ("" if ok else f"; netgen: {why}")
+    return ok, why
+
+
+def sign_off(gds, top, pwr, wd, threads, rc=False, ports=None):
+    """Magic drc(full), kit KLayout deck, Magic extraction + netgen LVS against the powered netlist (lvs_design).
+    rc=True: the R+C netlist for the simulations from the same Magic process (tools.extract_both; cached for
+    tools.extract). ports (the design's port order: its RTL's, verilog_ports, then supply_ports): the sign-off runs on
+    a copy of the GDS whose top pin texts are in that order and our cells' in their registry order
+    (slice.flow.order_labels; ORFS's KLayout merge writes texts layer by layer), returned as r["gds"], and the
+    layout's top is held to it."""
+    from .slice.flow import order_labels
     from .slice import netlist as netmod
     wd = Path(wd).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     r = {}
+    if ports is not None:
+        copy = wd / f"{top}.gds"
+        shutil.copyfile(gds, copy)
+        order_labels(copy, {**{c.full: c.ports for c in all_cells().values()}, top: ports})
+        gds = r["gds"] = str(copy)
     t = time.time()
     r["magic"] = tools.magic_drc(gds, top, wd)
     r["klayout"] = tools.klayout_drc(gds, top, wd, threads=threads)
     net = tools.extract_both(gds, top, wd)[0] if rc else tools.extract(gds, top, wd, rc=False)
     cells_ref = wd / "cells_ref.spice"
     cells_ref.write_text(netmod.spice_cells(sorted(all_cells())))
-    r["lvs_ok"], r["lvs"] = lvs_verilog(net, top, Path(pwr).resolve(), cells_ref, wd)
+    r["lvs_ok"], r["lvs"] = lvs_design(net, top, Path(pwr).resolve(), cells_ref, wd, ports)
     # the LVS inputs, for the tests that damage copies of them
     r["top"], r["extracted"], r["pwr"], r["cells_ref"] = top, str(net), str(Path(pwr).resolve()), str(cells_ref)
+    r["top_ports"] = ports
     r["signoff_s"] = round(time.time() - t, 1)
     return r
 

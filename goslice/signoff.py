@@ -274,6 +274,10 @@ DAMAGED = [
      "test_11_block.py::test_block_lvs_catches_a_subcell_device_past_the_tolerance"),
     ("LVS", "the block: two ports of a subcell swapped in its subckt line, in the layout netlist or the cell references",
      "test_11_block.py::test_block_lvs_catches_two_ports_swapped_in_a_subcell"),
+    ("LVS", "the block: two ports swapped in the top subckt line of the extracted layout netlist (held to the RTL's "
+     "order)", "test_11_block.py::test_block_lvs_catches_two_top_ports_swapped"),
+    ("LVS", "the ORFS slice: two ports swapped in the top subckt line of the extracted layout netlist",
+     "test_12_slice_orfs.py::test_orfs_slice_lvs_catches_two_top_ports_swapped"),
     ("LVS", "the ORFS slice: the SI pins of two flops swapped in its powered netlist",
      "test_12_slice_orfs.py::test_damaged_copy_is_caught"),
 ]

@@ -594,9 +594,10 @@ def port_order(layout_spice, layout_top, ref_spice, ref_top, ports):
     """(ok, why): both subckt lines list the registry's ports in the registry's order. netgen matches pins by name,
     so two ports swapped in a subckt line match there, and a user who instantiates the cell by position (CDL, SPICE)
     would be wired wrongly; this is the check that tells. why names the ports out of place. layout_spice None: the
-    reference only."""
+    reference only; ref_spice None: the layout only."""
     sides = [("layout", layout_spice, layout_top)] if layout_spice is not None else []
-    for what, net, top in sides + [("reference", ref_spice, ref_top)]:
+    sides += [("reference", ref_spice, ref_top)] if ref_spice is not None else []
+    for what, net, top in sides:
         got = subckt(net, top)[0]
         if got != list(ports):
             if sorted(got) != sorted(ports):

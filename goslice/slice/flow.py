@@ -251,17 +251,16 @@ quit
         raise GosliceError(f"netgen wrote no report {rep}; see {wd / 'lvs_top.log'}")
     # every cell of the hierarchy (our cells, the kit's, the top) judged strictly: tools.lvs_verdict
     ok, why = tools.lvs_verdict(rep.read_text(errors="replace"), rep)
-    # netgen matches pins by name, and the Verilog instances connect pins by name: each of our cells' subckt lines in
-    # the references must list the registry's ports in its order (tools.port_order; named first, netgen's verdict
-    # after it). The layout's subckt lines are not held to it: inside the hierarchy Magic numbers a cell's ports as
-    # the merged GDS gives them (aoi21_1 in the slice: A1 A2 B1 Y VGND VPWR VPB VNB), and its own instance lines
-    # connect by that order, so a swap there changes the layout's connectivity, which netgen compares. The top's
-    # ports are matched by name only.
+    # netgen matches pins by name, and the Verilog instances connect pins by name: each of our cells' subckt lines, in
+    # the layout and in the references, must list the registry's ports in its order (tools.port_order; named first,
+    # netgen's verdict after it). The layout's lines follow it because every merged GDS carries our cells' pin texts in
+    # that order (order_labels: merge_gds, orfs.sign_off; before, KLayout's merge gave aoi21_1 A1 A2 B1 Y VGND VPWR
+    # VPB VNB). The top is held by the callers (lvs_reference, orfs.lvs_design).
     from ..cellspec import all_cells
     text = Path(layout_spice).read_text(errors="replace")
     for _, c in sorted(all_cells().items()):
         if re.search(rf"^\.subckt {re.escape(c.full)}\s", text, re.M | re.I):
-            ok2, why2 = tools.port_order(None, c.full, cells_ref, c.full, c.ports)
+            ok2, why2 = tools.port_order(layout_spice, c.full, cells_ref, c.full, c.ports)
             if not ok2:
                 return False, why2 + ("" if ok else f"; netgen: {why}")
     return ok, why

@@ -127,7 +127,8 @@ def build(out=OUT, jobs=2, signoff=True, log=print):
     fails, _ = bench.icarus_scan(res / "6_final.v", TOP, out / "icarus", kit=True)
     r["icarus_fails"] = fails
     if signoff:
-        r.update(orfs.sign_off(res / "6_final.gds", TOP, pwr, out / "signoff", min(jobs, 3), rc=True))
+        r.update(orfs.sign_off(res / "6_final.gds", TOP, pwr, out / "signoff", min(jobs, 3), rc=True,
+                               ports=orfs.verilog_ports(ROOT / "rtl" / f"{TOP}.v", TOP) + orfs.supply_ports()))
         log(f"[slice-orfs] Magic drc(full) {r['magic'] or 'clean'}; KLayout {r['klayout'] or 'clean'}; LVS {r['lvs']}; "
             f"Icarus scan test {'pass' if not fails else f'{len(fails)} FAILURES'}")
         s = orfs.sta(res, out / "sta", TOP, [orfs.kit_path(orfs.KIT_LIB), orfs.FLOW_LIB])

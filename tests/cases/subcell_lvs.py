@@ -41,10 +41,9 @@ def subcell_w(res, tmp_path, where, w, ok):
 
 def subcell_ports(res, tmp_path, where):
     """The first two signal ports of one of our cells swapped in its subckt line, in the layout netlist or in the
-    cell references: the hierarchical LVS fails. In the references it names both ports and their places (netgen alone
-    matches that swap: the Verilog connects pins by name; tools.port_order tells); in the layout the netlist's own
-    instance lines connect by its subckt line's order, so the swap rewires every instance of the cell, and netgen
-    names the nets that differ (and in the slice the cell's instances), not the two ports."""
+    cell references: the hierarchical LVS fails naming both ports and their places (tools.port_order; netgen alone
+    matches the references' swap, as the Verilog connects pins by name, and reports the layout's swap only as nets
+    that differ, as the netlist's own instance lines connect by its subckt line's order)."""
     from goslice import cellspec
     net, top, pwr, ref, cell = subcell_lvs_inputs(res)
     c = cellspec.get(cell.split("__", 1)[1])
@@ -54,9 +53,28 @@ def subcell_ports(res, tmp_path, where):
     bad.write_text(damage.swap_subckt_ports(src.read_text(), cell, a, b))
     n2, r2 = (bad, ref) if where == "layout" else (net, bad)
     got, why = flow.lvs_verilog(n2, top, pwr, r2, tmp_path)
-    if where == "layout":
-        assert not got and why.startswith(f"netlists do not match in {top}: nets "), why
-        return
     ia, ib = c.ports.index(a) + 1, c.ports.index(b) + 1
-    assert not got and why.startswith(f"port order of the reference {cell}: ") and \
+    assert not got and why.startswith(f"port order of the {where} {cell}: ") and \
+        f"{b} at {ia} (registry {ib})" in why and f"{a} at {ib} (registry {ia})" in why, why
+
+
+def top_ports(res, tmp_path, swap):
+    """An ORFS design's sign-off (goslice.orfs.sign_off with its RTL's port order): the extracted layout's top lists
+    the RTL's ports, then the platform's supplies; two of them swapped in a copy of the layout netlist's top subckt line: netgen alone
+    (flow.lvs_verilog) matches, orfs.lvs_design fails naming both ports and their places (swap None: the intact
+    netlist matches)."""
+    from goslice import orfs, tools
+    net, top, pwr, ref, ports = (Path(res["extracted"]), res["top"], Path(res["pwr"]), Path(res["cells_ref"]),
+                                 res["top_ports"])
+    assert tools.subckt(net, top)[0] == ports
+    if swap is None:
+        assert orfs.lvs_design(net, top, pwr, ref, tmp_path, ports) == (True, "match")
+        return
+    a, b = swap
+    bad = tmp_path / "layout_swapped.spice"
+    bad.write_text(damage.swap_subckt_ports(net.read_text(), top, a, b))
+    assert flow.lvs_verilog(bad, top, pwr, ref, tmp_path) == (True, "match")
+    ok, why = orfs.lvs_design(bad, top, pwr, ref, tmp_path, ports)
+    ia, ib = ports.index(a) + 1, ports.index(b) + 1
+    assert not ok and why.startswith(f"port order of the layout {top}: ") and \
         f"{b} at {ia} (registry {ib})" in why and f"{a} at {ib} (registry {ia})" in why, why

@@ -141,3 +141,19 @@ def test_block_lvs_catches_two_ports_swapped_in_a_subcell(res, tmp_path, where):
     """Two ports of one of our cells swapped in its subckt line inside the block (subcell_lvs.subcell_ports)."""
     import subcell_lvs
     subcell_lvs.subcell_ports(res, tmp_path, where)
+
+
+def test_block_ports_are_the_rtls(res):
+    """The block's sign-off holds its layout's top to the RTL's port order (flow/block/block.v), then the platform's
+    supplies (VDD VSS)."""
+    from goslice import orfs
+    assert res["top_ports"] == orfs.verilog_ports(block.SRC, block.TOP) + orfs.supply_ports() == \
+        orfs.verilog_ports(block.SRC, block.TOP) + ["VDD", "VSS"]
+
+
+@pytest.mark.parametrize("swap", [None, ("clk", "se"), ("a[0]", "b[0]")])
+def test_block_lvs_catches_two_top_ports_swapped(res, tmp_path, swap):
+    """Two ports swapped in the top subckt line of a copy of the block's extracted layout netlist
+    (subcell_lvs.top_ports)."""
+    import subcell_lvs
+    subcell_lvs.top_ports(res, tmp_path, swap)

@@ -301,3 +301,17 @@ def test_block_sim_truncated_netlist_fails(tmp_path):
     cut.write_text(v[:len(v) // 2])
     with pytest.raises(GosliceError, match=r"iverilog failed; see .*tb_iverilog\.log"):
         block.simulate(cut, tmp_path / "sim")
+
+
+def test_verilog_ports_reads_an_ansi_header_and_nothing_else(tmp_path):
+    """The port order of a design's RTL (orfs.verilog_ports): buses from bit 0 up, ports without a direction take the
+    previous one's; a header it cannot read, or a missing module, is an error."""
+    from goslice import GosliceError, orfs
+    v = tmp_path / "m.v"
+    v.write_text("// x\nmodule m (input clk, input [2:1] a, b, output wire [0:1] y, output z);\nendmodule\n")
+    assert orfs.verilog_ports(v, "m") == ["clk", "a[1]", "a[2]", "b[1]", "b[2]", "y[0]", "y[1]", "z"]
+    v.write_text("module m (clk, a);\ninput clk;\nendmodule\n")
+    with pytest.raises(GosliceError, match="cannot read port 'clk' of module m"):
+        orfs.verilog_ports(v, "m")
+    with pytest.raises(GosliceError, match="no ANSI header of module n"):
+        orfs.verilog_ports(v, "n")

@@ -128,3 +128,15 @@ def test_damaged_copy_is_caught(built, tmp_path):
     ok, why = lvs_verilog(net, orfs.TOP, bad_pwr, ref, wd)
     # netgen pairs every net but the two scan hops whose SI loads were exchanged
     assert (ok, why) == (False, f"netlists do not match in {orfs.TOP}: nets S[1], S[4]"), why
+
+
+@pytest.mark.parametrize("swap", [None, ("CLK", "SE"), ("A[0]", "B[0]")])
+def test_orfs_slice_lvs_catches_two_top_ports_swapped(built, tmp_path, swap):
+    """Two ports swapped in the top subckt line of a copy of the ORFS slice's extracted layout netlist: the RTL's
+    order (rtl/slice8.v) tells (subcell_lvs.top_ports)."""
+    import subcell_lvs
+    from goslice import ROOT
+    from goslice import orfs as gorfs
+    _, r = built[1]
+    assert r["top_ports"] == gorfs.verilog_ports(ROOT / "rtl" / "slice8.v", "slice8") + gorfs.supply_ports()
+    subcell_lvs.top_ports(r, tmp_path, swap)

@@ -76,9 +76,11 @@ never returns an empty error count, a match or a pass. Every tool's exit code is
   which Verilog and Liberty use; the layout writes its pin labels in that order, and Magic numbers ports in the order
   it reads them: `tools.port_order`), the slice and block LVS hold each of our cells' references to it, and the slice's
   top, in its SPICE reference and its layout, to the slice's order (`slice.netlist.top_ports`, the RTL's; the slice's
-  merged GDS carries its pin texts in that order: `slice.flow.merge_gds`). The block's top and, inside a hierarchy,
-  the layout's cell subckt lines are matched by name (their own instance lines connect by their order, so a swap there
-  rewires the netlist, which netgen compares). What CI damages to prove these checks is listed at the end of
+  merged GDS carries its pin texts in that order: `slice.flow.merge_gds`); the ORFS designs (the block, the ORFS slice)
+  are signed off on a copy of ORFS's GDS with their top pin texts in their RTL's order, then the platform's supplies
+  (`orfs.verilog_ports`, `orfs.supply_ports`), and their layout's top is held to it (`orfs.lvs_design`). Every merged
+  GDS also carries our cells' pin texts in the registry's order (`slice.flow.order_labels`), so inside a hierarchy
+  the layout's cell subckt lines are held to it too. What CI damages to prove these checks is listed at the end of
   reports/signoff.md (`signoff.DAMAGED`).
 - Extraction: the GDS must hold the top, and Magic's netlist must hold the top's subckt whole.
 - Simulation (`sim.measured`): an ngspice run that printed fewer measurements than its deck asks for (stopped early,
